@@ -1,0 +1,129 @@
+import math
+
+import numpy as np
+import pytest
+
+from wesbiq import measure
+
+
+def biquad(frequency, f0, q, gain=1.0):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * f0
+    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+FREQUENCY = np.geomspace(10e3, 3e6, 1000)
+
+
+def test_bandpass_known_answer():
+    result = measure.bandpass(FREQUENCY, biquad(FREQUENCY, 123.4e3, 4.0))
+    assert result.f0 == pytest.approx(123.4e3, rel=1e-3)
+    assert result.q == pytest.approx(4.0, rel=5e-3)
+    assert result.gain_db == pytest.approx(0.0, abs=0.01)
+
+
+def test_bandpass_gain_and_low_q():
+    result = measure.bandpass(FREQUENCY, biquad(FREQUENCY, 300e3, 2.0, gain=0.5))
+    assert result.gain_db == pytest.approx(-6.0206, abs=0.01)
+    assert result.q == pytest.approx(2.0, rel=5e-3)
+    assert result.f0 == pytest.approx(300e3, rel=1e-3)
+
+
+def test_unstable_pole_pair_reads_negative_q():
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 200e3
+    response = (w0 / 4) * s / (s * s - (w0 / 4) * s + w0 * w0)
+    result = measure.bandpass(FREQUENCY, response)
+    assert result.q == pytest.approx(-4.0, rel=5e-3)
+    assert result.f0 == pytest.approx(200e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("f0", [5e3, 4e6])
+def test_peak_outside_band_fails(f0):
+    with pytest.raises(measure.MeasurementError):
+        measure.bandpass(FREQUENCY, biquad(FREQUENCY, f0, 4.0))
+
+
+def test_corner_of_band_fails_on_missing_3db_point():
+    frequency = np.geomspace(95e3, 3e6, 500)
+    with pytest.raises(measure.MeasurementError, match="-3 dB"):
+        measure.bandpass(frequency, biquad(frequency, 100e3, 4.0))
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "length", "falling", "zero"])
+def test_garbled_response_fails(damage):
+    frequency, response = FREQUENCY.copy(), biquad(FREQUENCY, 100e3, 4.0)
+    if damage == "nan":
+        response[400] = np.nan
+    elif damage == "short":
+        frequency, response = frequency[:3], response[:3]
+    elif damage == "length":
+        response = response[:-1]
+    elif damage == "falling":
+        frequency = frequency[::-1]
+    else:
+        response = np.zeros_like(response)
+    with pytest.raises(measure.MeasurementError):
+        measure.bandpass(frequency, response)
+
+
+def sine_record(amplitudes, frequency=300e3, cycles=30, points=12000, offset=0.6):
+    time = np.linspace(0, cycles / frequency, points)
+    signal = offset + sum(a * np.sin(2 * np.pi * k * frequency * time) for k, a in enumerate(amplitudes, 1))
+    return time, signal
+
+
+def test_thd_known_answer():
+    time, signal = sine_record([0.05, 0.0, 0.0005])
+    assert measure.thd_db(time, signal, 300e3) == pytest.approx(-40.0, abs=0.05)
+    time, signal = sine_record([0.05, 0.0005, 0.0005])
+    assert measure.thd_db(time, signal, 300e3) == pytest.approx(-36.99, abs=0.05)
+
+
+def test_thd_of_a_clean_tone_is_low():
+    time, signal = sine_record([0.05])
+    assert measure.thd_db(time, signal, 300e3) < -80
+
+
+def test_tone_gain_in_both_orders():
+    time, source = sine_record([0.05])
+    _, output = sine_record([0.1])
+    assert measure.tone_gain_db(time, output, source, 300e3) == pytest.approx(6.0206, abs=0.01)
+    assert measure.tone_gain_db(time, source, output, 300e3) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_tone_needs_enough_cycles():
+    time, signal = sine_record([0.05], cycles=5)
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_db(time, signal, 300e3, cycles=10)
+
+
+def test_tone_of_garbled_record_fails():
+    time, signal = sine_record([0.05])
+    signal[100] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_db(time, signal, 300e3)
+
+
+def test_integrated_noise_known_answer():
+    frequency = np.geomspace(1e3, 10e6, 300)
+    density = np.full_like(frequency, 10e-9)
+    assert measure.integrated_noise(frequency, density, 10e3, 3e6) == pytest.approx(10e-9 * math.sqrt(2.99e6), rel=1e-3)
+    # 1/f density: v^2 = K ln(high/low)
+    flicker = 1e-6 / np.sqrt(frequency)
+    assert measure.integrated_noise(frequency, flicker, 10e3, 3e6) == pytest.approx(1e-6 * math.sqrt(math.log(300)), rel=2e-3)
+
+
+@pytest.mark.parametrize("band", [(5e3, 3e6), (10e3, 20e6), (3e6, 10e3)])
+def test_integrated_noise_band_outside_record_fails(band):
+    frequency = np.geomspace(10e3, 3e6, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.integrated_noise(frequency, np.full_like(frequency, 1e-8), *band)
+
+
+def test_integrated_noise_negative_density_fails():
+    frequency = np.geomspace(10e3, 3e6, 100)
+    density = np.full_like(frequency, 1e-8)
+    density[5] = -1e-8
+    with pytest.raises(measure.MeasurementError):
+        measure.integrated_noise(frequency, density, 10e3, 3e6)

@@ -1,0 +1,1 @@
+"""Wesbiq trim search and measurements."""

@@ -1,0 +1,130 @@
+"""Measurements of the filter's response: f0, Q and gain from an AC sweep, THD
+from a transient, and integrated output noise."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A response that is missing, garbled or outside the swept band."""
+
+
+@dataclass(frozen=True)
+class Response:
+    f0: float
+    q: float
+    gain_db: float
+
+
+def _clean(name, values, length=None):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size < 5:
+        raise MeasurementError(f"{name} needs a one-dimensional record of at least 5 points, got shape {array.shape}")
+    if length is not None and array.size != length:
+        raise MeasurementError(f"{name} has {array.size} points against {length}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _crossing(x, y, level, start, step):
+    """x where y falls through level, walking from index start by step (+1 or -1)."""
+    index = start
+    while 0 <= index + step < len(y):
+        if y[index + step] <= level < y[index] or y[index + step] < level <= y[index]:
+            fraction = (y[index] - level) / (y[index] - y[index + step])
+            return x[index] + fraction * (x[index + step] - x[index])
+        index += step
+    raise MeasurementError("the -3 dB point lies outside the swept band")
+
+
+def bandpass(frequency, response):
+    """f0 at the peak of |H|, Q from the -3 dB width with the sign of the phase
+    slope at f0 (a falling phase is a stable pole pair, so Q is positive), and
+    the gain at f0 in dB."""
+    frequency = _clean("frequency", frequency)
+    response = _clean("response", response, frequency.size)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("the frequencies must be positive and rise")
+    magnitude = np.abs(response)
+    if not np.any(magnitude > 0):
+        raise MeasurementError("the response is zero everywhere")
+    peak = int(np.argmax(magnitude))
+    if peak in (0, frequency.size - 1):
+        raise MeasurementError(f"the peak lies at the edge of the swept band ({frequency[peak]:.4g} Hz)")
+
+    # parabola through the three points at the peak, in log frequency and dB
+    x = np.log(frequency)
+    decibels = 20 * np.log10(np.maximum(magnitude, 1e-300))
+    x0, x1, x2 = x[peak - 1:peak + 2]
+    y0, y1, y2 = decibels[peak - 1:peak + 2]
+    denominator = (x0 - x1) * (x0 - x2) * (x1 - x2)
+    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / denominator
+    b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / denominator
+    vertex = -b / (2 * a) if a < 0 else x1
+    vertex = min(max(vertex, x0), x2)
+    f0 = float(np.exp(vertex))
+    gain_db = float(np.interp(vertex, x, decibels))
+
+    level = gain_db - 10 * np.log10(2)
+    lower = _crossing(x, decibels, level, peak, -1)
+    upper = _crossing(x, decibels, level, peak, +1)
+    width = np.exp(upper) - np.exp(lower)
+
+    phase = np.unwrap(np.angle(response))
+    slope = np.interp(vertex, x, np.gradient(phase, x))
+    if slope == 0:
+        raise MeasurementError("the phase is flat at f0, so the response is no bandpass")
+    q = float(np.sign(-slope) * f0 / width)
+    return Response(f0, q, gain_db)
+
+
+def tone(time, signal, frequency, cycles):
+    """Complex amplitudes of the fundamental and its harmonics over the last
+    whole cycles of a uniformly resampled transient; index k is harmonic k."""
+    time = _clean("time", time)
+    signal = _clean("signal", signal, time.size)
+    if frequency <= 0 or cycles < 1:
+        raise MeasurementError("a tone needs a positive frequency and at least one cycle")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("the time axis must not fall")
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise MeasurementError(f"the record holds fewer than {cycles} cycles")
+    points = 64 * cycles
+    grid = start + np.arange(points) * (cycles / frequency) / points
+    samples = np.interp(grid, time, signal)
+    spectrum = np.fft.rfft(samples) / points * 2
+    return spectrum[::cycles][:11]
+
+
+def thd_db(time, signal, frequency, cycles=10, harmonics=9):
+    """THD in dB from harmonics 2 to harmonics+1 over the fundamental."""
+    amplitudes = np.abs(tone(time, signal, frequency, cycles))
+    if amplitudes[1] <= 0:
+        raise MeasurementError("the fundamental is zero")
+    distortion = np.sqrt(np.sum(amplitudes[2:harmonics + 2] ** 2))
+    return float(20 * np.log10(max(distortion, 1e-300) / amplitudes[1]))
+
+
+def tone_gain_db(time, output, source, frequency, cycles=10):
+    """Gain in dB of output over source at the fundamental."""
+    out = tone(time, output, frequency, cycles)[1]
+    into = tone(time, source, frequency, cycles)[1]
+    if abs(into) <= 0:
+        raise MeasurementError("the source tone is zero")
+    return float(20 * np.log10(max(abs(out), 1e-300) / abs(into)))
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS value from a noise density in V/sqrt(Hz), integrated from low to high."""
+    frequency = _clean("frequency", frequency)
+    density = _clean("density", density, frequency.size)
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasurementError("the frequencies must rise and the density must not be negative")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise MeasurementError(f"the band {low:g} to {high:g} Hz is not inside the record")
+    grid = np.geomspace(low, high, 4000)
+    power = np.interp(np.log(grid), np.log(frequency), density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
