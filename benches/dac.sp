@@ -1,0 +1,92 @@
+Wesbiq bias_dac bench: unit sink current per fine code, supply current and iref voltage
+.include ../build/netlist/bias_dac.spice
+
+.param vdd=1.2
+.param code=4
+.func bit(value, k) {floor(value / pow(2, k)) - 2 * floor(value / pow(2, k + 1))}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* the chip's reference current, sunk by the macro
+ireference vdd iref 5u
+rreference vdd iref 20meg
+
+* fine lines from logic through 1 kOhm with 2 ns edges, static at the code
+vfine0 fine0_drive 0 dc {vdd*bit(code, 0)} pwl(0 0 1u 0 1.002u {vdd*bit(code, 0)})
+vfine1 fine1_drive 0 dc {vdd*bit(code, 1)} pwl(0 0 1u 0 1.002u {vdd*bit(code, 1)})
+vfine2 fine2_drive 0 dc {vdd*bit(code, 2)} pwl(0 0 1u 0 1.002u {vdd*bit(code, 2)})
+rfine0 fine0_drive fine0 1k
+rfine1 fine1_drive fine1 1k
+rfine2 fine2_drive fine2 1k
+
+xdut iref fine0 fine1 fine2 vbn vdd vss bias_dac
+
+* OTA tail unit with its drain at 0.2 V
+vtail tail 0 0.2
+xtail tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* unit copy with its drain following vbn, for the current in the diode
+ecopy copy_drive 0 vbn 0 1
+vcopy copy_drive copy 0
+xcopy copy vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* the rest of the OTA sinks (19 units) and the idle follower's sinks (100 units)
+vota_tails ota_tails 0 0.2
+xota_tails ota_tails vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=19 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfollower_tails vss vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=100 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+set noaskquit
+save vtail#branch vcopy#branch vsupply#branch iref
+
+let current = vector(8)
+let done = 0
+let idd_ua = 0
+let v_iref = 0
+let i_vbn_code4 = 0
+let code = 0
+
+while code < 8
+  alterparam code = $&code
+  reset
+  op
+  let i_unit = -i(vtail)*1e6
+  let current[code] = i_unit
+  echo "i_code$&code = $&i_unit"
+  if code = 4
+    let idd_ua = -i(vsupply)*1e6
+    let v_iref = v(iref)
+    let i_vbn_code4 = 2*i(vcopy)*1e6
+  end
+  let code = code + 1
+  let done = done + 1
+end
+
+if done < 8
+  echo "dac bench stopped early"
+  quit 1
+end
+
+let step_max = 0
+let step_min = 1e9
+let k = 1
+while k < 8
+  let step = 100*(current[k]/current[k - 1] - 1)
+  if step > step_max
+    let step_max = step
+  end
+  if step < step_min
+    let step_min = step
+  end
+  let k = k + 1
+end
+let span = current[7]/current[0]
+echo "span = $&span"
+echo "step_max_pct = $&step_max"
+echo "step_min_pct = $&step_min"
+echo "idd_ua = $&idd_ua"
+echo "v_iref = $&v_iref"
+echo "i_vbn_code4 = $&i_vbn_code4"
+.endc
+.end
