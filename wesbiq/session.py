@@ -59,7 +59,7 @@ class Session:
             self.command(f"alterparam {name}={value:g}" if isinstance(value, (int, float)) else f"alterparam {name}={value}")
         self.command("reset")
 
-    def table(self, vector):
+    def table(self, vector, least=2):
         """The scale and the values of one vector of the current plot, as columns."""
         self.files += 1
         path = self.folder / f"vector{self.files}.txt"
@@ -70,8 +70,8 @@ class Session:
             raise measure.MeasurementError(f"{vector}: {error}") from None
         finally:
             path.unlink(missing_ok=True)
-        if data.shape[0] < 2:
-            raise measure.MeasurementError(f"{vector} has fewer than two points")
+        if data.shape[0] < least:
+            raise measure.MeasurementError(f"{vector} has fewer than {least} points")
         return data
 
     def close(self):
@@ -111,9 +111,16 @@ class Macro:
 
     def noise(self, coarse, fine, low, high):
         self.codes(coarse, fine)
-        self.session.command(f"noise v(vout) vsignal dec 50 {low:g} {high:g}")
-        self.session.command("setplot noise1")
+        # the sweep overshoots the band a little, since a log sweep can stop short of its end
+        self.session.command(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
+        total = self.session.table("onoise_total", least=1)
+        self.session.command("setplot previous")
         data = self.session.table("onoise_spectrum")
+
+        # ngspice integrates the whole record on its own; a gap means a garbled spectrum
+        whole = measure.integrated_noise(data[:, 0], data[:, 1], data[0, 0], data[-1, 0])
+        if abs(whole / total[0, 1] - 1) > 0.02:
+            raise measure.MeasurementError(f"integrated noise {whole:.4g} V against ngspice's {total[0, 1]:.4g} V")
         return measure.integrated_noise(data[:, 0], data[:, 1], low, high)
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6):
