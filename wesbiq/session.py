@@ -10,7 +10,7 @@ import numpy as np
 from . import measure
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"unknown (subckt|model)|could not find|unable to open|can't find|singular matrix", re.I)
+                   r"unknown (subckt|model)|could not find|unable to open|can't find|iteration limit reached", re.I)
 DONE = "@@wesbiq-done"
 
 
