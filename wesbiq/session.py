@@ -74,6 +74,19 @@ class Session:
             raise measure.MeasurementError(f"{vector} has fewer than {least} points")
         return data
 
+    def noise(self, analysis):
+        """Run a noise analysis and return its output density as frequency and
+        V/sqrt(Hz) columns. Our integral of the whole record must agree with
+        ngspice's own total within 2%, or the spectrum is taken as garbled."""
+        self.command(analysis)
+        total = self.table("onoise_total", least=1)
+        self.command("setplot previous")
+        data = self.table("onoise_spectrum")
+        whole = measure.integrated_noise(data[:, 0], data[:, 1], data[0, 0], data[-1, 0])
+        if abs(whole / total[0, 1] - 1) > 0.02:
+            raise measure.MeasurementError(f"integrated noise {whole:.4g} V against ngspice's {total[0, 1]:.4g} V")
+        return data
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -112,15 +125,7 @@ class Macro:
     def noise(self, coarse, fine, low, high):
         self.codes(coarse, fine)
         # the sweep overshoots the band a little, since a log sweep can stop short of its end
-        self.session.command(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
-        total = self.session.table("onoise_total", least=1)
-        self.session.command("setplot previous")
-        data = self.session.table("onoise_spectrum")
-
-        # ngspice integrates the whole record on its own; a gap means a garbled spectrum
-        whole = measure.integrated_noise(data[:, 0], data[:, 1], data[0, 0], data[-1, 0])
-        if abs(whole / total[0, 1] - 1) > 0.02:
-            raise measure.MeasurementError(f"integrated noise {whole:.4g} V against ngspice's {total[0, 1]:.4g} V")
+        data = self.session.noise(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
         return measure.integrated_noise(data[:, 0], data[:, 1], low, high)
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6):
