@@ -10,7 +10,7 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LEAVES := ota_integrator ota_quarter cap_array bias_dac tgate follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wesbiq_ctrl.spice
 
-.PHONY: all netlist logic test signoff trim blocks clean
+.PHONY: all netlist logic test signoff trim blocks crossings mismatch clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -47,6 +47,45 @@ trim: all
 blocks: all
 	for bench in ota array dac tgate follower stability; do \
 	    signoff sim signoff/wesbiq.toml $$bench --corner tt || exit 1; done
+
+# Sweeps outside CI, recorded under doc/runs/ with their failures. Each runs
+# its benches through signoff sim and tabulates the rows by corner.
+JOBS ?= 8
+SWEEPS := build/sweeps
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ss_hv_cold,ss_hv_hot,ff_lv_cold
+CROSSING_BENCHES := ota array dac tgate follower stability trim
+
+define record
+	@mkdir -p $(SWEEPS) doc/runs
+	{ echo "# $(2)"; echo; echo "Written by \`make $(1)\` (scripts/sweep_table.py and the Makefile) from these runs:"; echo; \
+	  sed 's/^/    /' $(SWEEPS)/$(1).commands; echo; \
+	  $(PYTHON) scripts/sweep_table.py sweeps/$(1).toml $(SWEEPS)/$(1)/*/spec/values.csv 2>&1 \
+	    || { echo "table 1" >> $(SWEEPS)/$(1).status; echo; echo "The table above could not be made."; }; \
+	  echo; echo "Exit status of each step: $$(tr '\n' ' ' < $(SWEEPS)/$(1).status)"; echo; echo "## Printed figures"; echo; \
+	  sed 's/^/    /' $(SWEEPS)/$(1).log; } > doc/runs/$(1).md
+	@! grep -qv ' 0$$' $(SWEEPS)/$(1).status || { echo "a $(1) run failed, see doc/runs/$(1).md"; exit 1; }
+endef
+
+# run CONFIG, NAME, BENCHES, CORNERS, EXTRA: one signoff sim into its own folder
+define sweep_run
+	echo "signoff sim $(1) $(3) --corner $(4) $(5) -j $(JOBS)" >> $(SWEEPS)/$(6).commands
+	signoff sim $(1) $(3) --corner $(4) $(5) -j $(JOBS) --out $(SWEEPS)/$(6)/$(2) >> $(SWEEPS)/$(6).log 2>&1; \
+	echo "$(2) $$?" >> $(SWEEPS)/$(6).status
+endef
+
+crossings: all
+	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/crossings $(SWEEPS)/crossings.*
+	$(call sweep_run,sweeps/crossings.toml,all,$(CROSSING_BENCHES),$(CROSSINGS),--samples 0,crossings)
+	$(call record,crossings,Crossings outside the locked corners)
+
+mismatch: all
+	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/mismatch $(SWEEPS)/mismatch.*
+	$(call sweep_run,sweeps/mismatch.toml,tt,trim,tt,--samples 30,mismatch)
+	$(call sweep_run,sweeps/mismatch.toml,slow_fast,trim,ss_hot$(comma)ff_hot,--samples 10,mismatch)
+	$(call sweep_run,sweeps/mismatch.toml,thd,thd,ff_hot,--samples 10,mismatch)
+	$(call record,mismatch,Mismatch beyond the sign-off run)
+
+comma := ,
 
 clean:
 	rm -rf build
