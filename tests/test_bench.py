@@ -1,10 +1,19 @@
+import itertools
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from wesbiq import bench
+from wesbiq import bench, measure
 from wesbiq.measure import Response
-from wesbiq.trim import CODES, Search
+from wesbiq.session import Macro, Session, deck_text
+from wesbiq.trim import CODES, STATES, Search
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+SPECIFIED = dict(bench.TARGETS)
 
 
 def search_with_spans(wide, narrow):
@@ -23,7 +32,116 @@ def printed(capsys):
 
 @pytest.mark.parametrize("wide, narrow", [(range(0, 8), range(8, 20)), (range(8, 20), range(0, 8))])
 def test_fine_over_step_takes_the_worse_trim_in_both_orders(capsys, wide, narrow):
-    bench.run_trim(None, search_with_spans(wide, narrow), ["100k", "300k"])
+    bench.run_trim(search_with_spans(wide, narrow), SPECIFIED)
     figures = printed(capsys)
     assert figures["fine_over_step"] == pytest.approx(math.log(1.16) / math.log(1.13), rel=1e-6)
     assert abs(figures["f0_100k_err_pct"]) < 1.5 and abs(figures["f0_300k_err_pct"]) < 1.5
+
+
+@pytest.mark.parametrize("text, label, value", [("100k", "100k", 100e3), ("100000", "100k", 100e3), ("300kHz", "300k", 300e3),
+                                                ("150k", "150k", 150e3), ("167.74k", "167p74k", 167.74e3),
+                                                ("0.22meg", "220k", 220e3), ("2.5e5", "250k", 250e3)])
+def test_target_labels(text, label, value):
+    assert bench.target(text) == (label, pytest.approx(value))
+
+
+@pytest.mark.parametrize("arguments", [["99k"], ["301k"], ["150"], ["abc"], ["150k", "150000"], ["nan"], ["-150k"]])
+def test_bad_targets_are_refused(arguments):
+    with pytest.raises(SystemExit):
+        bench.main(["trim", "--targets", *arguments])
+
+
+def test_targets_between_the_specified_ones_print_under_their_label(capsys):
+    bench.run_trim(search_with_spans(range(0), range(0)), dict([bench.target("150k"), bench.target("167.74k")]))
+    figures = printed(capsys)
+    for label, frequency in [("150k", 150e3), ("167p74k", 167.74e3)]:
+        assert figures[f"f0_{label}_khz"] == pytest.approx(frequency / 1e3, rel=0.015)
+        assert {f"coarse_{label}", f"fine_{label}", f"f0_{label}_err_pct", f"q_{label}", f"gain_{label}_db"} <= set(figures)
+    assert "f0_top_khz" not in figures and "fine_over_step" in figures
+
+
+class ToneMacro:
+    """Transients of a clean tone whose swing at vin is vin_gain times the drive."""
+
+    def __init__(self, vin_gain):
+        self.vin_gain = vin_gain
+        self.drives = []
+
+    def transient(self, coarse, fine, amplitude, frequency, cycles, start=None):
+        self.drives.append(amplitude)
+        time = np.linspace(0, cycles / frequency, 200 * cycles + 1)
+        tone = amplitude * np.sin(2 * np.pi * frequency * time)
+        return {"vout": (time, 0.6 + tone), "vin": (time, 0.6 + self.vin_gain * tone), "signal": (time, 0.6 + tone)}
+
+
+def test_thd_bench_prints_the_swing_at_vin(capsys):
+    macro = ToneMacro(1.0)
+    bench.run_thd(macro, search_with_spans(range(0), range(0)))
+    figures = printed(capsys)
+    assert figures["vin_mvpp"] == pytest.approx(100.0, rel=1e-3)
+    assert macro.drives == [pytest.approx(0.05)]
+
+
+@pytest.mark.parametrize("vin_gain", [0.9, 2.0])
+def test_thd_bench_refuses_a_wrong_swing_at_vin(vin_gain):
+    with pytest.raises(measure.MeasurementError, match="mVpp"):
+        bench.run_thd(ToneMacro(vin_gain), search_with_spans(range(0), range(0)))
+
+
+# The benches on the RLC stand-in for the macro (see test_session)
+
+def stand_in_f0(coarse, fine):
+    capacitance = 330e-12 + 140e-12 * coarse + 1e-12
+    inductance = 1 / (1 / 1e-3 + sum((fine >> bit & 1) / henry for bit, henry in enumerate([16e-3, 8e-3, 4e-3])))
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)), capacitance, inductance
+
+
+@pytest.fixture
+def stand_in(tmp_path):
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text(deck_text("rlc stand-in for the macro", CASES / "rlc_macro.sp", ROOT / "benches/include/fixture.sp"))
+    session = Session(deck, tmp_path, tmp_path / "ngspice.log")
+    macro = Macro(session)
+    yield macro, Search(macro.response)
+    session.close()
+
+
+def test_trim_bench_on_the_stand_in(capsys, stand_in):
+    macro, search = stand_in
+    bench.run_trim(search, SPECIFIED)
+    figures = printed(capsys)
+    for label, target in SPECIFIED.items():
+        best = min(itertools.product(range(STATES), range(CODES)), key=lambda code: abs(math.log(stand_in_f0(*code)[0] / target)))
+        assert (figures[f"coarse_{label}"], figures[f"fine_{label}"]) == best
+        assert figures[f"f0_{label}_khz"] == pytest.approx(stand_in_f0(*best)[0] / 1e3, rel=1e-4)
+        assert figures[f"q_{label}"] > 0 and abs(figures[f"gain_{label}_db"]) < 0.01
+    assert figures["f0_top_khz"] == pytest.approx(stand_in_f0(0, CODES - 1)[0] / 1e3, rel=1e-4)
+    assert figures["f0_bottom_khz"] == pytest.approx(stand_in_f0(STATES - 1, 0)[0] / 1e3, rel=1e-4)
+
+
+def test_thd_bench_on_the_stand_in(capsys, stand_in):
+    bench.run_thd(*stand_in)
+    figures = printed(capsys)
+    assert figures["vin_mvpp"] == pytest.approx(100.0, rel=2e-3)
+    assert figures["thd_db"] < -60
+
+
+def test_function_bench_on_the_stand_in(capsys, stand_in):
+    bench.run_function(*stand_in)
+    assert printed(capsys)["gain_f0_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_noise_bench_on_the_stand_in(capsys, stand_in):
+    bench.run_noise(*stand_in)
+    figures = printed(capsys)
+
+    # the 3.6 kOhm drive resistor and the fixture's 10 kOhm source through the
+    # bandpass, and the 50 Ohm of vref, which the tank follows, through its complement
+    _, capacitance, inductance = stand_in_f0(int(figures["coarse_300k"]), int(figures["fine_300k"]))
+    frequency = np.geomspace(10e3, 3e6, 20001)
+    s = 2j * np.pi * frequency
+    tank = 1 / (s * capacitance + 1 / (s * inductance))
+    bandpass = tank / (3.6e3 + tank)
+    density = 4 * BOLTZMANN * 300.15 * ((3.6e3 + 10e3) * np.abs(bandpass) ** 2 + 50 * np.abs(1 - bandpass) ** 2)
+    expected = math.sqrt(np.trapezoid(density, frequency))
+    assert figures["vn_uvrms"] == pytest.approx(expected * 1e6, rel=0.01)

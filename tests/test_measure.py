@@ -50,7 +50,7 @@ def test_corner_of_band_fails_on_missing_3db_point():
         measure.bandpass(frequency, biquad(frequency, 100e3, 4.0))
 
 
-@pytest.mark.parametrize("damage", ["nan", "short", "length", "falling", "zero"])
+@pytest.mark.parametrize("damage", ["nan", "short", "length", "falling", "zero", "text"])
 def test_garbled_response_fails(damage):
     frequency, response = FREQUENCY.copy(), biquad(FREQUENCY, 100e3, 4.0)
     if damage == "nan":
@@ -61,6 +61,8 @@ def test_garbled_response_fails(damage):
         response = response[:-1]
     elif damage == "falling":
         frequency = frequency[::-1]
+    elif damage == "text":
+        frequency = np.array([f"{value:g}" for value in frequency])
     else:
         response = np.zeros_like(response)
     with pytest.raises(measure.MeasurementError):
@@ -127,3 +129,100 @@ def test_integrated_noise_negative_density_fails():
     density[5] = -1e-8
     with pytest.raises(measure.MeasurementError):
         measure.integrated_noise(frequency, density, 10e3, 3e6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.9), (0.9, 1.0)])
+def test_two_peaks_fail_in_both_orders(first, second):
+    response = biquad(FREQUENCY, 100e3, 4.0, first) + biquad(FREQUENCY, 300e3, 4.0, second)
+    with pytest.raises(measure.MeasurementError, match="second peak"):
+        measure.bandpass(FREQUENCY, response)
+
+
+def test_small_bump_far_below_the_peak_passes():
+    response = biquad(FREQUENCY, 100e3, 4.0) + biquad(FREQUENCY, 2e6, 20.0, 0.01)
+    assert measure.bandpass(FREQUENCY, response).f0 == pytest.approx(100e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("stop", [150e3, 2.9e6])
+def test_record_short_of_its_sweep_fails(stop):
+    frequency = FREQUENCY[FREQUENCY <= stop]
+    with pytest.raises(measure.MeasurementError, match="short of the sweep"):
+        measure.bandpass(frequency, biquad(frequency, 100e3, 4.0), band=(10e3, 3e6))
+
+
+def test_record_short_of_its_sweep_start_fails():
+    frequency = FREQUENCY[FREQUENCY >= 11e3]
+    with pytest.raises(measure.MeasurementError, match="short of the sweep"):
+        measure.bandpass(frequency, biquad(frequency, 100e3, 4.0), band=(10e3, 3e6))
+
+
+def test_sweep_that_stops_within_one_step_passes():
+    # ngspice's 400 points a decade from 10 kHz end at 2.985 MHz
+    frequency = 10e3 * 10 ** (np.arange(991) / 400)
+    result = measure.bandpass(frequency, biquad(frequency, 300e3, 4.0), band=(10e3, 3e6))
+    assert result.f0 == pytest.approx(300e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("per_decade, q", [(60, 4.0), (400, 12.0)])
+def test_grid_too_coarse_for_the_q_fails(per_decade, q):
+    frequency = np.geomspace(10e3, 3e6, int(per_decade * np.log10(300)) + 1)
+    with pytest.raises(measure.MeasurementError, match="too coarse"):
+        measure.bandpass(frequency, biquad(frequency, 150e3, q))
+
+
+def test_grid_at_the_least_points_is_accurate():
+    # 190 points a decade put about 20 points inside the -3 dB width at Q = 4
+    frequency = np.geomspace(10e3, 3e6, int(190 * np.log10(300)) + 1)
+    result = measure.bandpass(frequency, biquad(frequency, 150e3, 4.0))
+    assert result.q == pytest.approx(4.0, rel=1e-3)
+    assert result.f0 == pytest.approx(150e3, rel=1e-4)
+    assert result.gain_db == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain", [1e-300, 1e-6])
+def test_dead_output_fails(gain):
+    with pytest.raises(measure.MeasurementError, match="dead"):
+        measure.bandpass(FREQUENCY, biquad(FREQUENCY, 100e3, 4.0, gain))
+
+
+def test_quiet_output_above_the_floor_passes():
+    result = measure.bandpass(FREQUENCY, biquad(FREQUENCY, 100e3, 4.0, 1e-4))
+    assert result.gain_db == pytest.approx(-80.0, abs=0.01)
+
+
+def harmonic(k, amplitude=0.0005):
+    return [0.05] + [0.0] * (k - 2) + [amplitude]
+
+
+def test_thd_counts_harmonics_2_to_10():
+    time, signal = sine_record(harmonic(10), points=40000)
+    assert measure.thd_db(time, signal, 300e3) == pytest.approx(-40.0, abs=0.05)
+    time, signal = sine_record(harmonic(2), points=40000)
+    assert measure.thd_db(time, signal, 300e3) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_leaves_harmonic_11_out():
+    time, signal = sine_record(harmonic(11), points=40000)
+    assert measure.thd_db(time, signal, 300e3) < -80
+
+
+def test_harmonic_beyond_the_record_fails():
+    # 100 points a period hold harmonic 25 at 4 points a period, and not harmonic 26
+    time, signal = sine_record([0.05], cycles=30, points=3001)
+    assert len(measure.tone(time, signal, 300e3, 10, highest=25)) == 26
+    with pytest.raises(measure.MeasurementError, match="beyond the record"):
+        measure.tone(time, signal, 300e3, 10, highest=26)
+
+
+def test_amplitude_known_answer():
+    time, signal = sine_record([0.05, 0.01])
+    assert measure.amplitude_pp(time, signal, 300e3) == pytest.approx(0.1, rel=1e-3)
+    time, signal = sine_record([0.1])
+    assert measure.amplitude_pp(time, signal, 300e3) == pytest.approx(0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), 0.0, -300e3])
+def test_tone_at_no_frequency_fails(frequency):
+    time, signal = sine_record([0.05])
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_db(time, signal, frequency)

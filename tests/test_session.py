@@ -1,24 +1,28 @@
 import math
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from wesbiq import measure
-from wesbiq.session import Session, SimulationError
+from wesbiq import measure, session
+from wesbiq.session import Macro, Session, SimulationError, deck_text
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
 
 
 @pytest.fixture
 def rlc(tmp_path):
-    session = Session(CASES / "rlc_bandpass.sp", tmp_path, tmp_path / "ngspice.log")
-    yield session
-    session.close()
+    bench = Session(CASES / "rlc_bandpass.sp", tmp_path, tmp_path / "ngspice.log")
+    yield bench
+    bench.close()
 
 
-def sweep(session):
-    session.command("ac dec 400 10k 3meg")
-    data = session.table("v(vout)")
+def sweep(bench):
+    bench.analysis("ac dec 400 10k 3meg")
+    data = bench.table("v(vout)")
     return measure.bandpass(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
@@ -37,19 +41,113 @@ def test_alterparam_and_reset_reach_the_circuit(rlc):
 
 
 def test_missing_vector_fails(rlc):
-    rlc.command("ac dec 10 10k 1meg")
+    rlc.analysis("ac dec 10 10k 1meg")
     with pytest.raises((SimulationError, measure.MeasurementError)):
         rlc.table("v(nowhere)")
 
 
 def test_broken_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
-        session = Session(CASES / "broken_deck.sp", tmp_path, tmp_path / "ngspice.log")
-        session.command("ac dec 10 10k 1meg")
+        bench = Session(CASES / "broken_deck.sp", tmp_path, tmp_path / "ngspice.log")
+        bench.command("ac dec 10 10k 1meg")
+
+
+def test_undefined_parameter_fails_with_the_deck_line(tmp_path):
+    # ngspice asks "Run Spice anyway? y/n" here and takes the next line as the answer
+    with pytest.raises(SimulationError, match=re.escape("undefined_parameter.sp:3: rsource signal vout {rmissing}")) as error:
+        Session(CASES / "undefined_parameter.sp", tmp_path, tmp_path / "ngspice.log")
+    assert "waits for input" in str(error.value) and "Undefined parameter [rmissing]" in str(error.value)
+
+
+def test_parameter_that_breaks_the_deck_on_reset_fails(rlc):
+    with pytest.raises(SimulationError, match=re.escape("rlc_bandpass.sp:4: rsource signal vout {rval}")):
+        rlc.set(rval="nothing")
+
+
+@pytest.mark.parametrize("line", ["acc dec 10 10k 1meg", "alterparam nothing=3", "ac dec 10 10k"])
+def test_refused_command_fails(rlc, line):
+    with pytest.raises(SimulationError):
+        rlc.command(line)
+
+
+def test_analysis_that_makes_no_plot_fails(rlc, monkeypatch):
+    sweep(rlc)
+    # with ngspice's message not read, the plot check alone must catch the refusal
+    monkeypatch.setattr(session, "ERROR", re.compile(r"(?!)"))
+    with pytest.raises(SimulationError, match="made no new plot"):
+        rlc.analysis("acc dec 10 10k 1meg")
+
+
+def test_every_analysis_makes_a_plot_of_its_own(rlc):
+    plots = []
+    for line in ["ac dec 10 10k 1meg", "ac dec 10 10k 1meg", "tran 1u 10u"]:
+        rlc.analysis(line)
+        plots.append(rlc.plot)
+    assert len(set(plots)) == 3
+    assert [plot.rstrip("0123456789") for plot in plots] == ["ac", "ac", "tran"]
 
 
 def test_rlc_noise_is_kt_over_c(rlc):
     # a resistor across a capacitor gives kT/C in all, whatever the resistor
     data = rlc.noise("noise v(vout) vsignal dec 100 100 10g")
     vn = measure.integrated_noise(data[:, 0], data[:, 1], data[0, 0], data[-1, 0])
-    assert vn == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-9), rel=0.03)
+    assert vn == pytest.approx(math.sqrt(BOLTZMANN * 300.15 / 1e-9), rel=0.03)
+
+
+def test_noise_spectrum_that_disagrees_with_the_total_fails(rlc, monkeypatch):
+    table = Session.table
+
+    def doubled(self, vector, least=2):
+        data = table(self, vector, least)
+        if vector == "onoise_spectrum":
+            data[:, 1] *= math.sqrt(2)
+        return data
+
+    monkeypatch.setattr(Session, "table", doubled)
+    with pytest.raises(measure.MeasurementError, match="against ngspice's"):
+        rlc.noise("noise v(vout) vsignal dec 100 100 10g")
+
+
+# The RLC stand-in for the macro, in the benches' own fixture: its coarse pins
+# add 140 pF a state to 330 pF, its fine pins 1/16, 1/8 and 1/4 of 1/mH.
+
+def stand_in_f0_and_q(coarse, fine):
+    capacitance = 330e-12 + 140e-12 * coarse + 1e-12
+    inductance = 1 / (1 / 1e-3 + sum((fine >> bit & 1) / henry for bit, henry in enumerate([16e-3, 8e-3, 4e-3])))
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)), 3.6e3 * math.sqrt(capacitance / inductance)
+
+
+@pytest.fixture
+def stand_in(tmp_path):
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text(deck_text("rlc stand-in for the macro", CASES / "rlc_macro.sp", ROOT / "benches/include/fixture.sp"))
+    bench = Session(deck, tmp_path, tmp_path / "ngspice.log")
+    yield Macro(bench)
+    bench.close()
+
+
+CODES_THAT_SHOW_EACH_BIT = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (0, 1), (0, 2), (0, 4),
+                            (19, 7), (6, 3), (13, 5), (3, 6)]
+
+
+@pytest.mark.parametrize("coarse, fine", CODES_THAT_SHOW_EACH_BIT)
+def test_code_map_and_reading_through_the_pins(stand_in, coarse, fine):
+    f0, q = stand_in_f0_and_q(coarse, fine)
+    result = stand_in.response(coarse, fine)
+    assert result.f0 == pytest.approx(f0, rel=1e-4)
+    assert result.q == pytest.approx(q, rel=1e-3)
+    assert result.gain_db == pytest.approx(0.0, abs=0.01)
+
+
+def test_stand_in_codes_are_all_different():
+    values = [stand_in_f0_and_q(*code)[0] for code in CODES_THAT_SHOW_EACH_BIT]
+    assert min(np.diff(sorted(values)) / sorted(values)[1:]) > 0.01
+
+
+def test_transient_steps_the_code_through_the_pins(stand_in):
+    f0, _ = stand_in_f0_and_q(6, 3)
+    records = stand_in.transient(6, 3, 0.05, f0, 40, start=(0, 0))
+    time, output = records["vout"]
+    source = np.interp(time, *records["signal"])
+    assert measure.tone_gain_db(time, output, source, f0) == pytest.approx(0.0, abs=0.05)
+    assert measure.amplitude_pp(*records["vin"], f0) == pytest.approx(0.1, rel=1e-3)

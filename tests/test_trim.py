@@ -1,85 +1,199 @@
 import itertools
 import math
 
+import numpy as np
 import pytest
 
 from wesbiq.measure import MeasurementError, Response
 from wesbiq.trim import CODES, STATES, Search
 
+# targets log-spaced over the whole range of each model
+TARGET_COUNT = 3000
+ALL_CODES = list(itertools.product(range(STATES), range(CODES)))
 
-def model(top=520e3, step=1.13, span=1.18, q=4.0):
-    """f0 falls by step for each state and rises by span over the fine codes."""
+
+def counted(f0, q=4.0):
+    """measure(coarse, fine) from a function f0(coarse, fine), with the list of its calls."""
     calls = []
 
     def measure(coarse, fine):
         calls.append((coarse, fine))
-        return Response(top / span * step ** -coarse * span ** (fine / (CODES - 1)), q, 0.0)
+        return Response(f0(coarse, fine), q, 0.0)
 
     return measure, calls
 
 
-def best_of_all(measure, target):
-    return min(itertools.product(range(STATES), range(CODES)), key=lambda key: abs(math.log(measure(*key).f0 / target)))
+def plain(top=520e3, step=1.13, span=1.18):
+    """f0 falls by step for each state and rises evenly by span over the fine codes."""
+    return lambda coarse, fine: top / span * step ** -coarse * span ** (fine / (CODES - 1))
 
 
-@pytest.mark.parametrize("target", [100e3, 300e3, 123e3, 271e3])
-def test_trim_finds_the_closest_code(target):
-    measure, calls = model()
-    result = Search(measure).trim(target)
-    measured = len(set(calls))
-    assert (result.coarse, result.fine) == best_of_all(measure, target)
-    assert abs(result.error_pct) < 1.2
-    assert measured <= 10
+def dac(top=520e3, step=1.13, weights=(1.0, 2.0, 2.6), base=14.0, sensitivity=0.4, ratio_errors=None):
+    """A bias DAC of a base plus binary weights, Gm rising as the current to the
+    power sensitivity. With the default weights the fine step from code 3 to
+    code 4 falls, and the fine span (1.14) overlaps the neighbouring states.
+    ratio_errors scale each state's capacitance."""
+    errors = ratio_errors or [1.0] * STATES
+
+    def current(fine):
+        return base + sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
+
+    return lambda coarse, fine: top * (current(fine) / current(CODES - 1)) ** sensitivity / (step ** coarse * errors[coarse])
 
 
-def test_trim_picks_the_nearer_of_two_neighbours_in_both_orders():
-    measure, _ = model()
-    search = Search(measure)
-    low, high = search.f0(10, 3), search.f0(10, 4)
-    near_low = search.trim(low * (high / low) ** 0.3)
-    near_high = search.trim(low * (high / low) ** 0.7)
-    assert (near_low.coarse, near_low.fine) == (10, 3)
-    assert (near_high.coarse, near_high.fine) == (10, 4)
+def distance(f0, target):
+    return abs(math.log(f0 / target))
 
 
-def test_trim_uses_the_state_above_when_it_is_closer():
-    measure, _ = model(span=1.10)
-    search = Search(measure)
-    top_of_fine = search.f0(8, CODES - 1)
-    next_state = search.f0(7, 0)
-    result = search.trim(top_of_fine + 0.8 * (next_state - top_of_fine))
+def closest(f0, target):
+    return min(distance(f0(*code), target) for code in ALL_CODES)
+
+
+MODELS = {
+    "even steps": plain(),
+    "falling step from 3 to 4": dac(),
+    "falling step and ratio errors": dac(weights=(1.0, 2.0, 3.4),
+                                         ratio_errors=[1 + 0.02 * math.sin(2.7 * state) for state in range(STATES)]),
+}
+
+
+@pytest.mark.parametrize("name", MODELS)
+def test_every_target_gets_the_closest_code(name):
+    f0 = MODELS[name]
+    counts, misses = [], []
+    for target in np.geomspace(f0(STATES - 1, 0), f0(0, CODES - 1), TARGET_COUNT):
+        measure, calls = counted(f0)
+        result = Search(measure).trim(target)
+        if distance(result.response.f0, target) > closest(f0, target) * (1 + 1e-12):
+            misses.append(target)
+        counts.append(len(calls))
+    assert misses == []
+    assert np.mean(counts) <= 11 and max(counts) <= 14
+
+
+def test_the_models_have_a_falling_step_and_overlapping_ranges():
+    f0 = MODELS["falling step from 3 to 4"]
+    assert f0(5, 4) < f0(5, 3)
+    assert f0(6, CODES - 1) > f0(5, 0)
+
+
+def test_reviewed_target_takes_the_state_below():
+    # 167.74 kHz: state 8 code 1 gives +1.19%, state 9 code 6 gives +0.79%
+    measure, _ = counted(plain())
+    result = Search(measure).trim(167.74e3)
+    assert (result.coarse, result.fine) == (9, 6)
+    assert result.error_pct == pytest.approx(0.784, abs=0.01)
+
+
+def test_falling_step_where_bisection_misses():
+    # f0 at codes 3 and 4 of state 7 are 208.8 and 206.8 kHz. A bisection for
+    # the highest code below 208.5 kHz lands on code 4, 0.8% low, and never
+    # measures code 3, 0.15% high.
+    f0 = dac()
+    target = f0(7, 3) * 0.9985
+    assert f0(7, 4) < target < f0(7, 3)
+    result = Search(counted(f0)[0]).trim(target)
+    assert (result.coarse, result.fine) == (7, 3)
+
+
+@pytest.mark.parametrize("near, far", [((10, 3), (10, 4)), ((10, 4), (10, 3))])
+def test_nearer_of_two_codes_in_both_orders(near, far):
+    f0 = plain()
+    target = f0(*near) ** 0.7 * f0(*far) ** 0.3
+    result = Search(counted(f0)[0]).trim(target)
+    assert (result.coarse, result.fine) == near
+
+
+@pytest.mark.parametrize("near, far", [((8, 1), (9, 6)), ((9, 6), (8, 1))])
+def test_nearer_of_two_states_in_both_orders(near, far):
+    f0 = plain()
+    target = f0(*near) ** 0.6 * f0(*far) ** 0.4
+    result = Search(counted(f0)[0]).trim(target)
+    assert (result.coarse, result.fine) == near
+
+
+def test_state_above_when_the_fine_range_falls_short():
+    f0 = plain(span=1.10)
+    top_of_fine, next_state = f0(8, CODES - 1), f0(7, 0)
+    result = Search(counted(f0)[0]).trim(top_of_fine + 0.8 * (next_state - top_of_fine))
     assert (result.coarse, result.fine) == (7, 0)
 
 
-def test_fine_over_step_known_answer():
-    measure, _ = model(step=1.13, span=1.18)
-    search = Search(measure)
-    assert search.fine_over_step(5) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
-    assert search.fine_over_step(0) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
+@pytest.mark.parametrize("code", [(STATES - 1, 0), (STATES - 1, 3), (0, 5), (0, CODES - 1)])
+def test_search_reaches_both_ends_of_the_array(code):
+    f0 = plain()
+    search = Search(counted(f0)[0])
+    result = search.trim(f0(*code))
+    assert (result.coarse, result.fine) == code
+    assert search.coarse(f0(*code)) == code[0]
 
 
 @pytest.mark.parametrize("target", [20e3, 2e6])
 def test_target_outside_range_fails(target):
-    measure, _ = model()
+    with pytest.raises(MeasurementError, match="trim range"):
+        Search(counted(plain())[0]).trim(target)
+
+
+@pytest.mark.parametrize("target", [float("nan"), float("inf"), -300e3, 0.0, "300k", None, True, [300e3]])
+def test_target_that_is_no_frequency_fails(target):
     with pytest.raises(MeasurementError):
-        Search(measure).trim(target)
+        Search(counted(plain())[0]).trim(target)
 
 
 def test_negative_q_does_not_stop_the_search():
-    measure, _ = model(q=-4.0)
-    result = Search(measure).trim(300e3)
+    result = Search(counted(plain(), q=-4.0)[0]).trim(300e3)
     assert result.response.q == -4.0
 
 
-@pytest.mark.parametrize("bad", [None, "240e3", Response(float("nan"), 4, 0), Response(3e5, float("inf"), 0), Response(5e9, 4, 0)])
+@pytest.mark.parametrize("bad", [None, "240e3", Response(float("nan"), 4, 0), Response(3e5, float("inf"), 0),
+                                 Response(5e9, 4, 0), Response("3e5", 4, 0)])
 def test_bad_measurement_stops_the_search(bad):
     with pytest.raises(MeasurementError):
         Search(lambda coarse, fine: bad).trim(300e3)
 
 
+def test_array_out_of_order_stops_the_search():
+    f0 = plain()
+    broken = lambda coarse, fine: f0(coarse, fine) * (1.3 if coarse == 13 else 1.0)
+    with pytest.raises(MeasurementError, match="array is out of order"):
+        Search(counted(broken)[0]).trim(100e3)
+
+
 def test_each_code_is_measured_once():
-    measure, calls = model()
+    measure, calls = counted(plain())
     search = Search(measure)
     search.trim(300e3)
+    search.trim(100e3)
     search.trim(300e3)
     assert len(calls) == len(set(calls))
+
+
+def bit_lowers_f0(coarse, fine):
+    """Setting bit 0 on code 4 lowers f0, which no current DAC can do."""
+    ratio = [1.0, 1.03, 1.055, 1.08, 1.10, 1.09, 1.14, 1.17][fine]
+    return 520e3 / 1.17 * 1.13 ** -coarse * ratio
+
+
+def test_broken_bit_order_once_seen_brackets_every_fine_code():
+    seen = 0
+    for target in np.geomspace(bit_lowers_f0(STATES - 1, 0), bit_lowers_f0(0, CODES - 1), 1000):
+        search = Search(counted(bit_lowers_f0)[0])
+        result = search.trim(target)
+        if not search.bit_order:
+            seen += 1
+            assert distance(result.response.f0, target) <= closest(bit_lowers_f0, target) * (1 + 1e-12)
+    assert seen > 100
+
+
+@pytest.mark.xfail(strict=True, reason="a fine bit that lowers f0 is seen only where the search measures both codes; "
+                                       "97 of 1000 targets on this model miss the closest code")
+def test_broken_bit_order_over_every_target():
+    for target in np.geomspace(bit_lowers_f0(STATES - 1, 0), bit_lowers_f0(0, CODES - 1), 1000):
+        result = Search(counted(bit_lowers_f0)[0]).trim(target)
+        assert distance(result.response.f0, target) <= closest(bit_lowers_f0, target) * (1 + 1e-12)
+
+
+def test_fine_over_step_known_answer():
+    search = Search(counted(plain(step=1.13, span=1.18))[0])
+    assert search.fine_over_step(5) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
+    assert search.fine_over_step(0) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)

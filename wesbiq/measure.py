@@ -19,6 +19,8 @@ class Response:
 
 def _clean(name, values, length=None):
     array = np.asarray(values)
+    if not (np.issubdtype(array.dtype, np.number) and not np.issubdtype(array.dtype, np.bool_)):
+        raise MeasurementError(f"{name} holds {array.dtype} values, not numbers")
     if array.ndim != 1 or array.size < 5:
         raise MeasurementError(f"{name} needs a one-dimensional record of at least 5 points, got shape {array.shape}")
     if length is not None and array.size != length:
@@ -39,37 +41,53 @@ def _crossing(x, y, level, start, step):
     raise MeasurementError("the -3 dB point lies outside the swept band")
 
 
-def bandpass(frequency, response):
+def bandpass(frequency, response, band=None, least_points=20, floor_db=-100.0, second_peak_db=20.0):
     """f0 at the peak of |H|, Q from the -3 dB width with the sign of the phase
     slope at f0 (a falling phase is a stable pole pair, so Q is positive), and
-    the gain at f0 in dB."""
+    the gain at f0 in dB.
+
+    band is the sweep that was asked for, which the record must cover to
+    within one of its own steps. The -3 dB width must hold least_points
+    points, the peak must stand above floor_db, and no second peak may rise
+    from the valley before it within second_peak_db of the first."""
     frequency = _clean("frequency", frequency)
     response = _clean("response", response, frequency.size)
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasurementError("the frequencies must be positive and rise")
+    x = np.log(frequency)
+    if band is not None:
+        step = np.max(np.diff(x)) + 1e-9
+        if x[0] > np.log(band[0]) + step or x[-1] < np.log(band[1]) - step:
+            raise MeasurementError(f"the record runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                                   f"short of the sweep from {band[0]:.4g} to {band[1]:.4g} Hz")
     magnitude = np.abs(response)
-    if not np.any(magnitude > 0):
-        raise MeasurementError("the response is zero everywhere")
+    decibels = 20 * np.log10(np.maximum(magnitude, 1e-300))
     peak = int(np.argmax(magnitude))
+    if decibels[peak] < floor_db:
+        raise MeasurementError(f"the output is dead: its peak is {decibels[peak]:.4g} dB, below {floor_db:g} dB")
     if peak in (0, frequency.size - 1):
         raise MeasurementError(f"the peak lies at the edge of the swept band ({frequency[peak]:.4g} Hz)")
+    _single_peak(frequency, decibels, peak, second_peak_db)
 
     # parabola through the three points at the peak, in log frequency and dB
-    x = np.log(frequency)
-    decibels = 20 * np.log10(np.maximum(magnitude, 1e-300))
     x0, x1, x2 = x[peak - 1:peak + 2]
     y0, y1, y2 = decibels[peak - 1:peak + 2]
     denominator = (x0 - x1) * (x0 - x2) * (x1 - x2)
     a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / denominator
     b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / denominator
+    c = y1 - a * x1 * x1 - b * x1
     vertex = -b / (2 * a) if a < 0 else x1
     vertex = min(max(vertex, x0), x2)
     f0 = float(np.exp(vertex))
-    gain_db = float(np.interp(vertex, x, decibels))
+    gain_db = float(max(a * vertex * vertex + b * vertex + c, y1))
 
     level = gain_db - 10 * np.log10(2)
     lower = _crossing(x, decibels, level, peak, -1)
     upper = _crossing(x, decibels, level, peak, +1)
+    inside = int(np.count_nonzero((x > lower) & (x < upper)))
+    if inside < least_points:
+        raise MeasurementError(f"the grid is too coarse for the Q: {inside} points inside the -3 dB width, "
+                               f"at least {least_points} needed")
     width = np.exp(upper) - np.exp(lower)
 
     phase = np.unwrap(np.angle(response))
@@ -80,38 +98,64 @@ def bandpass(frequency, response):
     return Response(f0, q, gain_db)
 
 
-def tone(time, signal, frequency, cycles):
-    """Complex amplitudes of the fundamental and its harmonics over the last
-    whole cycles of a uniformly resampled transient; index k is harmonic k."""
+def _single_peak(frequency, decibels, peak, within_db, rise_db=1.0):
+    """Walking away from the peak, |H| may never climb rise_db above the lowest
+    point passed while it is still within within_db of the peak."""
+    for step in (-1, +1):
+        lowest = decibels[peak]
+        index = peak + step
+        while 0 <= index < len(decibels):
+            lowest = min(lowest, decibels[index])
+            if decibels[index] - lowest >= rise_db and decibels[index] >= decibels[peak] - within_db:
+                raise MeasurementError(f"the response has a second peak at {frequency[index]:.4g} Hz, "
+                                       f"{decibels[peak] - decibels[index]:.3g} dB below the one at {frequency[peak]:.4g} Hz")
+            index += step
+
+
+def tone(time, signal, frequency, cycles, highest=10, per_period=4):
+    """Complex amplitudes of the fundamental and its harmonics up to highest
+    over the last whole cycles of a uniformly resampled transient; index k is
+    harmonic k. The record must hold per_period points in every period of the
+    highest harmonic."""
     time = _clean("time", time)
     signal = _clean("signal", signal, time.size)
-    if frequency <= 0 or cycles < 1:
-        raise MeasurementError("a tone needs a positive frequency and at least one cycle")
+    if not np.isfinite(frequency) or frequency <= 0 or cycles < 1 or highest < 1:
+        raise MeasurementError("a tone needs a positive frequency, at least one cycle and one harmonic")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("the time axis must not fall")
     start = time[-1] - cycles / frequency
     if start < time[0]:
         raise MeasurementError(f"the record holds fewer than {cycles} cycles")
-    points = 64 * cycles
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    longest = np.max(np.diff(time[first:]))
+    if longest * highest * frequency * per_period > 1 + 1e-9:
+        raise MeasurementError(f"harmonic {highest} is beyond the record: the record's longest step is {longest:.3g} s, "
+                               f"against {1 / (highest * frequency * per_period):.3g} s for {per_period} points a period")
+    points = max(64, 8 * highest) * cycles
     grid = start + np.arange(points) * (cycles / frequency) / points
     samples = np.interp(grid, time, signal)
     spectrum = np.fft.rfft(samples) / points * 2
-    return spectrum[::cycles][:11]
+    return spectrum[::cycles][:highest + 1]
 
 
-def thd_db(time, signal, frequency, cycles=10, harmonics=9):
-    """THD in dB from harmonics 2 to harmonics+1 over the fundamental."""
-    amplitudes = np.abs(tone(time, signal, frequency, cycles))
+def thd_db(time, signal, frequency, cycles=10, highest=10):
+    """THD in dB from harmonics 2 to highest over the fundamental."""
+    amplitudes = np.abs(tone(time, signal, frequency, cycles, highest))
     if amplitudes[1] <= 0:
         raise MeasurementError("the fundamental is zero")
-    distortion = np.sqrt(np.sum(amplitudes[2:harmonics + 2] ** 2))
+    distortion = np.sqrt(np.sum(amplitudes[2:] ** 2))
     return float(20 * np.log10(max(distortion, 1e-300) / amplitudes[1]))
+
+
+def amplitude_pp(time, signal, frequency, cycles=10):
+    """Peak-to-peak amplitude of the fundamental."""
+    return float(2 * abs(tone(time, signal, frequency, cycles, highest=1)[1]))
 
 
 def tone_gain_db(time, output, source, frequency, cycles=10):
     """Gain in dB of output over source at the fundamental."""
-    out = tone(time, output, frequency, cycles)[1]
-    into = tone(time, source, frequency, cycles)[1]
+    out = tone(time, output, frequency, cycles, highest=1)[1]
+    into = tone(time, source, frequency, cycles, highest=1)[1]
     if abs(into) <= 0:
         raise MeasurementError("the source tone is zero")
     return float(20 * np.log10(max(abs(out), 1e-300) / abs(into)))

@@ -1,8 +1,15 @@
 """One ngspice session around the whole macro, so that a trim search and the
 runs after it keep one mismatch sample."""
 
+import array
+import codecs
+import fcntl
+import os
+import platform
 import re
+import select
 import subprocess
+import termios
 from pathlib import Path
 
 import numpy as np
@@ -10,48 +17,185 @@ import numpy as np
 from . import measure
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"unknown (subckt|model)|could not find|unable to open|can't find|iteration limit reached", re.I)
+                   r"unknown (subckt|model)|could not find|unable to open|can't find|iteration limit reached|"
+                   r"no such command|command '\w+' skipped|check your input line|undefined parameter|"
+                   r"cannot compute substitute|formula\(\) error|y/n", re.I)
+CONTEXT = re.compile(r"netlist line no\.|line \d+", re.I)
 DONE = "@@wesbiq-done"
+
+# The session looks at a quiet ngspice once every poll period. What it sees
+# there decides a stall, so the period is no limit: a slow run is never cut.
+POLL_PERIOD = 0.05
+
+# system call numbers of read(2), which ngspice sits in while it waits for a line
+READ_CALL = {"x86_64": 0, "aarch64": 63, "riscv64": 63}
+
+
+def messages(output):
+    """The lines of an output that ngspice wrote of its own, without the
+    commands that it echoes and the deck's title that it repeats on every load."""
+    return [row.strip() for row in output.splitlines()
+            if not re.match(r"\s*(ngspice \d+ ->|source |circuit:|reset re-loads circuit)", row, re.I)]
 
 
 class SimulationError(RuntimeError):
-    """ngspice stopped, or printed an error, so its results are worthless."""
+    """ngspice stopped, refused a command, or waits for input that will never
+    come, so its results are worthless."""
 
 
 class Session:
-    """ngspice in pipe mode; every command's output goes to the log."""
+    """ngspice in pipe mode; every command's output goes to the log.
+
+    Each command is followed by an echo of a numbered marker and the name of
+    the current plot. ngspice answers a broken deck with a question ("Run
+    Spice anyway? y/n") that takes the marker line as its answer and then
+    waits. So whenever ngspice is quiet, the session looks at what it is
+    doing, and if it sits reading its input with nothing left to read and the
+    marker has not come, the session stops with the lines that ngspice gave."""
 
     def __init__(self, deck, folder, log):
+        self.deck = Path(deck).resolve()
         self.folder = Path(folder)
         self.log = open(log, "w")
         self.process = subprocess.Popen(["ngspice", "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, cwd=self.folder, bufsize=1)
+                                        stderr=subprocess.STDOUT, cwd=self.folder, bufsize=0)
+        self.decoder = codecs.getincrementaldecoder("utf-8")(errors="replace")
         self.files = 0
+        self.markers = 0
+        self.plot = None
+        self.plots = set()
+        self.failed = False
         try:
-            self.command(f"source {Path(deck).resolve()}")
+            self.watchable()
+            self.command(f"source {self.deck}")
         except SimulationError:
             self.close()
             raise
 
+    # watching ngspice
+
+    def proc(self, name):
+        try:
+            return Path(f"/proc/{self.process.pid}/{name}").read_text()
+        except OSError:
+            return None
+
+    def watchable(self):
+        if READ_CALL.get(platform.machine()) is None or self.proc("syscall") is None:
+            if self.proc("wchan") is None:
+                raise SimulationError("this machine shows neither the system call nor the wait channel of "
+                                      "ngspice, so a stalled session could not be told from a slow one")
+
+    def unread_input(self):
+        count = array.array("i", [0])
+        fcntl.ioctl(self.process.stdin.fileno(), termios.FIONREAD, count)
+        return count[0]
+
+    def stalled(self):
+        """Why ngspice will make no more output without new input, or None."""
+        status = self.proc("stat")
+        if status is not None and status.rsplit(")", 1)[-1].split()[0] in ("T", "t"):
+            return "ngspice is stopped"
+        if self.unread_input():
+            return None
+        call = READ_CALL.get(platform.machine())
+        syscall = self.proc("syscall")
+        if call is not None and syscall is not None:
+            fields = syscall.split()
+            waiting = len(fields) > 1 and fields[0] == str(call) and int(fields[1], 16) == 0
+        else:
+            channel = self.proc("wchan") or ""
+            waiting = "pipe_read" in channel or "pipe_wait" in channel
+        return "ngspice waits for input that will never come" if waiting else None
+
+    def read(self):
+        """The next output of ngspice and None, or no output and the reason
+        why there will be none."""
+        output = self.process.stdout.fileno()
+        while True:
+            if select.select([output], [], [], POLL_PERIOD)[0]:
+                data = os.read(output, 65536)
+                if not data:
+                    return "", f"ngspice ended (exit {self.process.wait()})"
+                return self.decoder.decode(data), None
+            reason = self.stalled()
+            # output written just before ngspice blocked is still in the pipe
+            if reason and not select.select([output], [], [], 0)[0]:
+                return "", reason
+
+    # commands
+
     def command(self, line):
         if self.process.poll() is not None:
             raise SimulationError(f"ngspice has stopped (exit {self.process.returncode})")
+        self.markers += 1
+        marker = re.compile(rf"^{DONE} {self.markers} (\S+)[ \t]*\r?$", re.M)
         self.log.write(f"\n>>> {line}\n")
-        self.process.stdin.write(f"{line}\necho {DONE}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            text = self.process.stdout.readline()
-            if not text:
-                raise SimulationError(f"ngspice ended during '{line}'")
-            if text.strip() == DONE:
-                break
-            lines.append(text)
-        output = "".join(lines)
-        self.log.write(output)
+        try:
+            self.process.stdin.write(f"{line}\necho {DONE} {self.markers} $curplot\n".encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice ended before '{line}'") from None
+
+        text = ""
+        while not (found := marker.search(text)):
+            chunk, reason = self.read()
+            text += chunk
+            if reason:
+                self.log.write(text)
+                self.log.flush()
+                self.failed = True
+                raise SimulationError(f"{reason}, during '{line}': {self.report(text)}")
+        output = text[:found.start()]
+        self.log.write(text)
         self.log.flush()
-        if bad := [row.strip() for row in lines if ERROR.search(row)]:
-            raise SimulationError(f"ngspice, during '{line}': {bad[0]}")
+        self.plot = found.group(1)
+        self.plots.add(self.plot)
+        if any(ERROR.search(row) for row in messages(output)):
+            self.failed = True
+            raise SimulationError(f"ngspice, during '{line}': {self.report(output)}")
+        return output
+
+    def report(self, output):
+        """The error lines of an output, with the lines that name a place in
+        the deck, and the deck's own line for each undefined parameter."""
+        rows = []
+        for row in messages(output):
+            if (ERROR.search(row) or CONTEXT.search(row)) and row not in rows:
+                rows.append(row)
+        for name in dict.fromkeys(re.findall(r"undefined parameter \[(\w+)\]", output, re.I)):
+            rows.extend(self.deck_lines(name))
+        return " / ".join(rows) if rows else "no message"
+
+    def deck_lines(self, name, files=50):
+        """Lines of the deck and the files it includes that use {name}."""
+        use = re.compile(rf"\{{[^}}]*\b{re.escape(name)}\b[^}}]*\}}", re.I)
+        found, queue, read = [], [self.deck], set()
+        while queue and len(read) < files:
+            path = queue.pop(0)
+            if path in read:
+                continue
+            read.add(path)
+            try:
+                lines = path.read_text(errors="replace").splitlines()
+            except OSError:
+                continue
+            for number, text in enumerate(lines, 1):
+                words = text.split()
+                if words and words[0].lower() == ".include" and len(words) > 1:
+                    queue.append((path.parent / words[1].strip("'\"")).resolve())
+                elif not text.lstrip().startswith("*") and use.search(text):
+                    found.append(f"deck line {path.name}:{number}: {text.strip()}")
+        return found
+
+    def analysis(self, line):
+        """Run an analysis, which must leave a new plot of its own kind current."""
+        before = set(self.plots)
+        output = self.command(line)
+        kind = line.split()[0].lower()
+        if self.plot in before or not self.plot.lower().startswith(kind):
+            self.failed = True
+            raise SimulationError(f"'{line}' made no new plot (the current plot is {self.plot})")
         return output
 
     def set(self, **parameters):
@@ -78,9 +222,13 @@ class Session:
         """Run a noise analysis and return its output density as frequency and
         V/sqrt(Hz) columns. Our integral of the whole record must agree with
         ngspice's own total within 2%, or the spectrum is taken as garbled."""
-        self.command(analysis)
+        before = set(self.plots)
+        self.analysis(analysis)
+        totals = self.plot
         total = self.table("onoise_total", least=1)
         self.command("setplot previous")
+        if self.plot in before or self.plot == totals or not self.plot.startswith("noise"):
+            raise SimulationError(f"the noise spectrum is not the plot before {totals} (found {self.plot})")
         data = self.table("onoise_spectrum")
         whole = measure.integrated_noise(data[:, 0], data[:, 1], data[0, 0], data[-1, 0])
         if abs(whole / total[0, 1] - 1) > 0.02:
@@ -89,16 +237,24 @@ class Session:
 
     def close(self):
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
+            if self.failed:
+                # ngspice may still sit in a question, which would take the quit as its answer
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write(b"quit\n")
+                except BrokenPipeError:
+                    pass
+            try:
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
             self.process.wait()
         self.log.close()
 
 
-def deck_text(header, netlist, root, title="wesbiq bench"):
-    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
-                      f".include {Path(root, 'cells/wesbiq.spice')}", f".include {Path(root, 'benches/include/fixture.sp')}",
-                      ".end", ""])
+def deck_text(title, *files):
+    return "\n".join([f"* {title}", *(f".include {path}" for path in files), ".end", ""])
 
 
 class Macro:
@@ -106,6 +262,7 @@ class Macro:
 
     def __init__(self, session, low=10e3, high=3e6, points=400):
         self.session = session
+        self.band = (low, high)
         self.sweep = f"ac dec {points} {low:g} {high:g}"
         self.runs = 0
 
@@ -115,12 +272,12 @@ class Macro:
 
     def response(self, coarse, fine):
         self.codes(coarse, fine)
-        self.session.command(self.sweep)
+        self.session.analysis(self.sweep)
         self.runs += 1
         data = self.session.table("v(vout)")
         if data.shape[1] != 3:
             raise measure.MeasurementError(f"the AC record has {data.shape[1]} columns, not frequency, real and imaginary")
-        return measure.bandpass(data[:, 0], data[:, 1] + 1j * data[:, 2])
+        return measure.bandpass(data[:, 0], data[:, 1] + 1j * data[:, 2], band=self.band)
 
     def noise(self, coarse, fine, low, high):
         self.codes(coarse, fine)
@@ -128,13 +285,18 @@ class Macro:
         data = self.session.noise(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
         return measure.integrated_noise(data[:, 0], data[:, 1], low, high)
 
-    def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6):
+    def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6,
+                  nodes=("vout", "vin", "signal")):
+        """Time and value columns of each node, with a tone of the given peak
+        amplitude at the source."""
         self.session.set(amp=amplitude, ftone=frequency, tcode=switch_at)
         self.codes(coarse, fine, start)
         stop = cycles / frequency
-        self.session.command(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
-        output = self.session.table("v(vout)")
-        source = self.session.table("v(signal)")
-        if output.shape[1] != 2 or source.shape[1] != 2:
-            raise measure.MeasurementError("a transient record needs time and one value")
-        return output[:, 0], output[:, 1], source[:, 0], source[:, 1]
+        self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
+        records = {}
+        for node in nodes:
+            data = self.session.table(f"v({node})")
+            if data.shape[1] != 2:
+                raise measure.MeasurementError(f"the transient record of {node} needs time and one value")
+            records[node] = (data[:, 0], data[:, 1])
+        return records

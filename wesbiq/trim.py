@@ -1,13 +1,19 @@
-"""The tester's trim search: coarse state by bisection at fine code 0, then
-the fine code by bisection, keeping the closest of the neighbours."""
+"""The tester's trim search: the coarse state by bisection at fine code 0, then
+the closest code of all, measured only where the order of the codes leaves a
+doubt."""
 
 import math
+import numbers
 from dataclasses import dataclass, field
 
 from .measure import MeasurementError, Response
 
 STATES = 20
 CODES = 8
+
+# log f0 of one coarse state and of the whole fine range, as designed
+NOMINAL_STEP = math.log(1.13)
+NOMINAL_SPAN = math.log(1.18)
 
 
 @dataclass
@@ -22,13 +28,34 @@ class Trim:
         return 100 * (self.response.f0 / self.target - 1)
 
 
+def check_target(target):
+    if isinstance(target, bool) or not isinstance(target, numbers.Real):
+        raise MeasurementError(f"the target {target!r} is not a frequency")
+    if not math.isfinite(target) or target <= 0:
+        raise MeasurementError(f"the target {target!r} is not a positive, finite frequency")
+    return float(target)
+
+
+def subset(inner, outer):
+    return inner & ~outer == 0
+
+
 @dataclass
 class Search:
-    """Runs measure(coarse, fine) -> Response at most once for each code."""
+    """Runs measure(coarse, fine) -> Response at most once for each code.
+
+    f0 must fall as the state rises at every fine code, or the search stops.
+    Setting a fine bit is taken to raise f0 (or leave it), because each bit
+    adds current to every tail, so a code whose bits are a subset of another's
+    lies below it. The step from one code to the next may still fall, as from
+    3 to 4 when the upper weight falls short of the two below. Once a measured
+    pair breaks the bit order, the search stops relying on it and brackets
+    the target at every fine code on its own."""
 
     measure: object
     band: tuple = (1e3, 1e8)
     seen: dict = field(default_factory=dict)
+    bit_order: bool = field(default=True, init=False)
 
     def __call__(self, coarse, fine):
         key = (coarse, fine)
@@ -38,15 +65,28 @@ class Search:
             response = self.measure(coarse, fine)
             if not isinstance(response, Response):
                 raise MeasurementError(f"code {key} gave {response!r}, not a response")
-            if not (math.isfinite(response.f0) and math.isfinite(response.q) and math.isfinite(response.gain_db)):
-                raise MeasurementError(f"code {key} gave a value that is not finite: {response}")
+            if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in (response.f0, response.q, response.gain_db)):
+                raise MeasurementError(f"code {key} gave a value that is not a finite number: {response}")
             if not self.band[0] <= response.f0 <= self.band[1]:
                 raise MeasurementError(f"code {key} gave f0 = {response.f0:.4g} Hz, outside {self.band[0]:g} to {self.band[1]:g} Hz")
             self.seen[key] = response
+            self.check_order(key)
         return self.seen[key]
 
     def f0(self, coarse, fine):
         return self(coarse, fine).f0
+
+    def check_order(self, new):
+        for other in self.seen:
+            for low, high in ((new, other), (other, new)):
+                if low == high or low[0] < high[0] or not subset(low[1], high[1]):
+                    continue
+                if self.seen[low].f0 <= self.seen[high].f0:
+                    continue
+                if low[1] == high[1]:
+                    raise MeasurementError(f"f0 rises from state {high[0]} to state {low[0]} at fine code {low[1]} "
+                                           f"({self.seen[high].f0:.5g} to {self.seen[low].f0:.5g} Hz), so the array is out of order")
+                self.bit_order = False
 
     def coarse(self, target):
         """The state M with f0(M, 0) <= target < f0(M - 1, 0); f0 falls with M."""
@@ -61,31 +101,56 @@ class Search:
             raise MeasurementError(f"{target:g} Hz lies below the trim range (state {low}, code 0 gives {self.f0(low, 0):.4g} Hz)")
         return low
 
-    def fine(self, state, target):
-        """The highest code whose f0 does not exceed target; f0 rises with the code."""
-        low, high = 0, CODES - 1
-        while low < high:
-            middle = (low + high + 1) // 2
-            if self.f0(state, middle) <= target:
-                low = middle
-            else:
-                high = middle - 1
-        return low
+    def settled(self, code, target):
+        """True when a measured code is at least as close to target as this one
+        must be, by the order of states and fine bits."""
+        state, fine = code
+        for (other_state, other_fine), response in self.seen.items():
+            same_column = other_fine == fine
+            if response.f0 <= target:
+                if state >= other_state and (same_column or self.bit_order and subset(fine, other_fine)):
+                    return True
+            elif state <= other_state and (same_column or self.bit_order and subset(other_fine, fine)):
+                return True
+        return False
+
+    def guesses(self):
+        """log f0 of every code from the measured ones, taking f0 as a
+        function of the state times one of the fine code. They only order the
+        measurements, so a poor guess costs runs and never the result."""
+        column = {state: math.log(response.f0) for (state, fine), response in self.seen.items() if fine == 0}
+        offsets = {}
+        for (state, fine), response in self.seen.items():
+            if state in column:
+                offsets.setdefault(fine, []).append(math.log(response.f0) - column[state])
+        guesses = {}
+        for state in range(STATES):
+            near = sorted(column, key=lambda measured: (abs(measured - state), measured))[:2]
+            slope = (column[near[1]] - column[near[0]]) / (near[1] - near[0]) if len(near) == 2 else -NOMINAL_STEP
+            base = column[near[0]] + slope * (state - near[0])
+            for fine in range(CODES):
+                offset = sum(offsets[fine]) / len(offsets[fine]) if fine in offsets else NOMINAL_SPAN * fine / (CODES - 1)
+                guesses[state, fine] = base + offset
+        return guesses
 
     def trim(self, target):
-        if target <= 0:
-            raise ValueError("the target frequency must be positive")
-        state = self.coarse(target)
-        code = self.fine(state, target)
-        if state == 0 and code == CODES - 1 and self.f0(0, CODES - 1) < target:
-            raise MeasurementError(f"{target:g} Hz lies above the trim range ({self.f0(0, CODES - 1):.4g} Hz at state 0, code 7)")
-        candidates = [(state, code)]
-        if code + 1 < CODES:
-            candidates.append((state, code + 1))
-        if state > 0:
-            candidates.append((state - 1, 0))
-        best = min(candidates, key=lambda key: (abs(math.log(self.f0(*key) / target)), key))
-        return Trim(best[0], best[1], self(*best), target)
+        """The closest code of all to target, in log f0."""
+        target = check_target(target)
+        self.coarse(target)
+
+        # measure the undecided code that looks closest until none is left
+        while True:
+            open_codes = [(state, fine) for state in range(STATES) for fine in range(CODES)
+                          if (state, fine) not in self.seen and not self.settled((state, fine), target)]
+            if not open_codes:
+                break
+            guesses = self.guesses()
+            self(*min(open_codes, key=lambda code: (abs(guesses[code] - math.log(target)), code)))
+
+        best = min(self.seen, key=lambda code: (abs(math.log(self.seen[code].f0 / target)), code))
+        if all(response.f0 < target for response in self.seen.values()):
+            raise MeasurementError(f"{target:g} Hz lies above the trim range ({self.seen[best].f0:.4g} Hz at state {best[0]}, code {best[1]})")
+        return Trim(best[0], best[1], self.seen[best], target)
 
     def fine_over_step(self, state):
         """Fine range at a state over its coarse step, both as ratios of f0 in log."""

@@ -1,19 +1,61 @@
 # Macro benches and the trim search
 
-Failures met while bringing up the command benches of the whole macro, with their cause and fix.
+The trimmed benches (trim, noise, thd and function) run the tester's search first, in the same ngspice session as the figure they print, so a mismatch sample holds through the search and the run after it.
 
-## Noise plot not found
+## Search
 
-The noise bench stopped with "no such plot named noise1" at tt (`signoff sim ... noise --corner tt`). ngspice numbers its plots across the whole session, and a search runs a dozen AC analyses before the noise run, so the spectrum plot is not always `noise1`. The bench now reads `onoise_total` from the plot that the noise analysis leaves current and then steps back with `setplot previous` to the spectrum. As a check on that step, our integral of the whole spectrum must agree with ngspice's own total within 2%, or the bench stops.
+The coarse pass bisects the state at fine code 0 and finds the state M with f0(M, 0) ≤ target < f0(M − 1, 0). The search then keeps the closest code of all, in log f0. It measures the codes that are still open, the one whose estimate lies nearest the target first, until none is left. A code is settled once a measured code lies between it and the target by the two orders that the macro must keep: at every fine code f0 falls as the state rises, and a code whose fine bits are a subset of another's gives no higher f0, because each bit adds current to every tail. The step from one code to the next may still fall (from code 3 to code 4 when the upper weight falls short of the two below), and nothing relies on it. A measured pair that breaks the state order stops the search. One that breaks the bit order leaves the state order alone, so from then on every fine code gets its own bracket.
 
-## Log sweep short of its band
+Over 3,000 targets on each of three test models (even steps, a step that falls from code 3 to 4 with overlapping ranges, and the same with ratio errors between states), every trim gets the closest code of all, with 9.7 to 9.8 measurements on average and 14 at most. A fine bit that lowers f0 is seen only where the search measures both codes, and 97 of 1,000 targets on such a model miss the closest code. The tests keep that case as an expected failure.
+
+Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.bench trim --targets 150k 220k`. The bench prints the same figures under a label made from the target, for example `f0_150k_err_pct`, or `f0_167p74k_err_pct` for 167.74 kHz. The specified targets keep their labels `100k` and `300k`.
+
+## Tests
+
+The session's code map and reading are tested through `tests/cases/rlc_macro.sp`, an RLC stand-in for the macro placed in the benches' own fixture. Its coarse pins add 140 pF a state to 330 pF and its fine pins add 1/16, 1/8 and 1/4 of 1/mH to 1/(1 mH), so every bit moves f0 and Q by a known amount and a record read as its conjugate gives a negative Q. The trim, thd, noise and function benches also run on it whole. Its noise is checked against the 3.6 kΩ drive resistor, the fixture's 10 kΩ source and the 50 Ω of vref, integrated over the tank's response.
+
+## Failures met
+
+### Search missed closer codes
+
+The fine pass bisected the code and compared only its two neighbours and state M − 1 at code 0. On the search's own test model 542 of 3,000 targets missed the closest code, for example 167.74 kHz, which took state 8, code 1 at +1.19% where state 9, code 6 gives +0.79%. With a step that falls from code 3 to 4, the bisection could also land beside the bracketing pair (786 of 3,000 targets on that test model). The search now follows the rule above. At tt the 300 kHz trim lands on state 4, code 5 at −0.003%, where the old search kept state 3, code 0 at −0.37%, and the bench takes 21 AC runs where it took 17 (trim bench, tt, no mismatch samples).
+
+### Session hung on a question
+
+A deck that names an undefined parameter makes ngspice ask "Run Spice anyway? y/n". The question takes the session's end marker as its answer, and ngspice then waits for more input, so the read never returned. Whenever ngspice is quiet, the session now reads its system call (`/proc/PID/syscall`, or the wait channel where that is missing). If ngspice sits reading its stdin with nothing left in the pipe and the marker has not come, it waits for input that will never come, and the session stops with ngspice's lines and the deck line that uses the parameter (`tests/cases/undefined_parameter.sp`). The poll period only paces the looks, so a slow run is never cut short.
+
+### Refused commands passed
+
+"acc: no such command available" and "Check your input line" (an analysis that ngspice runs with its default parameters in place of the ones asked for) were not among the error lines. A refused analysis also left the previous plot current, to be measured again. Both lines are errors now, every command's end marker carries the name of the current plot, and each analysis must make a new plot of its own kind.
+
+### ngspice's switches stay off in AC
+
+The first RLC stand-in switched its capacitors and inductors with voltage-controlled switches. In an AC analysis they kept their off state whatever the pins held, so every code gave the same f0. The stand-in now scales the current of one replica capacitor and one replica inductor by the pins' code through behavioural sources.
+
+### Measurements accepted bad records
+
+Two peaks (100 and 300 kHz at a 0.9 ratio gave f0 = 99.05 kHz and Q = 4.08), a record that stops inside the sweep, a grid too coarse for the Q, a dead output (−5974 dB), a NaN or non-numeric trim target, and a harmonic that the record cannot hold all gave numbers. Each now stops the measurement with its own error. The −3 dB width must hold 20 points, where the benches' 400 points a decade give 36 at Q = 4.8, and the record must cover the sweep to within one of its steps. The gain at f0 is now the vertex of the parabola through the three points at the peak rather than a straight line between two of them, which moved q_100k at tt from 3.904 to 3.906 (trim bench, tt).
+
+### THD drive not checked
+
+The THD bench drove 50 mV peak at the source and never looked at vin. It now prints the swing at vin as `vin_mvpp` (99.97 mVpp at tt, thd bench) and stops if that is more than 2% from 100 mVpp. THD is summed over harmonics 2 to 10 (−54.9 dB at tt, thd bench).
+
+### Noise plot not found
+
+The noise bench stopped with "no such plot named noise1" at tt (noise bench, tt). ngspice numbers its plots across the whole session, and a search runs a dozen AC analyses before the noise run, so the spectrum plot is not always `noise1`. The bench now reads `onoise_total` from the plot that the noise analysis leaves current and then steps back with `setplot previous` to the spectrum, which must be a noise plot made by the same analysis. As a check on that step, our integral of the whole spectrum must agree with ngspice's own total within 2%, or the bench stops.
+
+### Log sweep short of its band
 
 The first noise run asked for 10 kHz to 3 MHz and got a record that stopped just short of 3 MHz, so the integration refused the band. The sweep now runs 5% past both ends of the band and the integral is taken over the band itself.
 
-## Recovered singular matrix
+### Recovered singular matrix
 
-A mismatch sample at ff_hot (`signoff sim ... trim --corner ff_hot`, sample 6) stopped the search on "Warning: singular matrix: check node xdut.xfollower.comp". With the follower off, its internal nodes hang on off devices only, and ngspice warns before it recovers by gmin stepping. The session treated every such line as an error. It now stops on the messages that mean an analysis was lost (an error line, "simulation(s) aborted", "iteration limit reached", a time step too small) and logs the rest.
+A mismatch sample at ff_hot (trim bench, ff_hot, sample 6) stopped the search on "Warning: singular matrix: check node xdut.xfollower.comp". With the follower off, its internal nodes hang on off devices only, and ngspice warns before it recovers by gmin stepping. The session treated every such line as an error. It now stops on the messages that mean an analysis was lost (an error line, "simulation(s) aborted", "iteration limit reached", a time step too small) and logs the rest.
 
-## Ports joined by a wire in the logic
+### Ports joined by a wire in the logic
 
 The first synthesis joined `tg_on` to `atb_in_en` and `fol_on` to `atb_out_en` by plain wires, which a SPICE subcircuit cannot express. `insbuf` now puts a kit buffer between such ports, so every enable is driven by a cell.
+
+## What was run
+
+For the search, session and measurement changes, the trim bench and the thd bench each ran once at tt without mismatch samples. The noise and function benches, the other corners and the mismatch samples were not rerun on the macro. They ran on the RLC stand-in only.
