@@ -1,17 +1,14 @@
 import itertools
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from rlc_stand_in import DRIVE_OHMS, values
 from wesbiq import bench, measure
 from wesbiq.measure import Response
-from wesbiq.session import Macro, Session, deck_text
 from wesbiq.trim import CODES, STATES, Search
 
-ROOT = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases"
 BOLTZMANN = 1.380649e-23
 SPECIFIED = dict(bench.TARGETS)
 
@@ -88,60 +85,49 @@ def test_thd_bench_refuses_a_wrong_swing_at_vin(vin_gain):
         bench.run_thd(ToneMacro(vin_gain), search_with_spans(range(0), range(0)))
 
 
-# The benches on the RLC stand-in for the macro (see test_session)
-
-def stand_in_f0(coarse, fine):
-    capacitance = 330e-12 + 140e-12 * coarse + 1e-12
-    inductance = 1 / (1 / 1e-3 + sum((fine >> bit & 1) / henry for bit, henry in enumerate([16e-3, 8e-3, 4e-3])))
-    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)), capacitance, inductance
-
+# the benches on the RLC stand-in for the macro (tests/rlc_stand_in.py)
 
 @pytest.fixture
-def stand_in(tmp_path):
-    deck = tmp_path / "stand_in.sp"
-    deck.write_text(deck_text("rlc stand-in for the macro", CASES / "rlc_macro.sp", ROOT / "benches/include/fixture.sp"))
-    session = Session(deck, tmp_path, tmp_path / "ngspice.log")
-    macro = Macro(session)
-    yield macro, Search(macro.response)
-    session.close()
+def stand_in_bench(stand_in):
+    return stand_in, Search(stand_in.response)
 
 
-def test_trim_bench_on_the_stand_in(capsys, stand_in):
-    macro, search = stand_in
+def test_trim_bench_on_the_stand_in(capsys, stand_in_bench):
+    _, search = stand_in_bench
     bench.run_trim(search, SPECIFIED)
     figures = printed(capsys)
     for label, target in SPECIFIED.items():
-        best = min(itertools.product(range(STATES), range(CODES)), key=lambda code: abs(math.log(stand_in_f0(*code)[0] / target)))
+        best = min(itertools.product(range(STATES), range(CODES)), key=lambda code: abs(math.log(values(*code)[0] / target)))
         assert (figures[f"coarse_{label}"], figures[f"fine_{label}"]) == best
-        assert figures[f"f0_{label}_khz"] == pytest.approx(stand_in_f0(*best)[0] / 1e3, rel=1e-4)
+        assert figures[f"f0_{label}_khz"] == pytest.approx(values(*best)[0] / 1e3, rel=1e-4)
         assert figures[f"q_{label}"] > 0 and abs(figures[f"gain_{label}_db"]) < 0.01
-    assert figures["f0_top_khz"] == pytest.approx(stand_in_f0(0, CODES - 1)[0] / 1e3, rel=1e-4)
-    assert figures["f0_bottom_khz"] == pytest.approx(stand_in_f0(STATES - 1, 0)[0] / 1e3, rel=1e-4)
+    assert figures["f0_top_khz"] == pytest.approx(values(0, CODES - 1)[0] / 1e3, rel=1e-4)
+    assert figures["f0_bottom_khz"] == pytest.approx(values(STATES - 1, 0)[0] / 1e3, rel=1e-4)
 
 
-def test_thd_bench_on_the_stand_in(capsys, stand_in):
-    bench.run_thd(*stand_in)
+def test_thd_bench_on_the_stand_in(capsys, stand_in_bench):
+    bench.run_thd(*stand_in_bench)
     figures = printed(capsys)
     assert figures["vin_mvpp"] == pytest.approx(100.0, rel=2e-3)
     assert figures["thd_db"] < -60
 
 
-def test_function_bench_on_the_stand_in(capsys, stand_in):
-    bench.run_function(*stand_in)
+def test_function_bench_on_the_stand_in(capsys, stand_in_bench):
+    bench.run_function(*stand_in_bench)
     assert printed(capsys)["gain_f0_db"] == pytest.approx(0.0, abs=0.05)
 
 
-def test_noise_bench_on_the_stand_in(capsys, stand_in):
-    bench.run_noise(*stand_in)
+def test_noise_bench_on_the_stand_in(capsys, stand_in_bench):
+    bench.run_noise(*stand_in_bench)
     figures = printed(capsys)
 
     # the 3.6 kOhm drive resistor and the fixture's 10 kOhm source through the
     # bandpass, and the 50 Ohm of vref, which the tank follows, through its complement
-    _, capacitance, inductance = stand_in_f0(int(figures["coarse_300k"]), int(figures["fine_300k"]))
+    _, _, capacitance, inductance = values(int(figures["coarse_300k"]), int(figures["fine_300k"]))
     frequency = np.geomspace(10e3, 3e6, 20001)
     s = 2j * np.pi * frequency
     tank = 1 / (s * capacitance + 1 / (s * inductance))
-    bandpass = tank / (3.6e3 + tank)
-    density = 4 * BOLTZMANN * 300.15 * ((3.6e3 + 10e3) * np.abs(bandpass) ** 2 + 50 * np.abs(1 - bandpass) ** 2)
+    bandpass = tank / (DRIVE_OHMS + tank)
+    density = 4 * BOLTZMANN * 300.15 * ((DRIVE_OHMS + 10e3) * np.abs(bandpass) ** 2 + 50 * np.abs(1 - bandpass) ** 2)
     expected = math.sqrt(np.trapezoid(density, frequency))
     assert figures["vn_uvrms"] == pytest.approx(expected * 1e6, rel=0.01)

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from wesbiq import measure, session
-from wesbiq.session import Macro, Session, SimulationError, deck_text
+from rlc_stand_in import values
+from wesbiq.session import Session, SimulationError
 
-ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 BOLTZMANN = 1.380649e-23
 
@@ -108,23 +108,7 @@ def test_noise_spectrum_that_disagrees_with_the_total_fails(rlc, monkeypatch):
         rlc.noise("noise v(vout) vsignal dec 100 100 10g")
 
 
-# The RLC stand-in for the macro, in the benches' own fixture: its coarse pins
-# add 140 pF a state to 330 pF, its fine pins 1/16, 1/8 and 1/4 of 1/mH.
-
-def stand_in_f0_and_q(coarse, fine):
-    capacitance = 330e-12 + 140e-12 * coarse + 1e-12
-    inductance = 1 / (1 / 1e-3 + sum((fine >> bit & 1) / henry for bit, henry in enumerate([16e-3, 8e-3, 4e-3])))
-    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)), 3.6e3 * math.sqrt(capacitance / inductance)
-
-
-@pytest.fixture
-def stand_in(tmp_path):
-    deck = tmp_path / "stand_in.sp"
-    deck.write_text(deck_text("rlc stand-in for the macro", CASES / "rlc_macro.sp", ROOT / "benches/include/fixture.sp"))
-    bench = Session(deck, tmp_path, tmp_path / "ngspice.log")
-    yield Macro(bench)
-    bench.close()
-
+# the RLC stand-in for the macro (tests/rlc_stand_in.py)
 
 CODES_THAT_SHOW_EACH_BIT = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (0, 1), (0, 2), (0, 4),
                             (19, 7), (6, 3), (13, 5), (3, 6)]
@@ -132,7 +116,7 @@ CODES_THAT_SHOW_EACH_BIT = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (0,
 
 @pytest.mark.parametrize("coarse, fine", CODES_THAT_SHOW_EACH_BIT)
 def test_code_map_and_reading_through_the_pins(stand_in, coarse, fine):
-    f0, q = stand_in_f0_and_q(coarse, fine)
+    f0, q = values(coarse, fine)[:2]
     result = stand_in.response(coarse, fine)
     assert result.f0 == pytest.approx(f0, rel=1e-4)
     assert result.q == pytest.approx(q, rel=1e-3)
@@ -140,12 +124,12 @@ def test_code_map_and_reading_through_the_pins(stand_in, coarse, fine):
 
 
 def test_stand_in_codes_are_all_different():
-    values = [stand_in_f0_and_q(*code)[0] for code in CODES_THAT_SHOW_EACH_BIT]
-    assert min(np.diff(sorted(values)) / sorted(values)[1:]) > 0.01
+    f0 = sorted(values(*code)[0] for code in CODES_THAT_SHOW_EACH_BIT)
+    assert min(np.diff(f0) / f0[1:]) > 0.01
 
 
 def test_transient_steps_the_code_through_the_pins(stand_in):
-    f0, _ = stand_in_f0_and_q(6, 3)
+    f0 = values(6, 3)[0]
     records = stand_in.transient(6, 3, 0.05, f0, 40, start=(0, 0))
     time, output = records["vout"]
     source = np.interp(time, *records["signal"])
