@@ -10,7 +10,7 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LEAVES := ota_integrator ota_quarter cap_array bias_dac tgate follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wesbiq_ctrl.spice
 
-.PHONY: all netlist logic test signoff trim blocks crossings mismatch clean
+.PHONY: all netlist logic test signoff trim blocks crossings mismatch between clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -84,6 +84,11 @@ mismatch: all
 	$(call sweep_run,sweeps/mismatch.toml,slow_fast,trim,ss_hot$(comma)ff_hot,--samples 10,mismatch)
 	$(call sweep_run,sweeps/mismatch.toml,thd,thd,ff_hot,--samples 10,mismatch)
 	$(call record,mismatch,Mismatch beyond the sign-off run)
+
+between: all
+	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/between $(SWEEPS)/between.*
+	$(call sweep_run,sweeps/between.toml,all,between,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot$(comma)ff_cold,--samples 0,between)
+	$(call record,between,Trims between the two specified targets)
 
 comma := ,
 
