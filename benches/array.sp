@@ -1,4 +1,4 @@
-Wesbiq cap_array bench: capacitance per state, switch Ron*C and node leakage
+Wesbiq cap_array bench: capacitance per state, span, off shares, switch Ron*C and node leakage
 .include ../build/netlist/cap_array.spice
 
 .param vdd=1.2
@@ -57,6 +57,7 @@ xdut top sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 
 .control
 set noaskquit
 save vtop#branch vsupply#branch
+save v(xdut.plate1) v(xdut.plate2) v(xdut.plate3) v(xdut.plate4) v(xdut.plate5) v(xdut.plate6) v(xdut.plate7) v(xdut.plate8) v(xdut.plate9) v(xdut.plate10) v(xdut.plate11) v(xdut.plate12) v(xdut.plate13) v(xdut.plate14) v(xdut.plate15) v(xdut.plate16) v(xdut.plate17) v(xdut.plate18) v(xdut.plate19)
 
 * Per state: C and G at 100 and 300 kHz, and the admittance at 3 MHz. The
 * step in admittance between neighbouring states is one increment with its
@@ -77,6 +78,7 @@ let c300 = 0
 let yr = 0
 let yi = 0
 let c_previous = 0
+let c_first = 0
 let yr_previous = 0
 let yi_previous = 0
 let state = 0
@@ -90,6 +92,17 @@ while state < 20
   let g100 = real(y[0])
   let g300 = real(y[2])
   let c300 = imag(y[2])/w300
+
+  * An off increment's floating plate follows top less its share to ground,
+  * so with 1 V on top its share is 1 - Re v(plate) in state 0.
+  if state = 0
+    let c_first = c300
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+      let share = 1 - real(v(xdut.plate$k)[2])
+      echo "off_share_inc$k = $&share"
+    end
+  end
+
   ac lin 1 3meg 3meg
   let yrc = -i(vtop)
   let yr = real(yrc)
@@ -97,6 +110,7 @@ while state < 20
 
   let c_pf = c300*1e12
   echo "c_pf_s$&state = $&c_pf"
+
   if state > 0
     let ratio = c300/c_previous
     if ratio < step_min
@@ -137,6 +151,8 @@ if done < 20
   echo "array bench stopped early"
   quit 1
 end
+let span = c_previous/c_first
+echo "span = $&span"
 let rc_ns_max = rc_max*1e9
 let g_leak_us_100k = leak_100k*1e6
 let g_leak_us_300k = leak_300k*1e6

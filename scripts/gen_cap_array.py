@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Write cells/cap_array.sch and cells/cap_array.sym, and print the unit counts."""
+"""Write the cap_array schematic, symbol and layout plan, and print the unit counts."""
 
 import math
+import random
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,16 +10,14 @@ SCRIPT = "scripts/gen_cap_array.py"
 
 STATES = 20
 RATIO = 1.13
-TOTAL_UNITS = 468
+SPAN_TARGET = 10.2
 
-# unit cmim, 18 um x 18 um
+# unit cmim, 18 um x 18 um, in a grid of whole units with a ring of dummies
 UNIT_SIDE_UM = 18.0
-UNIT_PF = (UNIT_SIDE_UM**2 * 1.5e-3 + 4 * UNIT_SIDE_UM * 40e-6)
-
-# An off increment still hangs its bottom plate, switch junction and wiring on
-# top through the floating capacitor, about this share of its own value (array
-# bench, tt). The counts are solved with it so that the low steps stay at 1.13.
-OFF_SHARE = 0.0074
+UNIT_PF = UNIT_SIDE_UM**2 * 1.5e-3 + 4 * UNIT_SIDE_UM * 40e-6
+ROWS = 18
+COLUMNS = 26
+TOTAL_UNITS = ROWS * COLUMNS
 
 # switches: width per unit cap of each NMOS in the series pair
 SWITCH_W_PER_UNIT_UM = 1.0
@@ -27,48 +26,301 @@ FINGER_MAX_UM = 4.0
 LIFT_W_UM = 1.0
 LIFT_L_UM = 0.13
 
-# estimated bottom-plate load: metal5 over field plus the switch route
-PLATE_FF_PER_UNIT = 2.5
-PLATE_ROUTE_FF = 10.0
-TOP_ROUTE_FF = 30.0
+# Extracted array at ff_hot (array bench on the layout drawn from these
+# counts). An off increment hangs its plate, switch junctions and drop wiring
+# on top through its own capacitor; the bench prints that share for each
+# increment. The wiring does not follow the bcs cap corner, so the counts are
+# solved here, where the span is smallest.
+EXTRACTED = {
+    "counts": [42, 6, 7, 8, 9, 10, 11, 13, 14, 16, 18, 20, 23, 26, 29, 32, 36, 43, 49, 56],
+    "c_s0_pf": 21.0527,
+    "c_s19_pf": 207.61,
+    "off_share": [
+        0.0187965, 0.0122231, 0.020758, 0.0112116, 0.0109972, 0.0126815, 0.0110606, 0.0109702, 0.00993687, 0.00999677,
+        0.0112472, 0.0106065, 0.013848, 0.0106205, 0.0101461, 0.0097973, 0.0100155, 0.00959255, 0.0101042,
+    ],
+}
+
+SEARCH_SEED = 7
+SEARCH_TRIES = 20000
 
 
-def effective(units):
-    return units + OFF_SHARE * (TOTAL_UNITS - units)
+def corner_model():
+    """Unit value, fixed top capacitance and off share for a given count, at ff_hot.
 
-
-def unit_counts():
-    """Cumulative unit totals per state, chosen to keep every step closest to RATIO.
-
-    Rounding each state on its own leaves the low steps (6 to 8 units over
-    about 45) off by up to 1%, so we search the totals within two units of
-    the ideal curve for the smallest worst step error.
+    The off capacitance of an increment is fitted as a + b * units over the
+    extracted increments, since the placement moves each one's neighbours.
     """
-    scale = TOTAL_UNITS / RATIO ** (STATES - 1)
-    ideal = [(scale * RATIO**m - OFF_SHARE * TOTAL_UNITS) / (1 - OFF_SHARE) for m in range(STATES)]
-    candidates = [range(math.floor(x) - 1, math.ceil(x) + 2) for x in ideal]
-    candidates[-1] = [TOTAL_UNITS]
+    counts = EXTRACTED["counts"]
+    shares = EXTRACTED["off_share"]
+    # c_s19 = fixed + unit * total, c_s0 = fixed + unit * (c0 + sum(share * n))
+    off_units = counts[0] + sum(s * n for s, n in zip(shares, counts[1:]))
+    unit = (EXTRACTED["c_s19_pf"] - EXTRACTED["c_s0_pf"]) / (sum(counts) - off_units)
+    fixed = EXTRACTED["c_s19_pf"] - unit * sum(counts)
+    units = counts[1:]
+    off_pf = [s * n * unit for s, n in zip(shares, units)]
+    mean_n = sum(units) / len(units)
+    mean_c = sum(off_pf) / len(off_pf)
+    slope = sum((n - mean_n) * (c - mean_c) for n, c in zip(units, off_pf)) / sum((n - mean_n) ** 2 for n in units)
+    offset = mean_c - slope * mean_n
+    return unit, fixed, lambda n: (offset + slope * n) / (unit * n), (offset, slope)
 
-    best = [{units: (0.0, None) for units in candidates[0]}]
-    for state in range(1, STATES):
-        layer = {}
-        for units in candidates[state]:
-            for previous, (error, _) in best[-1].items():
-                if units <= previous:
-                    continue
-                step = effective(units) / effective(previous)
-                worst = max(error, abs(math.log(step / RATIO)))
-                if units not in layer or worst < layer[units][0]:
-                    layer[units] = (worst, previous)
-        best.append(layer)
 
-    totals = [TOTAL_UNITS]
-    for state in range(STATES - 1, 0, -1):
-        totals.append(best[state][totals[-1]][1])
-    totals.reverse()
-    increments = [totals[k] - totals[k - 1] for k in range(1, STATES)]
-    return totals, increments
+def state_capacitance(c0, increments, unit, fixed, shares):
+    values = []
+    for state in range(STATES):
+        on = c0 + sum(increments[:state])
+        off = sum(s * n for s, n in zip(shares[state:], increments[state:]))
+        values.append(fixed + unit * (on + off))
+    return values
 
+
+def solve_counts():
+    """C0 and the increments for a span of at least SPAN_TARGET, steps closest to equal.
+
+    For each C0 the span is set by the total, so the cumulative totals are
+    searched within two units of the geometric curve between the two ends for
+    the smallest worst step error. Whole units cannot follow the curve in the
+    low states (6 to 8 units over about 45), which is why rounding each state
+    on its own is not enough.
+    """
+    unit, fixed, share_of, _ = corner_model()
+    best = None
+    for c0 in range(36, 48):
+        share_mean = share_of((TOTAL_UNITS - c0) / (STATES - 1))
+        low = fixed + unit * (c0 + share_mean * (TOTAL_UNITS - c0))
+        high = fixed + unit * TOTAL_UNITS
+        step = (high / low) ** (1 / (STATES - 1))
+        ideal = [((low * step**m - fixed) / unit - share_mean * TOTAL_UNITS) / (1 - share_mean) for m in range(STATES)]
+        candidates = [range(math.floor(x) - 2, math.ceil(x) + 3) for x in ideal]
+        candidates[0] = [c0]
+        candidates[-1] = [TOTAL_UNITS]
+
+        def capacitance(state, total):
+            return fixed + unit * (total + share_mean * (TOTAL_UNITS - total))
+
+        layers = [{c0: (0.0, None)}]
+        for state in range(1, STATES):
+            layer = {}
+            for units in candidates[state]:
+                for previous, (error, _) in layers[-1].items():
+                    if units <= previous:
+                        continue
+                    ratio = capacitance(state, units) / capacitance(state - 1, previous)
+                    worst = max(error, abs(math.log(ratio / step)))
+                    if units not in layer or worst < layer[units][0]:
+                        layer[units] = (worst, previous)
+            layers.append(layer)
+        if TOTAL_UNITS not in layers[-1]:
+            continue
+        totals = [TOTAL_UNITS]
+        for state in range(STATES - 1, 0, -1):
+            totals.append(layers[state][totals[-1]][1])
+        totals.reverse()
+        increments = [totals[k] - totals[k - 1] for k in range(1, STATES)]
+        values = state_capacitance(c0, increments, unit, fixed, [share_of(n) for n in increments])
+        span = values[-1] / values[0]
+        error = layers[-1][TOTAL_UNITS][0]
+        if span < SPAN_TARGET:
+            continue
+        # the largest C0 that meets the span keeps the total capacitance
+        if best is None or c0 > best[0]:
+            best = (c0, increments, values, error)
+    if best is None:
+        raise SystemExit("no C0 meets the span target")
+    return best
+
+
+# Layout plan
+# The grid is point-symmetric about its centre: cell (r, c) mirrors to
+# (ROWS-1-r, COLUMNS-1-c), and each increment takes a run of cells along a
+# path through the left half and the mirrored run on the right. A linear
+# gradient then moves every increment alike; an odd count leaves one cell
+# unpaired. C0 takes the outer columns, next to the grounded dummies, so that
+# no increment plate faces them there.
+
+def mirror(cell):
+    row, column = cell
+    return ROWS - 1 - row, COLUMNS - 1 - column
+
+
+def c0_cells(c0):
+    extra = c0 - 2 * ROWS
+    left_extra = extra // 2
+    right_extra = extra - left_extra
+    cells = {(row, 0) for row in range(ROWS)} | {(row, COLUMNS - 1) for row in range(ROWS)}
+    cells |= {(row, 1) for row in range(left_extra)}
+    cells |= {(ROWS - 1 - row, COLUMNS - 2) for row in range(right_extra)}
+    return cells
+
+
+def left_path(reverse_columns):
+    columns = list(range(1, COLUMNS // 2))
+    if reverse_columns:
+        columns.reverse()
+    path = []
+    for index, column in enumerate(columns):
+        rows = range(ROWS) if index % 2 == 0 else range(ROWS - 1, -1, -1)
+        path += [(row, column) for row in rows]
+    return path
+
+
+def fill(order, increments, c0, reverse_columns):
+    grid = {cell: 0 for cell in c0_cells(c0)}
+    path = left_path(reverse_columns)
+    left = [cell for cell in path if cell not in grid]
+    right = [mirror(cell) for cell in path if mirror(cell) not in grid]
+    odd_ahead = 0
+    position_left = position_right = 0
+    for k in order:
+        units = increments[k - 1]
+        if units % 2:
+            share_left = units // 2 + (1 - odd_ahead)
+            odd_ahead = 1 - odd_ahead
+        else:
+            share_left = units // 2
+        share_right = units - share_left
+        for cell in left[position_left:position_left + share_left]:
+            grid[cell] = k
+        for cell in right[position_right:position_right + share_right]:
+            grid[cell] = k
+        position_left += share_left
+        position_right += share_right
+    if position_left != len(left) or position_right != len(right):
+        raise ValueError("counts do not fill the grid")
+    return grid
+
+
+def pieces_of(grid):
+    """Vertical runs of one increment in each column, as (k, column, first row, last row)."""
+    pieces = []
+    for column in range(COLUMNS):
+        row = 0
+        while row < ROWS:
+            k = grid[(row, column)]
+            end = row
+            while end + 1 < ROWS and grid[(end + 1, column)] == k:
+                end += 1
+            if k:
+                pieces.append((k, column, row, end))
+            row = end + 1
+    return pieces
+
+
+def centroid_offsets(grid, c0, increments):
+    centre = ((ROWS - 1) / 2, (COLUMNS - 1) / 2)
+    offsets = {}
+    for k, units in enumerate([c0] + increments):
+        cells = [cell for cell, owner in grid.items() if owner == k]
+        row = sum(r for r, _ in cells) / units - centre[0]
+        column = sum(c for _, c in cells) / units - centre[1]
+        offsets[k] = (row, column)
+    return offsets
+
+
+def plan_cost(grid, c0, increments):
+    pieces = pieces_of(grid)
+    per_column = {}
+    violations = 0
+    for k, column, first, last in pieces:
+        per_column[column] = per_column.get(column, 0) + 1
+        if last == first:
+            violations += 1
+    violations += sum(max(0, n - 3) for n in per_column.values())
+    violations += STATES - 1 - len(drop_columns(pieces, strict=False))
+    offsets = centroid_offsets(grid, c0, increments)
+    residual = max(math.hypot(*offset) for offset in offsets.values())
+    return violations, round(residual, 2), len(pieces)
+
+
+def place(c0, increments):
+    rng = random.Random(SEARCH_SEED)
+    best = None
+    for attempt in range(SEARCH_TRIES):
+        order = list(range(1, STATES))
+        rng.shuffle(order)
+        reverse_columns = attempt % 2 == 1
+        grid = fill(order, increments, c0, reverse_columns)
+        cost = plan_cost(grid, c0, increments)
+        if best is None or cost < best[0]:
+            best = (cost, grid, order)
+    cost, grid, order = best
+    if cost[0]:
+        raise SystemExit(f"no placement without single-cell pieces or crowded columns ({cost[0]} faults)")
+    return grid
+
+
+def drop_columns(pieces, strict=True):
+    """One column per increment for its switch, each column used once."""
+    options = {}
+    for k, column, _, _ in pieces:
+        options.setdefault(k, set()).add(column)
+    owner = {}
+
+    def claim(k, seen):
+        for column in sorted(options[k], key=lambda c: abs(c - (COLUMNS - 1) / 2)):
+            if column in seen:
+                continue
+            seen.add(column)
+            if column not in owner or claim(owner[column], seen):
+                owner[column] = k
+                return True
+        return False
+
+    for k in sorted(options):
+        if not claim(k, set()) and strict:
+            raise SystemExit(f"increment {k} has no free column for its switch")
+    return {k: column for column, k in owner.items()}
+
+
+def switch_size(units):
+    width = units * SWITCH_W_PER_UNIT_UM
+    fingers = max(1, math.ceil(width / FINGER_MAX_UM))
+    finger = round(width / fingers / 0.005) * 0.005
+    return width, fingers, finger
+
+
+def layout_plan(c0, increments, grid):
+    pieces = pieces_of(grid)
+    drops = drop_columns(pieces)
+    lines = [f"# Generated by {SCRIPT}; edit the script and rerun it", ""]
+    lines.append(f"set rows {ROWS}")
+    lines.append(f"set columns {COLUMNS}")
+    lines.append("")
+
+    lines.append("# owner of each cell, bottom row first (0 is C0)")
+    lines.append("set owner {")
+    for row in range(ROWS):
+        lines.append("    {" + " ".join(str(grid[(row, column)]) for column in range(COLUMNS)) + "}")
+    lines.append("}")
+    lines.append("")
+
+    # tracks: each piece gets its own position in its column
+    lines.append("# pieces: increment, column, first row, last row, track position, drop")
+    lines.append("set pieces {")
+    by_column = {}
+    for piece in pieces:
+        by_column.setdefault(piece[1], []).append(piece)
+    dropped = set()
+    for column in sorted(by_column):
+        for position, (k, _, first, last) in enumerate(sorted(by_column[column], key=lambda p: p[2])):
+            drop = int(drops.get(k) == column and k not in dropped)
+            if drop:
+                dropped.add(k)
+            lines.append(f"    {{{k} {column} {first} {last} {position} {drop}}}")
+    lines.append("}")
+    lines.append("")
+
+    lines.append("# switches: increment, width, fingers, finger width (um)")
+    lines.append("set switches {")
+    for k, units in enumerate(increments, start=1):
+        width, fingers, finger = switch_size(units)
+        lines.append(f"    {{{k} {width:g} {fingers} {finger:.3f}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# Schematic
 
 def diffusion(width_um, fingers):
     """Junction area and perimeter of drain and source for a multi-finger device."""
@@ -114,46 +366,37 @@ class Labels:
         return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.count} lab={net}}}"
 
 
-def schematic(totals, increments):
+def schematic(c0, increments):
     label = Labels()
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     text = lambda x, y, body: lines.append(f"T {{{body}}} {x} {y} 0 0 0.3 0.3 {{}}")
 
     text(-40, -520, f"Generated by {SCRIPT}, edit the script and rerun it")
-    text(-40, -480, f"unit cmim {UNIT_SIDE_UM:g} x {UNIT_SIDE_UM:g} um, whole units so state ratios hold over process, C0 = {totals[0]} units")
+    text(-40, -480, f"unit cmim {UNIT_SIDE_UM:g} x {UNIT_SIDE_UM:g} um, whole units so state ratios hold over process, C0 = {c0} units")
     text(-40, -440, f"switch pair W = {SWITCH_W_PER_UNIT_UM:g} um per unit at L = 0.13u, so Ron*C is equal on every increment and the on-switch loss at top stays low at 300 kHz")
     text(-40, -400, "PMOS lifts the pair midpoint to vdd when off, so the device next to the cap sees negative Vgs. At 1u it only has to beat the lower NMOS leakage.")
-    text(-40, -360, "cparasitic values are wire and plate estimates until the array is drawn")
+    text(-40, -360, "no wire loads here: the array is drawn (layout/cap_array.tcl) and simulated as extracted")
 
     # ports
     ports = [("iopin", "top")] + [("ipin", f"sw{k}") for k in range(1, STATES)] + [("iopin", "vdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         lines.append(f"C {{{kind}.sym}} {-200} {-300 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
-    # fixed C0 and the top wire
-    x = 0
-    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} -200 0 0 {{name=C0 model=cap_cmim w={UNIT_SIDE_UM:g}e-6 l={UNIT_SIDE_UM:g}e-6 m={totals[0]} spiceprefix=X}}")
-    lines.append(label(x, -230, "top"))
-    lines.append(label(x, -170, "vss"))
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x + 80} -200 0 0 {{name=Ctop model=cparasitic C={TOP_ROUTE_FF:g}f spiceprefix=X}}")
-    lines.append(label(x + 80, -230, "top"))
-    lines.append(label(x + 80, -170, "vss"))
+    # fixed C0
+    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} 0 -200 0 0 {{name=C0 model=cap_cmim w={UNIT_SIDE_UM:g}e-6 l={UNIT_SIDE_UM:g}e-6 m={c0} spiceprefix=X}}")
+    lines.append(label(0, -230, "top"))
+    lines.append(label(0, -170, "vss"))
 
     # increments, ten to a row
     for k, units in enumerate(increments, start=1):
         x = 320 * ((k - 1) % 10 + 1)
         y = 500 * ((k - 1) // 10)
         plate, middle, gate = f"plate{k}", f"middle{k}", f"sw{k}"
-        width = units * SWITCH_W_PER_UNIT_UM
-        fingers = max(1, math.ceil(width / FINGER_MAX_UM))
-        plate_ff = PLATE_FF_PER_UNIT * units + PLATE_ROUTE_FF
+        width, fingers, _ = switch_size(units)
 
         lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y - 200} 0 0 {{name=C{k} model=cap_cmim w={UNIT_SIDE_UM:g}e-6 l={UNIT_SIDE_UM:g}e-6 m={units} spiceprefix=X}}")
         lines.append(label(x, y - 230, "top"))
         lines.append(label(x, y - 170, plate))
-        lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x + 80} {y - 200} 0 0 {{name=Cplate{k} model=cparasitic C={plate_ff:g}f spiceprefix=X}}")
-        lines.append(label(x + 80, y - 230, plate))
-        lines.append(label(x + 80, y - 170, "vss"))
 
         lines.append(mos("sg13_lv_nmos", f"MN{k}A", x, y - 60, width, SWITCH_L_UM, fingers, "sg13_lv_nmos"))
         lines.append(label(x + 20, y - 90, plate, right=True))
@@ -208,22 +451,33 @@ def symbol():
     lines.append(f"T {{vss}} 5 {height + 2} 0 0 0.2 0.2 {{}}")
     lines.append("T {@symname} 0 140 0 0 0.25 0.25 {}")
     lines.append("T {@name} 65 -35 0 0 0.25 0.25 {}")
+    lines.append(f"T {{generated by {SCRIPT}}} -60 {height + 40} 0 0 0.15 0.15 {{}}")
     return "\n".join(lines) + "\n"
 
 
 def main():
-    totals, increments = unit_counts()
-    (ROOT / "cells" / "cap_array.sch").write_text(schematic(totals, increments))
+    c0, increments, values, error = solve_counts()
+    grid = place(c0, increments)
+    (ROOT / "cells" / "cap_array.sch").write_text(schematic(c0, increments))
     (ROOT / "cells" / "cap_array.sym").write_text(symbol())
+    (ROOT / "layout" / "cap_array_plan.tcl").write_text(layout_plan(c0, increments, grid))
 
-    # planned values at the nominal cmim with the off share
-    print(f"unit = {UNIT_PF:.4f} pF, C0 = {totals[0]} units")
-    print("state  units  inc  C_pF    step")
-    for state, units in enumerate(totals):
-        inc = increments[state - 1] if state else 0
-        step = effective(units) / effective(totals[state - 1]) if state else float("nan")
-        print(f"{state:5d}  {units:5d}  {inc:3d}  {effective(units) * UNIT_PF:6.2f}  {step:.4f}")
-    area = totals[-1] * UNIT_SIDE_UM**2 * 1e-6
+    unit, fixed, _, (offset, slope) = corner_model()
+    print(f"unit at ff_hot = {unit:.4f} pF, fixed top = {fixed:.3f} pF, off = {1e3 * offset:.1f} fF + {1e3 * slope:.2f} fF a unit")
+    print(f"C0 = {c0} units")
+    print("state  inc  units  C_pF    step")
+    for state in range(STATES):
+        units = increments[state - 1] if state else c0
+        step = values[state] / values[state - 1] if state else float("nan")
+        print(f"{state:5d}  {state:3d}  {units:5d}  {values[state]:7.2f}  {step:.4f}")
+    print(f"span at ff_hot = {values[-1] / values[0]:.3f}, worst step error {100 * (math.exp(error) - 1):.2f}%")
+
+    # centroid residual, in unit pitches from the array centre
+    offsets = centroid_offsets(grid, c0, increments)
+    worst = max(offsets, key=lambda k: math.hypot(*offsets[k]))
+    pieces = pieces_of(grid)
+    print(f"pieces = {len(pieces)}, worst centroid offset = {math.hypot(*offsets[worst]):.3f} pitch (increment {worst})")
+    area = TOTAL_UNITS * UNIT_SIDE_UM**2 * 1e-6
     print(f"cmim area = {area:.4f} mm2 per array, {2 * area:.4f} mm2 for two")
 
 

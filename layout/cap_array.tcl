@@ -1,0 +1,267 @@
+# cap_array: unit cmim grid with a dummy ring, plate tracks on TopMetal1,
+# plate buses on TopMetal2 and the switch row below. Run by `make layout`.
+
+set here [file dirname [file normalize [info script]]]
+set build [file normalize $here/../build/layout]
+# start from an empty folder, or load below would pick up the last drawing
+file delete -force $build
+file mkdir $build
+cd $build
+source $here/cap_array_plan.tcl
+
+drc off
+snap internal
+
+set pitch 19.8
+set plate 9.6
+set mim 9.0
+set stack_y -40.0
+# TopMetal1 tracks over each unit's open MIM strip, east of its contact
+set track_offsets {0.89 4.49 8.09}
+set track_half 0.95
+set bus_y0 -6.0
+set bus_pitch 4.0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+# TopMetal1 must end over a MIM or 0.6 um clear of it (MIM.e), so a track
+# end that falls in a row gap is carried on into the next unit
+proc track_end {y direction} {
+    global pitch mim
+    set row [expr {round($y / $pitch)}]
+    set offset [expr {$y - $row * $pitch}]
+    if {abs($offset) <= $mim - 0.6} {
+        return $y
+    }
+    if {$direction > 0} {
+        set row [expr {$offset > 0 ? $row + 1 : $row}]
+        return [expr {$row * $pitch - $mim + 1.0}]
+    }
+    set row [expr {$offset < 0 ? $row - 1 : $row}]
+    return [expr {$row * $pitch + $mim - 1.0}]
+}
+
+proc owner {row column} {
+    global owner
+    return [lindex $owner $row $column]
+}
+
+# Devices
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 ccov +40]
+set lift [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 viagate 0 botc 0]
+foreach entry $switches {
+    lassign $entry k width fingers finger
+    set switch_cell($k) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger l 0.13 nf $fingers \
+        viagate 0 botc 0 conn_gates 1]
+}
+
+load cap_array
+box values 0 0 0 0
+
+# Unit grid, and merged plates inside each piece
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        place $unit $x $y
+        set k [owner $row $column]
+        if {$k && $row + 1 < $rows && [owner [expr {$row + 1}] $column] == $k} {
+            rect metal5 [expr {$x - $plate}] [expr {$y + $plate}] [expr {$x + $plate}] [expr {$y + $pitch - $plate}]
+        }
+    }
+}
+
+# Dummy ring: plates of Metal5 and TopMetal1 without MIM, on vss
+set last_row $rows
+set last_column $columns
+for {set row -1} {$row <= $last_row} {incr row} {
+    for {set column -1} {$column <= $last_column} {incr column} {
+        if {$row >= 0 && $row < $rows && $column >= 0 && $column < $columns} continue
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        square metal5 $x $y $plate
+        rect metal6 [expr {$x - 8.8}] [expr {$y - 8.8}] [expr {$x - 1.76}] [expr {$y + 8.8}]
+        square via5 [expr {$x - 5.28}] $y 0.31
+        # tie each dummy to its neighbours
+        if {$column < $last_column && ($row == -1 || $row == $last_row)} {
+            rect metal5 [expr {$x + $plate}] [expr {$y - 2}] [expr {$x + $pitch - $plate}] [expr {$y + 2}]
+        }
+        if {$row < $last_row && ($column == -1 || $column == $last_column)} {
+            rect metal5 [expr {$x - 2}] [expr {$y + $plate}] [expr {$x + 2}] [expr {$y + $pitch - $plate}]
+        }
+    }
+}
+
+# C0 plates on vss through the side dummies
+for {set row 0} {$row < $rows} {incr row} {
+    foreach column [list 0 1 [expr {$columns - 2}] [expr {$columns - 1}]] {
+        if {[owner $row $column] != 0} continue
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        if {$column < $columns / 2} {
+            rect metal5 [expr {$x - $pitch + $plate}] [expr {$y - 2}] [expr {$x - $plate}] [expr {$y + 2}]
+        } else {
+            rect metal5 [expr {$x + $plate}] [expr {$y - 2}] [expr {$x + $pitch - $plate}] [expr {$y + 2}]
+        }
+    }
+}
+
+# Top plate: one TopMetal1 rail over each column's contacts, joined in the top row
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$column * $pitch}]
+    rect metal6 [expr {$x - 8.8}] -8.8 [expr {$x - 1.76}] [expr {($rows - 1) * $pitch + 8.8}]
+}
+set top_y [expr {($rows - 1) * $pitch}]
+rect metal6 -8.8 [expr {$top_y - 5.0}] [expr {($columns - 1) * $pitch - 1.76}] [expr {$top_y + 8.8}]
+
+# Plate tracks and buses. Each piece is picked up in its lowest gap and runs
+# on TopMetal1 down to its increment's bus on TopMetal2; one piece of each
+# increment carries on down to the switch.
+foreach entry $pieces {
+    lassign $entry k column first last position drop
+    set x [expr {$column * $pitch + [lindex $track_offsets $position]}]
+    set pickup [expr {($first + 0.5) * $pitch}]
+    set bus [expr {$bus_y0 + $bus_pitch * ($k - 1)}]
+    square via5 $x $pickup 0.31
+    square via6 $x $bus 0.95
+    set high [track_end [expr {max($pickup + 0.63, $bus + $track_half)}] 1]
+    set low [track_end [expr {min($pickup - 0.63, $bus - $track_half)}] -1]
+    if {$drop} {
+        set drop_x($k) $x
+        set drop_column($k) $column
+        set low -31.5
+    }
+    rect metal6 [expr {$x - $track_half}] $low [expr {$x + $track_half}] $high
+    lappend bus_x($k) $x
+}
+foreach k [array names bus_x] {
+    set bus [expr {$bus_y0 + $bus_pitch * ($k - 1)}]
+    set xs [lsort -real $bus_x($k)]
+    rect metal7 [expr {[lindex $xs 0] - 1.0}] [expr {$bus - 1.0}] [expr {[lindex $xs end] + 1.0}] [expr {$bus + 1.0}]
+}
+
+# Switch row: per increment a series NMOS pair (A on the plate, B on vss)
+# and the PMOS lift, under the column that carries its drop
+set left_edge [expr {-$pitch - $plate}]
+set right_edge [expr {$columns * $pitch + $plate}]
+set strip 0.51
+foreach entry $switches {
+    lassign $entry k width fingers finger
+    set column $drop_column($k)
+    set half [expr {$fingers * 0.255 + 0.15}]
+    set centre [expr {$column * $pitch + 9.1 - $half}]
+    set active_left [expr {$centre - $half}]
+    set b_bottom $stack_y
+    set b_top [expr {$b_bottom + $finger}]
+    set a_bottom [expr {$b_top + 1.10}]
+    set a_top [expr {$a_bottom + $finger}]
+    place $switch_cell($k) $centre [expr {$b_top - $finger / 2.0 + 0.095}]
+    place $switch_cell($k) $centre [expr {$a_top - $finger / 2.0 + 0.095}]
+
+    # source and drain combs on Metal2
+    set first_strip [expr {$centre - $fingers * 0.255}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set sx [expr {$first_strip + $i * $strip}]
+        if {$i % 2 == 0} {
+            rect metal2 [expr {$sx - 0.1}] [expr {$a_top - 0.03}] [expr {$sx + 0.1}] [expr {$a_top + 0.70}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$b_top - 0.03}] [expr {$sx + 0.1}] [expr {$b_top + 0.70}]
+        } else {
+            rect metal2 [expr {$sx - 0.1}] [expr {$a_bottom - 0.70}] [expr {$sx + 0.1}] [expr {$a_bottom + 0.03}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$b_bottom - 0.45}] [expr {$sx + 0.1}] [expr {$b_bottom + 0.03}]
+        }
+    }
+    set last_strip [expr {$first_strip + $fingers * $strip}]
+
+    # plate bar and the stack up to the drop on TopMetal1
+    set x $drop_x($k)
+    set bar [expr {$a_top + 0.55}]
+    rect metal2 [expr {min($first_strip - 0.1, $x - 0.25)}] [expr {$a_top + 0.40}] \
+        [expr {max($last_strip + 0.1, $x + 0.25)}] [expr {$a_top + 0.70}]
+    square metal2 $x $bar 0.25
+    square via2 $x $bar 0.15
+    square metal3 $x $bar 0.25
+    square via3 $x $bar 0.15
+    square metal4 $x $bar 0.25
+    square via4 $x $bar 0.15
+    square metal5 $x $bar 0.35
+    square via5 $x $bar 0.31
+    rect metal6 [expr {$x - $track_half}] [expr {$bar - 0.63}] [expr {$x + $track_half}] -31.5
+
+    # lift PMOS left of the gate line, in its own nwell with a tap on vdd
+    set lift_x [expr {$active_left - 1.72}]
+    set lift_top [expr {$b_bottom + 3.0}]
+    place $lift $lift_x [expr {$lift_top - 0.405}]
+    rect nwell [expr {$lift_x - 0.9}] [expr {$b_bottom + 0.55}] [expr {$lift_x + 0.715}] [expr {$lift_top + 0.31}]
+    rect nsubdiff [expr {$lift_x - 0.4}] [expr {$b_bottom + 0.9}] [expr {$lift_x + 0.4}] [expr {$b_bottom + 1.4}]
+    square nsc $lift_x [expr {$b_bottom + 1.15}] 0.08
+    rect metal1 [expr {$lift_x - 0.25}] [expr {$b_bottom + 0.95}] [expr {$lift_x + 0.25}] [expr {$b_bottom + 1.6}]
+    square via1 $lift_x [expr {$b_bottom + 1.45}] 0.1
+    rect metal2 [expr {$lift_x - 0.6}] [expr {$b_bottom + 1.30}] [expr {$lift_x + 0.6}] [expr {$b_bottom + 1.60}]
+    rect metal2 [expr {$lift_x - 0.355}] [expr {$b_bottom + 1.30}] [expr {$lift_x - 0.155}] [expr {$lift_top - 0.97}]
+    square via2 [expr {$lift_x - 0.35}] [expr {$b_bottom + 1.45}] 0.1
+    rect metal2 [expr {$lift_x + 0.155}] [expr {$lift_top - 0.03}] [expr {$lift_x + 0.355}] [expr {$b_top + 0.70}]
+
+    # middle bar: A source, B drain, lift drain
+    rect metal2 [expr {$lift_x + 0.155}] [expr {$b_top + 0.40}] [expr {$last_strip + 0.1}] [expr {$b_top + 0.70}]
+
+    # gate line on Metal1
+    set gate_x [expr {$active_left - 0.5}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$lift_top + 0.14}] [expr {$gate_x + 0.15}] [expr {$a_top + 0.30}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$a_top + 0.14}] $first_strip [expr {$a_top + 0.30}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$b_top + 0.14}] $first_strip [expr {$b_top + 0.30}]
+    rect metal1 [expr {$lift_x - 0.255}] [expr {$lift_top + 0.14}] [expr {$gate_x + 0.15}] [expr {$lift_top + 0.30}]
+    set gate_label($k) [list $gate_x [expr {$lift_top + 0.5}]]
+}
+
+# Rails: vss on Metal2 over the substrate tap strip, vdd on Metal3
+set vss_low [expr {$stack_y - 2.0}]
+set vss_high [expr {$stack_y - 0.45}]
+rect metal2 $left_edge $vss_low $right_edge $vss_high
+rect psubdiff $left_edge [expr {$stack_y - 1.8}] $right_edge [expr {$stack_y - 1.2}]
+rect psc [expr {$left_edge + 0.2}] [expr {$stack_y - 1.58}] [expr {$right_edge - 0.2}] [expr {$stack_y - 1.42}]
+rect metal1 $left_edge [expr {$stack_y - 1.75}] $right_edge [expr {$stack_y - 1.25}]
+rect via1 [expr {$left_edge + 0.2}] [expr {$stack_y - 1.6}] [expr {$right_edge - 0.2}] [expr {$stack_y - 1.4}]
+rect metal3 $left_edge [expr {$stack_y + 1.25}] $right_edge [expr {$stack_y + 1.65}]
+
+# dummy ring to the vss rail at both bottom corners
+foreach x [list [expr {-$pitch}] [expr {$columns * $pitch}]] {
+    set y [expr {$stack_y - 1.0}]
+    rect metal5 [expr {$x - 1.0}] [expr {$y - 0.35}] [expr {$x + 1.0}] [expr {-$pitch - $plate}]
+    square via4 $x $y 0.15
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.15
+    square metal3 $x $y 0.25
+    square via2 $x $y 0.15
+}
+
+# Ports, labelled on metal of this cell
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+pin top metal6 [expr {($columns - 1) * $pitch / 2.0}] [expr {$top_y + 1.0}]
+for {set k 1} {$k < 20} {incr k} {
+    lassign $gate_label($k) x y
+    pin sw$k metal1 $x $y
+}
+pin vdd metal3 [expr {$left_edge + 1.0}] [expr {$stack_y + 1.45}]
+pin vss metal2 [expr {$left_edge + 1.0}] [expr {$stack_y - 1.0}]
+
+# Write the cell, its generated subcells and the GDS
+select top cell
+writeall force
+gds write cap_array.gds
+quit -noprompt
