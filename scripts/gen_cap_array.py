@@ -477,6 +477,16 @@ def main():
     worst = max(offsets, key=lambda k: math.hypot(*offsets[k]))
     pieces = pieces_of(grid)
     print(f"pieces = {len(pieces)}, worst centroid offset = {math.hypot(*offsets[worst]):.3f} pitch (increment {worst})")
+
+    # what a linear gradient does to each state's ratio to state 0, first order
+    pitch_um = UNIT_SIDE_UM + 1.8
+    worst_state = 0.0
+    for state in range(1, STATES):
+        members = [0] + list(range(1, state + 1))
+        units = sum(([c0] + increments)[k] for k in members)
+        moment = [sum(([c0] + increments)[k] * offsets[k][axis] for k in members) / units for axis in (0, 1)]
+        worst_state = max(worst_state, math.hypot(*moment) * pitch_um)
+    print(f"worst state centroid offset = {worst_state:.2f} um, {worst_state * 1e-3:.4f}% of ratio per 1%/mm of gradient")
     area = TOTAL_UNITS * UNIT_SIDE_UM**2 * 1e-6
     print(f"cmim area = {area:.4f} mm2 per array, {2 * area:.4f} mm2 for two")
 
