@@ -1,5 +1,4 @@
-# cap_array: unit cmim grid with a dummy ring, plate tracks on TopMetal1,
-# plate buses on TopMetal2 and the switch row below. Run by `make layout`.
+# cap_array, drawn from the kit's device generators by `make layout`
 
 set here [file dirname [file normalize [info script]]]
 set build [file normalize $here/../build/layout]
