@@ -31,9 +31,9 @@ The generator is asked for a top contact that covers the west 40% of each MIM (`
 
 | Layer | Use |
 |---|---|
-| Metal5 | unit bottom plates; plates of one piece merged across the row gap; dummy ring; C0 bridges |
+| Metal5 | unit bottom plates, merged across the row gaps of a piece, the dummy ring and the C0 bridges |
 | TopVia1 | plate pickups in the row gap of a piece, dummy TopMetal1 ties, the drop to the switch |
-| TopMetal1 | top plate rails over each column's contacts, joined by a strap in the top row; plate tracks over the open MIM strips |
+| TopMetal1 | top plate rails over each column's contacts, joined by a strap in the top row, and the plate tracks over the open MIM strips |
 | TopVia2, TopMetal2 | one horizontal bus per increment over the lowest four rows, joining its tracks |
 | Metal1 to Metal4 | the switch row and its via stacks |
 
