@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wesbiq_ctrl.spice
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist logic layout picture test signoff trim blocks crossings mismatch between clean
+.PHONY: all netlist logic layout picture area test signoff trim blocks crossings mismatch between clean
 all: netlist layout
 
 netlist: $(NETLISTS)
@@ -43,6 +43,12 @@ picture: doc/img/cap_array.png
 doc/img/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
 	@mkdir -p $(@D)
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< $@
+
+# area of the undrawn blocks, estimated from their schematics; the arrays'
+# own area is cap_array.area_um2 of the array's sign-off run
+area: netlist
+	$(PYTHON) scripts/area_estimate.py cells/wesbiq.spice $(filter-out build/netlist/cap_array.spice,$(NETLISTS)) \
+	    --drawn cap_array --logic wesbiq_ctrl=$$(sed -n "s/.*Chip area for module '\\\\wesbiq_ctrl': //p" build/logic/synth.log)
 
 build/logic/wesbiq_ctrl.json: rtl/wesbiq_ctrl.sv scripts/synth.tcl
 	@mkdir -p $(@D)
