@@ -1,4 +1,4 @@
-Wesbiq bias_dac bench: unit sink current per fine code, supply current and iref voltage
+Wesbiq bias_dac bench: unit sink current per fine code, device margins, supply current and iref voltage
 .include ../build/netlist/bias_dac.spice
 
 .param vdd=1.2
@@ -40,11 +40,20 @@ xfollower_tails vss vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=100 as=0.68p ad=0.
 set noaskquit
 save vtail#branch vcopy#branch vsupply#branch iref
 
+* Devices that must be saturated. The steering switches MS0 to MS2 and MD0 to
+* MD2 are left out, because a switch that is on sits in the linear region.
+* PSP names the saturation voltage vdss.
+set nmos_devices = ( xmnrefc xmnref xmnbasec xmnbase xmn0c xmn0 xmn1c xmn1 xmn2c xmn2 xmo1 xmo2 )
+set pmos_devices = ( xmpd xmpo )
+
 let current = vector(8)
 let done = 0
 let idd_ua = 0
 let v_iref = 0
 let i_vbn_code4 = 0
+let margin = 1e30
+set margin_device = none
+set margin_code = none
 let code = 0
 
 while code < 8
@@ -54,6 +63,22 @@ while code < 8
   let i_unit = -i(vtail)*1e6
   let current[code] = i_unit
   echo "i_code$&code = $&i_unit"
+  foreach name $nmos_devices
+    let device_margin = @n.xdut.{$name}.nsg13_lv_nmos[vds] - @n.xdut.{$name}.nsg13_lv_nmos[vdss]
+    if device_margin < margin
+      let margin = device_margin
+      set margin_device = $name
+      set margin_code = "$&code"
+    end
+  end
+  foreach name $pmos_devices
+    let device_margin = @n.xdut.{$name}.nsg13_lv_pmos[vds] - @n.xdut.{$name}.nsg13_lv_pmos[vdss]
+    if device_margin < margin
+      let margin = device_margin
+      set margin_device = $name
+      set margin_code = "$&code"
+    end
+  end
   if code = 4
     let idd_ua = -i(vsupply)*1e6
     let v_iref = v(iref)
@@ -64,7 +89,7 @@ while code < 8
 end
 
 if done < 8
-  echo "dac bench stopped early"
+  echo "ERROR: dac bench stopped early"
   quit 1
 end
 
@@ -88,5 +113,17 @@ echo "step_min_pct = $&step_min"
 echo "idd_ua = $&idd_ua"
 echo "v_iref = $&v_iref"
 echo "i_vbn_code4 = $&i_vbn_code4"
+
+* tail unit at code 4 against its share of the reference, 5 uA x 19/38 x 7/5 / 2
+let tail_error_pct = 100*(current[4]/1.75 - 1)
+echo "tail_error_pct = $&tail_error_pct"
+
+if margin < 1e29
+  let margin_mv = margin*1000
+  echo "margin_mv = $&margin_mv"
+  echo "worst margin: $margin_device at code $margin_code"
+else
+  echo "ERROR: margin_mv was not measured"
+end
 .endc
 .end

@@ -11,161 +11,163 @@ C {ipin.sym} -400 -110 0 0 {name=p4 lab=fine2}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=iref}
-C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=mirror}
-T {rppd about 25k, its 0.13 V drop holds the cascode gates above the mirror gates} -40 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNREFC l=2u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNREFC l=8u w=38u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=17.68p ad=17.28p ps=93.68u pd=89.28u}
-C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=mirror}
-C {lab_pin.sym} 20 -90 0 1 {name=l4 lab=tail_ref}
-C {lab_pin.sym} -20 -120 0 0 {name=l5 lab=iref}
-C {lab_pin.sym} 20 -120 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNREF l=10u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X
+as=9.32p ad=9.12p ps=58.64u pd=56.24u}
+C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=mirror}
+C {lab_pin.sym} -20 -120 0 0 {name=l3 lab=iref}
+C {lab_pin.sym} 20 -120 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNREF l=20u w=38u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.84p ad=8.64p ps=55.68u pd=53.28u}
-C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=tail_ref}
-C {lab_pin.sym} 20 30 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=mirror}
-C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-T {36 units take the 5 uA reference, 0.139 uA each} -60 60 0 0 0.25 0.25 {}
-T {mirror unit 1u/10u for matching, cascode unit 2u/2u} -60 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 0 {name=MNBASEC l=2u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+as=9.32p ad=9.12p ps=58.64u pd=56.24u}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=mirror}
+C {lab_pin.sym} 20 30 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l7 lab=mirror}
+C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
+T {reference stack, 38 units of 5 uA} -60 60 0 0 0.25 0.25 {}
+T {mirror unit 1u/20u, cascode unit 1u/8u} -60 100 0 0 0.25 0.25 {}
+T {The cascode unit is a diode on top of the mirror diode, so every output} -60 -260 0 0 0.25 0.25 {}
+T {mirror unit sits at the reference's own Vds and needs no bias resistor.} -60 -235 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 0 {name=MNBASEC l=8u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.12p ad=6.72p ps=39.12u pd=34.72u}
-C {lab_pin.sym} 320 -150 0 1 {name=l11 lab=sum}
-C {lab_pin.sym} 320 -90 0 1 {name=l12 lab=tail_base}
-C {lab_pin.sym} 280 -120 0 0 {name=l13 lab=iref}
-C {lab_pin.sym} 320 -120 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNBASE l=10u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.7p ad=3.7p ps=23.4u pd=23.4u}
+C {lab_pin.sym} 320 -150 0 1 {name=l9 lab=sum}
+C {lab_pin.sym} 320 -90 0 1 {name=l10 lab=tail_base}
+C {lab_pin.sym} 280 -120 0 0 {name=l11 lab=iref}
+C {lab_pin.sym} 320 -120 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNBASE l=20u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.56p ad=3.36p ps=23.12u pd=20.72u}
-C {lab_pin.sym} 320 -30 0 1 {name=l15 lab=tail_base}
-C {lab_pin.sym} 320 30 0 1 {name=l16 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l17 lab=mirror}
-C {lab_pin.sym} 320 0 0 1 {name=l18 lab=vss}
-T {14 units} 280 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -120 0 0 {name=MN0C l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 640 -150 0 1 {name=l19 lab=bit0}
-C {lab_pin.sym} 640 -90 0 1 {name=l20 lab=tail0}
-C {lab_pin.sym} 600 -120 0 0 {name=l21 lab=iref}
-C {lab_pin.sym} 640 -120 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.7p ad=3.7p ps=23.4u pd=23.4u}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=tail_base}
+C {lab_pin.sym} 320 30 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l15 lab=mirror}
+C {lab_pin.sym} 320 0 0 1 {name=l16 lab=vss}
+T {base, 15 units} 280 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -120 0 0 {name=MN0C l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 640 -30 0 1 {name=l23 lab=tail0}
-C {lab_pin.sym} 640 30 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 600 0 0 0 {name=l25 lab=mirror}
-C {lab_pin.sym} 640 0 0 1 {name=l26 lab=vss}
-T {1 units} 600 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -120 0 0 {name=MN1C l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 640 -150 0 1 {name=l17 lab=bit0}
+C {lab_pin.sym} 640 -90 0 1 {name=l18 lab=tail0}
+C {lab_pin.sym} 600 -120 0 0 {name=l19 lab=iref}
+C {lab_pin.sym} 640 -120 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN0 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.96p ps=9.36u pd=4.96u}
-C {lab_pin.sym} 960 -150 0 1 {name=l27 lab=bit1}
-C {lab_pin.sym} 960 -90 0 1 {name=l28 lab=tail1}
-C {lab_pin.sym} 920 -120 0 0 {name=l29 lab=iref}
-C {lab_pin.sym} 960 -120 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=MN1 l=10u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 640 -30 0 1 {name=l21 lab=tail0}
+C {lab_pin.sym} 640 30 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 600 0 0 0 {name=l23 lab=mirror}
+C {lab_pin.sym} 640 0 0 1 {name=l24 lab=vss}
+T {1 unit} 600 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -120 0 0 {name=MN1C l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.48p ps=5.36u pd=2.96u}
-C {lab_pin.sym} 960 -30 0 1 {name=l31 lab=tail1}
-C {lab_pin.sym} 960 30 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l33 lab=mirror}
-C {lab_pin.sym} 960 0 0 1 {name=l34 lab=vss}
-T {2 units} 920 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MN2C l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 960 -150 0 1 {name=l25 lab=bit1}
+C {lab_pin.sym} 960 -90 0 1 {name=l26 lab=tail1}
+C {lab_pin.sym} 920 -120 0 0 {name=l27 lab=iref}
+C {lab_pin.sym} 960 -120 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=MN1 l=20u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.32p ad=1.92p ps=14.32u pd=9.92u}
-C {lab_pin.sym} 1280 -150 0 1 {name=l35 lab=bit2}
-C {lab_pin.sym} 1280 -90 0 1 {name=l36 lab=tail2}
-C {lab_pin.sym} 1240 -120 0 0 {name=l37 lab=iref}
-C {lab_pin.sym} 1280 -120 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN2 l=10u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
+C {lab_pin.sym} 960 -30 0 1 {name=l29 lab=tail1}
+C {lab_pin.sym} 960 30 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 920 0 0 0 {name=l31 lab=mirror}
+C {lab_pin.sym} 960 0 0 1 {name=l32 lab=vss}
+T {2 units} 920 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MN2C l=8u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.16p ad=0.96p ps=8.32u pd=5.92u}
-C {lab_pin.sym} 1280 -30 0 1 {name=l39 lab=tail2}
-C {lab_pin.sym} 1280 30 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 1240 0 0 0 {name=l41 lab=mirror}
-C {lab_pin.sym} 1280 0 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1280 -150 0 1 {name=l33 lab=bit2}
+C {lab_pin.sym} 1280 -90 0 1 {name=l34 lab=tail2}
+C {lab_pin.sym} 1240 -120 0 0 {name=l35 lab=iref}
+C {lab_pin.sym} 1280 -120 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN2 l=20u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.16p ad=0.96p ps=8.32u pd=5.92u}
+C {lab_pin.sym} 1280 -30 0 1 {name=l37 lab=tail2}
+C {lab_pin.sym} 1280 30 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1240 0 0 0 {name=l39 lab=mirror}
+C {lab_pin.sym} 1280 0 0 1 {name=l40 lab=vss}
 T {4 units} 1240 60 0 0 0.25 0.25 {}
-T {base 14 units plus binary 1, 2, 4: span 21/14, largest step 1/14} 300 100 0 0 0.25 0.25 {}
+T {base 15 units plus binary 1, 2, 4: span 22/15, largest step 1/15} 300 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -320 0 0 {name=MS0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 670 -350 0 1 {name=l43 lab=sum}
-C {lab_pin.sym} 670 -290 0 1 {name=l44 lab=bit0}
-C {lab_pin.sym} 630 -320 0 0 {name=l45 lab=fine0}
-C {lab_pin.sym} 670 -320 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 670 -350 0 1 {name=l41 lab=sum}
+C {lab_pin.sym} 670 -290 0 1 {name=l42 lab=bit0}
+C {lab_pin.sym} 630 -320 0 0 {name=l43 lab=fine0}
+C {lab_pin.sym} 670 -320 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -320 0 0 {name=MD0 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 840 -350 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 840 -290 0 1 {name=l48 lab=bit0}
-C {lab_pin.sym} 800 -320 0 0 {name=l49 lab=fine0}
-C {lab_pin.sym} 840 -320 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 840 -350 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 840 -290 0 1 {name=l46 lab=bit0}
+C {lab_pin.sym} 800 -320 0 0 {name=l47 lab=fine0}
+C {lab_pin.sym} 840 -320 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 970 -320 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 990 -350 0 1 {name=l51 lab=sum}
-C {lab_pin.sym} 990 -290 0 1 {name=l52 lab=bit1}
-C {lab_pin.sym} 950 -320 0 0 {name=l53 lab=fine1}
-C {lab_pin.sym} 990 -320 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 990 -350 0 1 {name=l49 lab=sum}
+C {lab_pin.sym} 990 -290 0 1 {name=l50 lab=bit1}
+C {lab_pin.sym} 950 -320 0 0 {name=l51 lab=fine1}
+C {lab_pin.sym} 990 -320 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -320 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1160 -350 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1160 -290 0 1 {name=l56 lab=bit1}
-C {lab_pin.sym} 1120 -320 0 0 {name=l57 lab=fine1}
-C {lab_pin.sym} 1160 -320 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 1160 -350 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1160 -290 0 1 {name=l54 lab=bit1}
+C {lab_pin.sym} 1120 -320 0 0 {name=l55 lab=fine1}
+C {lab_pin.sym} 1160 -320 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1290 -320 0 0 {name=MS2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1310 -350 0 1 {name=l59 lab=sum}
-C {lab_pin.sym} 1310 -290 0 1 {name=l60 lab=bit2}
-C {lab_pin.sym} 1270 -320 0 0 {name=l61 lab=fine2}
-C {lab_pin.sym} 1310 -320 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1310 -350 0 1 {name=l57 lab=sum}
+C {lab_pin.sym} 1310 -290 0 1 {name=l58 lab=bit2}
+C {lab_pin.sym} 1270 -320 0 0 {name=l59 lab=fine2}
+C {lab_pin.sym} 1310 -320 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -320 0 0 {name=MD2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1480 -350 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1480 -290 0 1 {name=l64 lab=bit2}
-C {lab_pin.sym} 1440 -320 0 0 {name=l65 lab=fine2}
-C {lab_pin.sym} 1480 -320 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1480 -350 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1480 -290 0 1 {name=l62 lab=bit2}
+C {lab_pin.sym} 1440 -320 0 0 {name=l63 lab=fine2}
+C {lab_pin.sym} 1480 -320 0 1 {name=l64 lab=vdd}
 T {An unused bit is steered to vdd by its PMOS, so its cascode stays on and the} 650 -440 0 0 0.25 0.25 {}
 T {off NMOS switch sees negative Vgs. L = 1u keeps both quiet at ff_hot.} 650 -415 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=MPD l=10u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=MPD l=10u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.6p ad=2.6p ps=14.6u pd=14.6u}
-C {lab_pin.sym} 1720 -350 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1720 -290 0 1 {name=l68 lab=sum}
-C {lab_pin.sym} 1680 -320 0 0 {name=l69 lab=sum}
-C {lab_pin.sym} 1720 -320 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=MPO l=10u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+as=10.4p ad=10.4p ps=50.6u pd=50.6u}
+C {lab_pin.sym} 1720 -350 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1720 -290 0 1 {name=l66 lab=sum}
+C {lab_pin.sym} 1680 -320 0 0 {name=l67 lab=sum}
+C {lab_pin.sym} 1720 -320 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=MPO l=10u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.56p ad=3.56p ps=19.56u pd=19.56u}
-C {lab_pin.sym} 1920 -350 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1920 -290 0 1 {name=l72 lab=vbn}
-C {lab_pin.sym} 1880 -320 0 0 {name=l73 lab=sum}
-C {lab_pin.sym} 1920 -320 0 1 {name=l74 lab=vdd}
-T {5 : 7 PMOS mirror, unit 2u/10u for matching and ro, 2.5 uA in and 3.5 uA out at code 4} 1680 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -120 0 0 {name=MO1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1920 -150 0 1 {name=l75 lab=vbn}
-C {lab_pin.sym} 1920 -90 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 1880 -120 0 0 {name=l77 lab=vbn}
-C {lab_pin.sym} 1920 -120 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -120 0 0 {name=MO2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=14.24p ad=14.24p ps=67.56u pd=67.56u}
+C {lab_pin.sym} 1920 -350 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1920 -290 0 1 {name=l70 lab=vbn}
+C {lab_pin.sym} 1880 -320 0 0 {name=l71 lab=sum}
+C {lab_pin.sym} 1920 -320 0 1 {name=l72 lab=vdd}
+T {5 : 7 PMOS mirror, unit 8u/10u, 2.5 uA in and 3.5 uA out at code 4} 1680 -440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=RO w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -230 0 0 {name=l73 lab=vbn}
+C {lab_pin.sym} 1900 -170 0 0 {name=l74 lab=vbn_drain}
+T {RO drops 18 mV at code 4 to bring the diode's Vds nearer the OTA tails'} 1960 -210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -80 0 0 {name=MO1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 2100 -150 0 1 {name=l79 lab=vbn}
-C {lab_pin.sym} 2100 -90 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 2060 -120 0 0 {name=l81 lab=vbn}
-C {lab_pin.sym} 2100 -120 0 1 {name=l82 lab=vss}
-T {vbn diode: two OTA sink units, 2u/2u each, 1.75 uA each at code 4} 1880 -50 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1920 -110 0 1 {name=l75 lab=vbn_drain}
+C {lab_pin.sym} 1920 -50 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 1880 -80 0 0 {name=l77 lab=vbn}
+C {lab_pin.sym} 1920 -80 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -80 0 0 {name=MO2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2100 -110 0 1 {name=l79 lab=vbn_drain}
+C {lab_pin.sym} 2100 -50 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 2060 -80 0 0 {name=l81 lab=vbn}
+C {lab_pin.sym} 2100 -80 0 1 {name=l82 lab=vss}
+T {vbn diode: two OTA sink units, 2u/2u each, 1.75 uA each at code 4} 1880 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -200 -300 0 0 {name=Cwire_iref model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -200 -330 0 0 {name=l83 lab=iref}
 C {lab_pin.sym} -200 -270 0 0 {name=l84 lab=vss}
@@ -178,4 +180,4 @@ C {lab_pin.sym} 1650 -90 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2260 -120 0 0 {name=Cwire_vbn model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2260 -150 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 2260 -90 0 0 {name=l90 lab=vss}
-T {cparasitic values are wire load estimates} -300 -420 0 0 0.25 0.25 {}
+T {wire load estimates} -300 -420 0 0 0.25 0.25 {}

@@ -291,16 +291,16 @@ C {lab_pin.sym} 1300 210 0 0 {name=l142 sig_type=std_logic lab=src2n}
 N 1260 180 1220 180 {lab=inn}
 C {lab_pin.sym} 1220 180 0 0 {name=l143 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1300 180 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=RD1 w=1e-6 l=154.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=RD1 w=1e-6 l=158.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 290 0 0 {name=l145 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 320 350 0 0 {name=l146 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RD2 w=1e-6 l=154.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RD2 w=1e-6 l=158.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 290 0 0 {name=l147 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 480 350 0 0 {name=l148 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=RD3 w=1e-6 l=154.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=RD3 w=1e-6 l=158.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 290 0 0 {name=l149 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 640 350 0 0 {name=l150 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/rppd.sym} 800 320 0 0 {name=RD4 w=1e-6 l=154.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 320 0 0 {name=RD4 w=1e-6 l=158.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 290 0 0 {name=l151 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 800 350 0 0 {name=l152 sig_type=std_logic lab=src2n}
 C {sg13g2_pr/cap_cmim.sym} 320 420 0 0 {name=CL1 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
@@ -412,11 +412,11 @@ C {lab_pin.sym} 1170 730 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {ota_integrator, Gm 70 uS at tt and fine code 4} -400 -460 0 0 0.3 0.3 {}
 T {Every device is four repeated slices of the quarter OTA, so junctions scale exactly} -400 -420 0 0 0.3 0.3 {}
 T {RP 8.6k a side (4 x 34.4k) for mirror noise and flicker, 60 mV of headroom} 1500 -310 0 0 0.3 0.3 {}
-T {M3/M4 4 x 2.85/1.0 for a 0.59 V diode at ss_cold, area for flicker} 1500 -190 0 0 0.3 0.3 {}
+T {M3/M4 4 x 2.85/1.0, the lower half of the mirror stack, linear region by design} 1500 -190 0 0 0.3 0.3 {}
 T {M3C/M4C 4 x 14.5/0.5 stacked on M3/M4 for Rout, A >= 200} 1500 -90 0 0 0.3 0.3 {}
 T {M1C/M2C 4 x 22/1.3 stacked on M1/M2 for Rout, as lv NMOS gm/gds is only 25 to 45 here} 1500 70 0 0 0.3 0.3 {}
 T {M1/M2 4 x 1.9/1.5 for gm/Id about 16, x = 0.54} 1500 170 0 0 0.3 0.3 {}
-T {RD 10.0k (4 x 40k) for Gm = 70 uS at tt} 1500 310 0 0 0.3 0.3 {}
+T {RD 10.3k (4 x 41k) for Gm = 70 uS at tt with the bias DAC} 1500 310 0 0 0.3 0.3 {}
 T {CL 1.6 pF (4 x 400f) across RD, its lead cancels the mirror pole lag at 300 kHz} 1500 410 0 0 0.3 0.3 {}
 T {MT bias DAC unit 2u/2u, 4 a side for 7 uA} 1500 550 0 0 0.3 0.3 {}
 T {CW wire load estimates} 1500 690 0 0 0.3 0.3 {}
