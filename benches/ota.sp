@@ -8,11 +8,10 @@
 .param code=4
 .func bit(value, k) {floor(value / pow(2, k)) - 2 * floor(value / pow(2, k + 1))}
 
-* supply, reference and input drive. The tone starts after 10 us, because a
-* transient that starts on a moving input stalls in its first step at ff_cold.
+* supply, reference and input drive
 vsupply vdd 0 {vdd}
 vref ref 0 0.6
-vsig sig 0 dc 0.6 ac 1 sin(0.6 0.05 10k 10u)
+vsig sig 0 dc 0.6 ac 1 sin(0.6 0.05 10k)
 
 * The open copies get the AC drive without the tone, because a tone on an
 * open output drives it into the rails and stalls the transient.
@@ -205,7 +204,10 @@ if abs(real(frequency) - 300.003k) < 0.01
   set fn_qtr = "$&f_noise"
 end
 
-* HD3 of the output current, 50 mV peak on inp at 10 kHz, from the last period
+* HD3 of the output current, 50 mV peak on inp at 10 kHz, from the last period.
+* At 1.32 V the first step of this transient does not converge with all the
+* copies in the deck, so every node gets 1 TOhm to ground from here on.
+option rshunt=1e12
 tran 0.2u 0.3m 0.1m 0.2u
 if time[length(time) - 1] > 0.2999m
   fourier 10k i(vhold_int) i(vhold_qtr)

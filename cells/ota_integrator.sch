@@ -303,16 +303,16 @@ C {lab_pin.sym} 640 350 0 0 {name=l150 sig_type=std_logic lab=src2n}
 C {sg13g2_pr/rppd.sym} 800 320 0 0 {name=RD4 w=1e-6 l=158.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 290 0 0 {name=l151 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 800 350 0 0 {name=l152 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/cap_cmim.sym} 320 420 0 0 {name=CL1 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 420 0 0 {name=CL1 model=cap_cmim w=16.12e-6 l=16.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 390 0 0 {name=l153 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 320 450 0 0 {name=l154 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/cap_cmim.sym} 480 420 0 0 {name=CL2 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 420 0 0 {name=CL2 model=cap_cmim w=16.12e-6 l=16.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 390 0 0 {name=l155 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 480 450 0 0 {name=l156 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/cap_cmim.sym} 640 420 0 0 {name=CL3 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 420 0 0 {name=CL3 model=cap_cmim w=16.12e-6 l=16.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 390 0 0 {name=l157 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 640 450 0 0 {name=l158 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CL4 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CL4 model=cap_cmim w=16.12e-6 l=16.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 390 0 0 {name=l159 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 800 450 0 0 {name=l160 sig_type=std_logic lab=src2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -417,6 +417,6 @@ T {M3C/M4C 4 x 14.5/0.5 stacked on M3/M4 for Rout, A >= 200} 1500 -90 0 0 0.3 0.
 T {M1C/M2C 4 x 22/1.3 stacked on M1/M2 for Rout, as lv NMOS gm/gds is only 25 to 45 here} 1500 70 0 0 0.3 0.3 {}
 T {M1/M2 4 x 1.9/1.5 for gm/Id about 16, x = 0.54} 1500 170 0 0 0.3 0.3 {}
 T {RD 10.3k (4 x 41k) for Gm = 70 uS at tt with the bias DAC} 1500 310 0 0 0.3 0.3 {}
-T {CL 1.6 pF (4 x 400f) across RD, its lead cancels the mirror pole lag at 300 kHz} 1500 410 0 0 0.3 0.3 {}
+T {CL 1.56 pF (4 x 390f) across RD, its lead cancels the mirror pole lag at 300 kHz} 1500 410 0 0 0.3 0.3 {}
 T {MT bias DAC unit 2u/2u, 4 a side for 7 uA} 1500 550 0 0 0.3 0.3 {}
 T {CW wire load estimates} 1500 690 0 0 0.3 0.3 {}

@@ -84,7 +84,7 @@ C {lab_pin.sym} 820 180 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=RD1 w=1e-6 l=158.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 290 0 0 {name=l37 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 320 350 0 0 {name=l38 sig_type=std_logic lab=src2n}
-C {sg13g2_pr/cap_cmim.sym} 320 420 0 0 {name=CL1 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 420 0 0 {name=CL1 model=cap_cmim w=16.12e-6 l=16.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 390 0 0 {name=l39 sig_type=std_logic lab=src1n}
 C {lab_pin.sym} 320 450 0 0 {name=l40 sig_type=std_logic lab=src2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MT1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -140,6 +140,6 @@ T {M3C/M4C 14.5/0.5 stacked on M3/M4 for Rout} 1500 -90 0 0 0.3 0.3 {}
 T {M1C/M2C 22/1.3 stacked on M1/M2 for Rout} 1500 70 0 0 0.3 0.3 {}
 T {M1/M2 1.9/1.5, one slice of the integrator pair} 1500 170 0 0 0.3 0.3 {}
 T {RD one 41k unit, four times the integrator value} 1500 310 0 0 0.3 0.3 {}
-T {CL 400 fF, so RD x CL matches the integrator} 1500 410 0 0 0.3 0.3 {}
+T {CL 390 fF, so RD x CL matches the integrator} 1500 410 0 0 0.3 0.3 {}
 T {MT one bias DAC unit a side for 1.75 uA} 1500 550 0 0 0.3 0.3 {}
 T {CW wire load estimates} 1500 690 0 0 0.3 0.3 {}
