@@ -1,10 +1,10 @@
 # ota_integrator and ota_quarter
 
-Both OTAs are a source-degenerated NMOS differential pair with split tail sinks, an rppd resistor (RD) between the two sources and a PMOS current-mirror load. The output current flows into `out` and equals Gm (inp − inn). The integrator OTA gives Gm = 70 µS at tt and fine code 4. The quarter OTA is the integrator scaled by 4 in impedance. It is exactly one slice of it, and the integrator is four repeated slices of every device, so Gm/4, the DC gain and the excess phase follow by construction. Junctions scale exactly too, which fingered devices (ng = 4 against ng = 1) would not give.
+Both OTAs are a source-degenerated NMOS differential pair with split tail sinks, an rppd resistor (RD) between the two sources and a PMOS current-mirror load. The output current flows into `out` and equals Gm (inp − inn). The integrator OTA gives Gm = 70 µS at tt and fine code 4 when it is biased by the bias DAC. The quarter OTA is the integrator scaled by 4 in impedance. It is exactly one slice of it, and the integrator is four repeated slices of every device, so Gm/4, the DC gain and the excess phase follow by construction. Junctions scale exactly too, which fingered devices (ng = 4 against ng = 1) would not give.
 
 Two additions to the plain topology make the budgets reachable at 1.08 V:
 
-- Each input device and each mirror device is a stacked pair with one gate (M1 under M1C, M3 under M3C, and so on). The upper device is wide and sits in weak inversion, so its Vgs is lower than that of the lower one, and the pair acts as one transistor with a much higher output resistance. No extra bias is needed. Without the stack the DC gain is 25, because the lv NMOS has an intrinsic gain gm/gds of only 25 to 45 at these currents and drain voltages, even at L = 4 to 8 µm.
+- Each input device and each mirror device is a stacked pair with one gate (M1 under M1C, M3 under M3C, and so on). In the input pair the upper device is wide and sits in weak inversion, so its Vgs is lower than that of the lower one, and the pair acts as one transistor with a much higher output resistance. Both input devices are meant to be saturated. In the mirror the lower devices M3 and M4 run in the linear region by design and the upper devices M3C and M4C carry the saturation. No extra bias is needed. Without the stack the DC gain is 25, because the lv NMOS has an intrinsic gain gm/gds of only 25 to 45 at these currents and drain voltages, even at L = 4 to 8 µm.
 - A cap_cmim (CL) across RD gives a phase lead of about ω RD CL x/(1 + x). It cancels most of the lag of the mirror pole at 300 kHz.
 
 The mirror is degenerated with rppd (RP), which cuts both its thermal and its flicker noise at the cost of 60 mV of diode headroom.
@@ -25,95 +25,128 @@ One slice is listed. The integrator repeats every device four times, the quarter
 
 | Device | Slice | Integrator | Reason |
 |---|---|---|---|
-| M1, M2 | sg13_lv_nmos 1.9/1.5 µm | 4 in parallel | gm/Id about 16 at 7 µA, x = 0.54 at tt |
+| M1, M2 | sg13_lv_nmos 1.9/1.5 µm | 4 in parallel | gm/Id about 16 at 7 µA, x = 0.58 at tt |
 | M1C, M2C | sg13_lv_nmos 22/1.3 µm | 4 in parallel | upper half of the input stack, output resistance |
 | MT | sg13_lv_nmos 2/2 µm, one a side | 4 a side (7 µA) | the bias DAC's unit, 1.75 µA at code 4 |
-| RD | rppd 1 × 154.4 µm, 40.0 kΩ | 4 in parallel, 10.0 kΩ | Gm = 70 µS at tt |
-| CL | cap_cmim 16.33 × 16.33 µm, 400 fF | 4 in parallel, 1.6 pF | phase lead, RD CL equal in both OTAs |
-| M3, M4 | sg13_lv_pmos 2.85/1.0 µm | 4 in parallel | mirror, area for flicker, 0.59 V diode at ss_cold |
+| RD | rppd 1 × 158.4 µm, 41.0 kΩ | 4 in parallel, 10.3 kΩ | Gm = 70 µS at tt on the bias DAC |
+| CL | cap_cmim 16.12 × 16.12 µm, 390 fF | 4 in parallel, 1.56 pF | phase lead, RD CL equal in both OTAs |
+| M3, M4 | sg13_lv_pmos 2.85/1.0 µm | 4 in parallel | lower half of the mirror stack, linear region by design, area for flicker |
 | M3C, M4C | sg13_lv_pmos 14.5/0.5 µm | 4 in parallel | upper half of the mirror stack, output resistance |
 | RP | rppd 1 × 132.8 µm, 34.4 kΩ a side | 4 in parallel, 8.6 kΩ a side | mirror degeneration |
 
 Every internal net carries an estimated wire load to vss (cap_cpara): 20 fF on the sources, `d1` and `out` of the integrator and 10 fF on the others, 8 fF and 4 fF in the quarter. These are estimates, not extractions.
 
-With x = gm RD/2 = 0.54 the fine trim keeps a sensitivity S = d ln Gm/d ln I of 0.39 to 0.41, nearly the same at every corner.
+With x = gm RD/2 = 0.58 at tt (scratch deck of the cell netlists, tt) the fine trim keeps a sensitivity S = d ln Gm/d ln I of 0.40 to 0.44 against the tail current (ota bench, the five corners).
 
 ## Headroom
 
-At ss_cold and 1.08 V, with both inputs at 0.60 V and the output at 0.55, 0.60 and 0.65 V, we checked every device's Vds against its Vdsat in an operating point run of the cell netlists (scratch deck, ss_cold). The node voltages do not move with the output.
+The operating point below is one quarter slice at vref, biased by the bias DAC, from a scratch deck of the two cell netlists at ss_cold and ff_hot. The saturation margin is Vds − Vdsat, with Vdsat taken as PSP's vdss.
 
-| Item | Value at ss_cold, 1.08 V |
-|---|---|
-| input stack Vgs (M1) | 0.40 V |
-| tail sink Vds (MT) | 0.20 V, Vdsat 0.13 V |
-| M1, M2 Vds | 0.14 V, Vdsat 0.13 V |
-| M1C, M2C Vds | 0.15 V and 0.20 to 0.30 V, Vdsat 0.10 V |
-| mirror diode, vdd to `d1` | 0.59 V (0.06 V across RP) |
-| output stack, vdd to `out` | 0.48 V at out = 0.60 V |
-| M4C Vds | 0.28 to 0.38 V, Vdsat 0.10 V |
-| M3, M4 Vds | 0.09 V, Vdsat 0.14 V |
+| Node or device | ss_cold, code 0 | ss_cold, code 7 | ff_hot, code 0 | ff_hot, code 7 |
+|---|---|---|---|---|
+| `d1` | 0.519 V | 0.467 V | 0.651 V | 0.598 V |
+| `src1n`, `src2n` (tail Vds) | 0.214 V | 0.196 V | 0.328 V | 0.306 V |
+| input pair Vgs (M1, M2) | 0.386 V | 0.404 V | 0.272 V | 0.294 V |
+| M1, M2 margin | 16 to 19 mV | 14 to 18 mV | 0 to 2 mV | −1 mV |
+| M1C margin | 65 mV | 25 mV | 31 mV | −9 mV |
+| M2C margin | 144 mV | 154 mV | −18 mV | −6 mV |
+| MT margin | 89 mV | 61 mV | 166 mV | 132 mV |
+| M4C margin | 247 mV | 212 mV | 197 mV | 164 mV |
+| M3, M4 margin (linear by design) | −51 mV | −53 mV | −64 mV | −67 mV |
 
-Every device is saturated except the lower mirror devices M3 and M4. They are meant to run in the linear region, as the lower half of a stack always does, and the upper devices M3C and M4C carry the saturation. The margins of M1 and M2 are thin (15 to 20 mV). The DC gain at ss_cold stays at 383 to 399 over the ±50 mV output swing.
+The ota bench takes the worst margin over M1, M2, M1C, M2C, M3C, M4C and the tail sinks at fine codes 0 and 7, with inp, inn or out 50 mV either side of vref and the other two at vref or the output also off. It reaches −92.0 mV at ff_hot (M2C at code 0 with inn at 0.65 V and out at 0.55 V) and −48.4 mV at ss_cold (M1C at code 7 with inp at 0.65 V), against a budget of 50 mV (ota bench, ff_hot and ss_cold).
+
+The budget cannot be closed with this stack, for two reasons that the table shows.
+
+- At ff_hot the output side has no room even at vref. The input pair's Vgs sets the tail node at 0.306 V, so M2 and M2C share 0.600 − 0.306 = 0.294 V, while their two Vdsat add up to 0.301 V. Their margins therefore sum to −7 mV before any swing, and the swing takes another 50 mV (out low) to 100 mV (out low with inn high) from M2C. A narrower M2C only moves margin from M2 to M2C. The tail's 132 mV cannot be handed over either, because the input pair's Vgs is pinned by Gm, current and S. At 1.73 µA a side, Gm = 17.5 µS with x ≥ 0.5 needs gm/Id ≥ 15 at tt, against 16.3 now, and S ≈ 0.4 holds the pair in moderate inversion, so its Vgs can rise only a little (attempt 2 in the design notes).
+- At ss_cold the diode side is short. `d1` sits at 0.467 V at code 7, and the tail, M1 and M1C need their Vdsat (0.135, 0.131 and 0.101 V) plus 50 mV each, plus 50 mV for inp high and about 30 mV for inp low at the tail. That is about 0.60 V.
+
+The gain at the swing ends shows the same thing. At ff_hot A is 202 at vref, 89 with the output at 0.55 V and 251 at 0.65 V (ota bench, ff_hot). Every other corner keeps A at 256 or more over the output swing.
 
 ## Testbench
 
-The `ota` bench (`benches/ota.sp`) runs both OTAs in one deck. Each OTA copy has its own stand-in for the DAC output, a diode of two tail units fed 3.5 µA by a current source with 100 MΩ across it. Inputs are fed from vref (0.60 V) through 100 Ω. Each OTA has three copies:
+The `ota` bench (`benches/ota.sp`) runs both OTAs in one deck. Each OTA copy has its own bias_dac, fed 5 µA from vdd with 20 MΩ across it, as in the macro's fixture, and its fine pins driven through 1 kΩ from sources at 0 or vdd. Inputs are fed from vref (0.60 V) through 100 Ω. Each OTA has four copies:
 
 - held: output held at vref by a 0 V source, whose current is the output current. Gm (1 kHz), the excess phase and input capacitance (300 kHz), HD3, the noise factor and the supply current come from this copy.
-- open: output tied to vref through 1 GH, so it is held at DC and open above. The gain at 1 Hz is the DC gain A = Gm Rout.
+- open: output tied through 1 GH to a source at vref, 0.55 V or 0.65 V, so it is held at DC and open above. The gain at 1 Hz is the DC gain A = Gm Rout. This copy gets the AC drive but not the 10 kHz tone.
 - driven: output driven by its own AC source, for the output capacitance at 300 kHz.
+- swing: inputs and output held by sources, for the saturation margins.
 
-HD3 is taken with 50 mV peak at 10 kHz on `inp` alone while `inn` stays at vref, the way every OTA is driven in the filter. The noise factor is the input-referred density at 300 kHz times Gm over 4kT. The two 100 Ω input resistors add 0.014 to F of the integrator and 0.004 to F of the quarter. S comes from Gm with the DAC stand-in current scaled by 1.05 and 0.95.
+Every figure except the margins and the fine span is taken at fine code 4. HD3 is taken with 50 mV peak at 10 kHz on `inp` alone while `inn` stays at vref, the way every OTA is driven in the filter. The noise factor is the input-referred density at 300 kHz times Gm over 4kT, and it now includes the noise of each copy's own DAC. S comes from Gm with the DAC reference scaled by 1.05 and 0.95, against the OTA's own supply current, which is its tail current. The fine span `gm_span` is Gm at code 7 over code 0, and `gm_step_max_pct` is the largest step between neighbouring codes.
 
-The deck uses no `meas`. A figure is set only when the plot just read is the analysis just run (each AC run has its own frequency), and every figure left at its sentinel prints an `ERROR:` line instead of a value.
+The margins come from the swing copy at fine codes 0 and 7 and 15 points each: inp or inn at 0.55 or 0.65 V with the other at vref, or both at vref, each with the output at 0.55, 0.60 and 0.65 V. At each point the bench reads [vds] and [vdss] of every device that must be saturated (@n.xswing_int.xm1_1.nsg13_lv_nmos and so on) and prints the worst as `margin_mv_int` and `margin_mv_qtr`, with the device and the point in an echo line. M3 and M4 are left out.
 
-We checked that rppd makes noise in `.noise` at tt. In the noise summary of the integrator at 300 kHz, RD gives 17.5% of the output noise power and RP 15.7%. The rest comes from M3/M4 (28.5%), M1/M2 (28%) and the tail sinks (9.4%).
+The deck uses no `meas`. A figure is set only when the plot just read is the analysis just run (each AC run has its own frequency, and each margin point checks its own levels), and every figure left at its sentinel prints an `ERROR:` line instead of a value. The margins are printed only when all 30 points were measured.
+
+We checked that rppd makes noise in `.noise` at tt. In the noise summary of the integrator at 300 kHz, RD gives 17.5% of the output noise power and RP 15.7%. The rest comes from M3/M4 (28.5%), M1/M2 (28%) and the tail sinks (9.4%). That breakdown was taken on the bench with its earlier diode stand-in for the DAC and was not repeated.
 
 ## Results
 
-From the `ota` bench, `signoff sim`, schematic with wire estimates. `_int` is ota_integrator and `_qtr` is ota_quarter.
+From the `ota` bench, `signoff sim`, schematic with wire estimates, biased by bias_dac. `_int` is ota_integrator and `_qtr` is ota_quarter. The quarter's A, S, fine span, step, HD3 and margin equal the integrator's to the digits shown.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| gm_us_int | 70.07 | 68.78 | 59.63 | 67.36 | 78.57 |
-| gm_us_qtr | 17.52 | 17.19 | 14.91 | 16.84 | 19.64 |
-| a_dc_int | 377 | 394 | 280 | 202 | 432 |
-| a_dc_qtr | 377 | 394 | 280 | 202 | 432 |
-| phi_mrad_int | 1.02 | −2.07 | 1.52 | 5.11 | 2.05 |
-| phi_mrad_qtr | 1.14 | −1.94 | 1.69 | 5.22 | 2.14 |
-| s_sens_int | 0.400 | 0.391 | 0.396 | 0.411 | 0.397 |
-| s_sens_qtr | 0.400 | 0.391 | 0.396 | 0.411 | 0.397 |
-| cin_ff_int | 285 | 284 | 302 | 301 | 283 |
-| cin_ff_qtr | 71.2 | 71.1 | 75.6 | 75.3 | 70.8 |
-| cout_ff_int | 184 | 189 | 191 | 192 | 179 |
-| cout_ff_qtr | 49.1 | 50.5 | 51.2 | 50.7 | 47.4 |
-| hd3_pct_int | 0.208 | 0.231 | 0.250 | 0.222 | 0.247 |
-| hd3_pct_qtr | 0.208 | 0.231 | 0.250 | 0.222 | 0.247 |
-| f_noise_int | 4.82 | 4.92 | 4.80 | 4.71 | 4.80 |
-| f_noise_qtr | 4.81 | 4.91 | 4.79 | 4.70 | 4.79 |
-| idd_ua_int | 13.6 | 12.8 | 13.4 | 14.5 | 14.0 |
-| idd_ua_qtr | 3.40 | 3.19 | 3.35 | 3.63 | 3.51 |
+| gm_us_int | 69.94 | 68.46 | 59.45 | 67.32 | 78.57 |
+| gm_us_qtr | 17.49 | 17.11 | 14.86 | 16.83 | 19.64 |
+| a_dc_int | 374 | 390 | 278 | 202 | 428 |
+| a_dc_lo_int (out 0.55 V) | 367 | 396 | 256 | 89 | 418 |
+| a_dc_hi_int (out 0.65 V) | 377 | 379 | 272 | 251 | 436 |
+| phi_mrad_int | 0.69 | −2.41 | 1.22 | 4.84 | 1.73 |
+| phi_mrad_qtr | 0.80 | −2.28 | 1.38 | 4.96 | 1.83 |
+| s_sens_int | 0.417 | 0.399 | 0.413 | 0.440 | 0.416 |
+| gm_span_int | 1.166 | 1.163 | 1.165 | 1.171 | 1.165 |
+| gm_step_max_pct_int | 2.76 | 2.72 | 2.79 | 2.84 | 2.74 |
+| cin_ff_int | 284 | 284 | 303 | 301 | 283 |
+| cin_ff_qtr | 71.0 | 70.9 | 75.8 | 75.3 | 70.6 |
+| cout_ff_int | 185 | 189 | 192 | 192 | 179 |
+| cout_ff_qtr | 49.1 | 50.6 | 51.2 | 50.7 | 47.4 |
+| hd3_pct_int | 0.196 | 0.221 | 0.246 | 0.216 | 0.231 |
+| f_noise_int | 4.88 | 4.98 | 4.86 | 4.76 | 4.86 |
+| f_noise_qtr | 4.87 | 4.97 | 4.85 | 4.75 | 4.85 |
+| idd_ua_int | 13.9 | 12.9 | 13.6 | 14.8 | 14.4 |
+| idd_ua_qtr | 3.46 | 3.24 | 3.40 | 3.69 | 3.59 |
+| margin_mv_int | −5.7 | −48.4 | −98.4 | −92.0 | −10.8 |
+| worst device | M2C | M1C | M1C | M2C | M2C |
+
+The worst device is M2C at code 0 with inn at 0.65 V and out at 0.55 V, or M1C at code 7 with inp at 0.65 V and out at 0.55 V.
+
+The filter rows were run on these OTAs and the bias DAC with a base of 15, without mismatch (`--samples 0`). Other corners and the mismatch samples were not run.
+
+| Row figure | Value | Run |
+|---|---|---|
+| f0 error, 100 kHz and 300 kHz trims | −0.08% and −0.39% | trim bench, tt |
+| f0 error, 100 kHz and 300 kHz trims | +0.43% and −0.05% | trim bench, ss_cold |
+| f0 error, 100 kHz and 300 kHz trims | −0.79% and +1.20% | trim bench, ff_hot |
+| Q, 100 kHz and 300 kHz trims | 3.90 and 4.00, 3.87 and 3.82, 3.87 and 3.98 | trim bench, tt, ss_cold, ff_hot |
+| gain at f0, 100 kHz and 300 kHz trims | −0.26 and −0.14 dB, −0.34 and −0.55 dB, −0.34 and −0.19 dB | trim bench, tt, ss_cold, ff_hot |
+| fine range over one coarse step | 1.26, 1.23, 1.31 | trim bench, tt, ss_cold, ff_hot |
+| output noise, 300 kHz trim | 88.9 µVrms | noise bench, ss_hot |
+| THD at 100 mVpp, 300 kHz trim | −55.0 dB | thd bench, ss_cold |
+
+Note that the 300 kHz trim at ss_cold lands on state 3 and code 5, where the higher tail current moves the mirror pole up and the net excess phase further negative, so its gain reads −0.55 dB against the −0.31 dB that the first cut showed there.
 
 ## Against the budgets
 
 | Item | Budget | Result | |
 |---|---|---|---|
-| Gm at tt, code 4 | 70 µS and 17.5 µS | 70.07 µS and 17.52 µS | met |
-| DC gain A | ≥ 200, every corner | 202 (ff_hot) to 432 | met, 1% margin at ff_hot |
-| excess phase at 300 kHz | ≤ 6 mrad, every corner | −2.1 to 5.2 mrad | met |
+| Gm at tt, code 4 | 70 µS and 17.5 µS | 69.94 µS and 17.49 µS | met |
+| DC gain A | ≥ 200 over ±50 mV, every corner | 202 at vref and 89 at out = 0.55 V (ff_hot), 256 or more elsewhere | unmet at ff_hot |
+| excess phase at 300 kHz | ≤ 6 mrad, every corner | −2.4 to 5.0 mrad | met |
 | input capacitance | ≤ 0.6 pF per input | 0.30 pF (integrator), 0.076 pF (quarter) | met |
+| fine Gm span, codes 0 to 7 | ≥ 1.16, every corner | 1.163 to 1.171 | met |
+| fine Gm step | ≤ 2.8%, every corner | 2.72% to 2.84% | unmet at ff_hot (2.84%) |
 | HD3 at 50 mV peak | < 0.4% | 0.25% at most | met |
-| supply current at tt | ≤ 18 µA and ≤ 4.5 µA | 13.6 µA and 3.4 µA | met |
-| headroom at 1.08 V, ss_cold | every device saturated | all but the lower mirror devices, by design | met |
-| noise factor F | about 4.5 | 4.7 to 4.9 | close, 4% to 9% above |
+| supply current at tt | ≤ 18 µA and ≤ 4.5 µA | 13.9 µA and 3.46 µA | met |
+| saturation margin | ≥ 50 mV at ff_hot and ss_cold over the swing, codes 0 and 7 | −92.0 mV (ff_hot), −48.4 mV (ss_cold) | unmet |
+| noise factor F | about 4.5 | 4.75 to 4.98 | close, 6% to 11% above |
 
-Note that the excess phase turns into a small lead at ss_cold (−2.1 mrad), where rppd and cmim are both at their high values and RD CL is largest. Positive excess phase partly cancels the finite-gain loss of the loop, so the gain and Q of the filter see 10/A − 8φ. That term lies between 0.007 and 0.042 over the corners with the integrator figures above.
+Note that the excess phase turns into a small lead at ss_cold (−2.4 mrad), where rppd and cmim are both at their high values and RD CL is largest. Positive excess phase partly cancels the finite-gain loss of the loop, so the gain and Q of the filter see 10/A − 8φ.
 
 ## Open points
 
-- At ff_hot the DC gain falls to 88 when the output sits at 0.55 V (253 at 0.65 V). The Vgs of M2C is only 0.12 V there, so M2C leaves saturation on the low side of the swing. The gain row at 0.60 V holds, but the negative half-cycle of a 50 mV swing at the output sees a lower gain at that corner. A narrower M2C raises Vgs but costs gain at 0.60 V, and in our scans no size kept A above 200 at 0.60 V while lifting A at 0.55 V beyond about 110 (scratch runs, ff_hot).
-- The A margin at ff_hot is 1% (202 against 200).
-- F is 4.7 to 4.9 against the budget of about 4.5. A further cut needs a larger mirror (more lag to cancel) or more RP drop (less headroom at ss_hot).
+- The saturation margin and the gain over the swing are unmet at ff_hot and ss_cold for the reasons in the headroom section, after three recorded attempts (design notes). The filter rows still hold at ff_hot and ss_cold (trim bench, both corners), because the loop forgives a gain that swings.
+- The largest fine Gm step is 2.84% at ff_hot and 2.79% at ss_hot. The DAC's base of 15 units trades this against the fine span, which is 1.163 at ss_cold (`doc/notes/bias_dac.md`).
+- F is 4.75 to 4.98 against the budget of about 4.5. A further cut needs a larger mirror (more lag to cancel) or more RP drop (less headroom at ss_hot).
 
 ## Design notes
 
@@ -126,3 +159,12 @@ Each note gives the symptom, the cause, the fix and the run that showed it. Scra
 - With the integrator built from ng = 4 devices, the quarter showed 1.5 mrad more lag than the integrator at tt (ota bench, tt), because shared drains made the integrator's junctions relatively smaller. Fixed by building the integrator from four repeated ng = 1 slices. The two now differ by 0.1 to 0.2 mrad, which comes from the wire estimates.
 - In the bench, `meas` on a one-point AC sweep fails with "out of interval". The figures are therefore computed from the vectors, with the plot check above.
 - `.noise` stops with "no data saved for Noise analysis" when the `save` list names only nodes. The list now includes `inoise_spectrum` and `onoise_spectrum`.
+- On the bias DAC instead of the diode stand-in, Gm at tt and code 4 read 70.63 µS (ota bench, tt, RD 154.4 µm). RD went to 158.4 µm, which gave 69.95 µS, but the larger RD and x also deepened the lead, and φ at ss_cold went from −2.21 to −2.80 mrad (ota bench, ss_cold). CL went from 16.33 to 16.12 µm a side to keep RD CL as before, which gave −2.41 mrad.
+- With the DAC, the tail current moves 9.9% for a 10.5% step of the reference, because the tails sit at a lower Vds than the DAC's diode (scratch copy of the ota bench, tt). S taken against the reference step reads about 0.40, and S taken against the tail current reads 0.42 at tt. The bench now uses the tail current, and it prints the fine span and step directly.
+- The transient for HD3 stopped with "Timestep too small" in its first step at ff_cold, always on a branch of the held outputs (ota bench, ff_cold). It ran when any one group of copies (open, driven or swing) was left out of a scratch copy of the deck, so the deck as a whole, not one copy, fails to converge at 1.32 V. The bench now gives every node 1 TΩ to ground (`option rshunt=1e12`) before the transient, which left HD3 unchanged at 0.231% in the scratch copies that ran without it.
+- In a scratch copy at 1.2 V the same transient stalled at 60 µs in the DAC of the open copy, because the tone drove the open output into the rails. The open copies now get the AC drive from a source without the tone.
+- With the swing copy's output held through 100 Ω, only 2 of the 30 margin points passed their level check (ota bench, ff_hot), because the output current moved the output by up to 0.35 mV. The output is now held by its source directly.
+- In the bench's control section a vector made with `let` lives in the current plot and is gone after the next analysis, so loop counters and running worst values are `set` variables. A device name substituted as `$name.nsg13_lv_nmos` takes the dot into the variable name, so the bench writes `{$name}`.
+- Saturation margin, attempt 1: M1C and M2C narrowed from 22 to 12 µm. The worst margin went from −91.9 to −64.1 mV at ff_hot and from −48.7 to −22.1 mV at ss_cold, but A at vref fell from 203 to 141 at ff_hot, below its budget, because M2 left saturation (ota bench, ff_hot and ss_cold, RD 154.4 µm). Not kept.
+- Saturation margin, attempt 2: M1 and M2 shortened to 1.27/1.0 µm to raise their Vgs and spend tail margin. The worst margin stayed at −92.1 mV at ff_hot and −47.2 mV at ss_cold, and A at ff_hot went from 203 to 208 at vref and from 89 to 94 at 0.55 V (ota bench, ff_hot and ss_cold). The shorter channel raises Vgs by about 10 mV at ff_hot and by about 18 mV at ss_cold, where the tail has the least room (scratch device run at 1.75 µA). Not kept.
+- Saturation margin, attempt 3: M3 and M4 widened to 5.7 µm to lift `d1` at ss_cold. The worst margin at ss_cold went from −48.7 to −11.5 mV, ff_hot stayed at −92.0 mV, A at ff_hot fell to 186 at vref and φ at ff_hot rose to 5.86 mrad (ota bench, ff_hot and ss_cold). Not kept. The committed sizes are the first cut's, with RD and CL as above.
