@@ -123,7 +123,7 @@ The filter rows were run on these OTAs and the bias DAC with a base of 15, witho
 | output noise, 300 kHz trim | 88.9 µVrms | noise bench, ss_hot |
 | THD at 100 mVpp, 300 kHz trim | −55.0 dB | thd bench, ss_cold |
 
-Note that the 300 kHz trim at ss_cold lands on state 3 and code 5, where the higher tail current moves the mirror pole up and the net excess phase further negative, so its gain reads −0.55 dB against the −0.31 dB that the first cut showed there.
+Note that the 300 kHz trim at ss_cold lands on state 3 and code 5, where the higher tail current moves the mirror pole up and the net excess phase further negative, so its gain reads −0.55 dB against the −0.31 dB that the first cut showed there. The excess phase moves by about 3 mrad over the fine codes: −0.10 mrad at code 0 and −2.88 mrad at code 5 at ss_cold, 6.63 mrad at code 0 and 3.93 mrad at code 7 at ff_hot (ota bench with `--at code=0,5` and `--at code=0,7`, ss_cold and ff_hot).
 
 ## Against the budgets
 
@@ -131,7 +131,7 @@ Note that the 300 kHz trim at ss_cold lands on state 3 and code 5, where the hig
 |---|---|---|---|
 | Gm at tt, code 4 | 70 µS and 17.5 µS | 69.94 µS and 17.49 µS | met |
 | DC gain A | ≥ 200 over ±50 mV, every corner | 202 at vref and 89 at out = 0.55 V (ff_hot), 256 or more elsewhere | unmet at ff_hot |
-| excess phase at 300 kHz | ≤ 6 mrad, every corner | −2.4 to 5.0 mrad | met |
+| excess phase at 300 kHz | ≤ 6 mrad, every corner | −2.4 to 5.0 mrad at code 4, 6.63 mrad at code 0 (ff_hot) | met at code 4, unmet at code 0 |
 | input capacitance | ≤ 0.6 pF per input | 0.30 pF (integrator), 0.076 pF (quarter) | met |
 | fine Gm span, codes 0 to 7 | ≥ 1.16, every corner | 1.163 to 1.171 | met |
 | fine Gm step | ≤ 2.8%, every corner | 2.72% to 2.84% | unmet at ff_hot (2.84%) |
@@ -146,6 +146,7 @@ Note that the excess phase turns into a small lead at ss_cold (−2.4 mrad), whe
 
 - The saturation margin and the gain over the swing are unmet at ff_hot and ss_cold for the reasons in the headroom section, after three recorded attempts (design notes). The filter rows still hold at ff_hot and ss_cold (trim bench, both corners), because the loop forgives a gain that swings.
 - The largest fine Gm step is 2.84% at ff_hot and 2.79% at ss_hot. The DAC's base of 15 units trades this against the fine span, which is 1.163 at ss_cold (`doc/notes/bias_dac.md`).
+- The excess phase at ff_hot reaches 6.63 mrad (6.77 mrad in the quarter) at code 0, where the tail current is lowest and the mirror pole slowest. More CL would pull it down but deepen the lead at ss_cold, where code 5 already reads −2.88 mrad. It was not changed.
 - F is 4.75 to 4.98 against the budget of about 4.5. A further cut needs a larger mirror (more lag to cancel) or more RP drop (less headroom at ss_hot).
 
 ## Design notes
