@@ -110,7 +110,7 @@ From the `ota` bench, `signoff sim`, schematic with wire estimates, biased by bi
 
 The worst device is M2C at code 0 with inn at 0.65 V and out at 0.55 V, or M1C at code 7 with inp at 0.65 V and out at 0.55 V.
 
-The filter rows were run on these OTAs and the bias DAC with a base of 15, without mismatch (`--samples 0`). Other corners and the mismatch samples were not run.
+The macro's rows were run once on these OTAs and the bias DAC with a base of 15, the trim bench without mismatch (`--samples 0`). Other corners of these benches and the mismatch samples were not run.
 
 | Row figure | Value | Run |
 |---|---|---|
@@ -122,6 +122,9 @@ The filter rows were run on these OTAs and the bias DAC with a base of 15, witho
 | fine range over one coarse step | 1.26, 1.23, 1.31 | trim bench, tt, ss_cold, ff_hot |
 | output noise, 300 kHz trim | 88.9 µVrms | noise bench, ss_hot |
 | THD at 100 mVpp, 300 kHz trim | −55.0 dB | thd bench, ss_cold |
+| transient gain at the trimmed f0 | −0.16 dB | function bench, tt |
+| supply current, normal mode, code 7 | 51.9 µA | idle bench, tt |
+| test-mode loss, isolation bus to filter and filter to bus | 0.034 dB, 69.8 dB, 88.2 dB | testbus bench, ff_hot |
 
 Note that the 300 kHz trim at ss_cold lands on state 3 and code 5, where the higher tail current moves the mirror pole up and the net excess phase further negative, so its gain reads −0.55 dB against the −0.31 dB that the first cut showed there. The excess phase moves by about 3 mrad over the fine codes: −0.10 mrad at code 0 and −2.88 mrad at code 5 at ss_cold, 6.63 mrad at code 0 and 3.93 mrad at code 7 at ff_hot (ota bench with `--at code=0,5` and `--at code=0,7`, ss_cold and ff_hot).
 
