@@ -42,7 +42,7 @@ The dac bench reads Vds − Vdsat (PSP's vdss) of every device that must be satu
 
 ## Weights
 
-We kept three bits in binary weights on a base, so the current steps are equal and the Gm steps shrink from code 0 to code 7. The base sets both the span and the first step, and the two budgets pull it in opposite directions: the Gm span (code 7 over code 0) must stay at 1.16 or more at every corner, and every Gm step at 2.8% or less. S is lowest at ss_cold (0.40) and highest at ff_hot (0.44), and it is higher still at code 0, where the current is lowest, so the span binds at ss_cold and the first step at ff_hot. The ota bench gave, with the reference otherwise unchanged (ota bench, five corners, RD 154.4 µm):
+The DAC keeps three bits in binary weights on a base, so the current steps are equal and the Gm steps shrink from code 0 to code 7. The base sets both the span and the first step, and the two budgets pull it in opposite directions: the Gm span (code 7 over code 0) must stay at 1.16 or more at every corner, and every Gm step at 2.8% or less. S is lowest at ss_cold (0.40) and highest at ff_hot (0.44), and it is higher still at code 0, where the current is lowest, so the span binds at ss_cold and the first step at ff_hot. The ota bench gave, with the reference otherwise unchanged (ota bench, five corners, RD 154.4 µm):
 
 | Base | Current span | Gm span, lowest | Gm step, largest |
 |---|---|---|---|
@@ -50,7 +50,7 @@ We kept three bits in binary weights on a base, so the current steps are equal a
 | 15 | 22/15 | 1.164 (ss_cold) | 2.86% (ff_hot) |
 | 16 | 23/16 | 1.155 (ss_cold) | 2.68% (ff_hot) |
 
-The base of 14 was measured with the first cut's reference, the other two with the stacked one. We chose 15. With RD at its final value it keeps the span budget with 0.3% to spare (1.163 at ss_cold) and brings the first step from 3.05% to 2.84% at ff_hot, against 2.8% (ota bench, ss_cold and ff_hot). Scaled to the lowest S found at the crossings (0.368 against 0.391 at ss_cold, design review, review of the first cut), the span is still about 1.7% above one coarse step (1.134). A base of 16 would meet the step budget but leave the span at 1.155, only about 1% above a coarse step at those crossings, and array ratio errors need that room. No base meets both, so the step stays listed as unmet. Because the trim search also takes the closest code of the neighbouring states, whose fine ranges overlap, the trimmed error is set by the largest gap in the merged set of codes, and a model of that set gives a worst error of 1.06 to 1.25% for a base of 15 (scratch script over S of 0.37 to 0.41 and coarse steps of 1.12 to 1.14).
+The base of 14 was measured with the first cut's reference, the other two with the stacked one. The base is 15. With RD at its final value it keeps the span budget with 0.3% to spare (1.163 at ss_cold) and brings the first step from 3.05% to 2.84% at ff_hot, against 2.8% (ota bench, ss_cold and ff_hot). Scaled to the lowest S found at the crossings (0.368 against 0.391 at ss_cold, design review, review of the first cut), the span is still about 1.7% above one coarse step (1.134). A base of 16 would meet the step budget but leave the span at 1.155, only about 1% above a coarse step at those crossings, and array ratio errors need that room. No base meets both, so the step stays listed as unmet. Because the trim search also takes the closest code of the neighbouring states, whose fine ranges overlap, the trimmed error is set by the largest gap in the merged set of codes, and a model of that set gives a worst error of 1.06 to 1.25% for a base of 15 (scratch script over S of 0.37 to 0.41 and coarse steps of 1.12 to 1.14).
 
 ## Results
 

@@ -78,7 +78,7 @@ The margins come from the swing copy at fine codes 0 and 7 and 15 points each: i
 
 The deck uses no `meas`. A figure is set only when the plot just read is the analysis just run (each AC run has its own frequency, and each margin point checks its own levels), and every figure left at its sentinel prints an `ERROR:` line instead of a value. The margins are printed only when all 30 points were measured.
 
-We checked that rppd makes noise in `.noise` at tt. In the noise summary of the integrator at 300 kHz, RD gives 17.5% of the output noise power and RP 15.7%. The rest comes from M3/M4 (28.5%), M1/M2 (28%) and the tail sinks (9.4%). That breakdown was taken on the bench with its earlier diode stand-in for the DAC and was not repeated.
+rppd makes noise in `.noise` at tt. In the noise summary of the integrator at 300 kHz, RD gives 17.5% of the output noise power and RP 15.7%. The rest comes from M3/M4 (28.5%), M1/M2 (28%) and the tail sinks (9.4%). That breakdown was taken on the bench with its earlier diode stand-in for the DAC and was not repeated.
 
 ## Results
 
