@@ -89,7 +89,7 @@ define record
 	    || { echo "table 1" >> $(SWEEPS)/$(1).status; echo; echo "The table above could not be made."; }; \
 	  echo; echo "Exit status of each step: $$(tr '\n' ' ' < $(SWEEPS)/$(1).status)"; echo; echo "## Printed figures"; echo; \
 	  sed 's/^/    /' $(SWEEPS)/$(1).log; } > doc/runs/$(1).md
-	@! grep -qv ' 0$$' $(SWEEPS)/$(1).status || { echo "a $(1) run failed, see doc/runs/$(1).md"; exit 1; }
+	@! grep -qv ' 0$$' $(SWEEPS)/$(1).status || { echo "a $(1) run failed or missed a row, see doc/runs/$(1).md"; exit 1; }
 endef
 
 # run CONFIG, NAME, BENCHES, CORNERS, EXTRA: one signoff sim into its own folder

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by calculation only, and a second
-reading of the plan added three cases (R1 to R3 below). Each case is stated as
+reading of the plan added three cases (R1 to R3 below). The first cut was
+then reviewed as netlists and benches (cases 10 to 16), and the plan's new
+parts for the drawn array and the model by calculation and with the kit's DRC
+deck (cases 17 to 19). Each case is stated as
 it failed on paper, with its severity, the change that answers it, and the
 test or run that covers it. "Not yet" names the part of the work that will
 cover it. Figures quoted as measured name their bench and corner; the runs are
@@ -67,7 +70,8 @@ listed in the README's table of results.
      - serious
      - A configuration of kind analog for cap_array, with locked limits of
        its own, before layout starts.
-     - Not yet (the drawn array).
+     - ``signoff run signoff/cap_array.toml``: DRC, LVS, the array_span row
+       on the extracted array, and the planted layout fault against LVS.
    * - 7
      - OTA input gates load bp and lp with 0.7 to 1.5 pF, moving f0 by 4 to
        5% from a model that counts only the netlist's capacitors.
@@ -98,7 +102,8 @@ listed in the README's table of results.
      - serious
      - The trim bench runs on the macro with both arrays replaced by the
        extracted netlist, at every corner, and the f0 rows take that run.
-     - Not yet (the drawn array); listed in the open items.
+     - Every row of ``signoff/wesbiq.toml``: cap_array has its layout key,
+       so each macro bench simulates both arrays as extracted.
    * - R2
      - The off input transmission gate leaks when the bus sits near vss. At
        ff_hot the off NMOS has Vgs = 0 and passes about 1.3 uS at its
@@ -119,3 +124,108 @@ listed in the README's table of results.
        node leakage at most 0.2 uS per node.
      - Rows gain_100k and gain_300k at every corner (trim bench); A printed
        by the OTA bench, node leakage by the array bench.
+   * - 10
+     - OTA input stack out of saturation at ff_hot. M1C and M2C sit 6 to
+       10 mV below Vdsat at vref, and with the output 50 mV low A falls
+       from 202 to 79 to 94.
+     - serious
+     - Not closed. With the real DAC the stack has 0.294 V between the tail
+       node and the output at ff_hot against 0.301 V of Vdsat, so margin
+       can only move between devices. Three attempts (narrower M1C and M2C,
+       shorter M1 and M2, wider mirror) are recorded in the OTA note. The
+       gain and Q rows hold at every corner and crossing, and THD at every
+       corner.
+     - The ota bench prints A at out = vref +- 50 mV and the worst margin
+       with its device at every corner (best -92.0 mV at ff_hot and
+       -48.4 mV at ss_cold, A = 89 at ff_hot with the output low); listed
+       in the open items. The crossing run holds the same budgets at eleven
+       crossings.
+   * - 11
+     - Bias DAC reference cascode in triode at ff_hot, and a tail unit 9%
+       low at ss_cold because it sits at another Vds than the diode.
+     - moderate
+     - The reference runs down two stacked diodes, so every output unit sits
+       at the reference's own Vds. Every DAC device keeps 56 mV or more at
+       every corner. The tail copy is still 7.6% low at ss_cold after three
+       recorded attempts, because the OTA tails and the vbn diode sit at
+       drain voltages whose difference changes sign over the corners.
+     - The dac bench prints the worst margin with its device and the tail
+       error at every corner; the copy error is listed in the open items.
+   * - 12
+     - Fine steps of 2.9 to 3.1% at code 0, and a search that compares too
+       few codes: 542 of 3,000 targets on its own test model miss the
+       closest code (167.74 kHz took +1.19% where +0.79% was there).
+     - serious
+     - The search keeps the closest of every code that brackets the target,
+       in the neighbouring states too, ruling codes out only by the orders
+       that the macro must keep, and copes with a falling step. The DAC base
+       went from 14 to 15 units (largest Gm step 2.84% at ff_hot, span
+       1.163 at ss_cold); no base meets both budgets over the corners' S.
+     - test_every_target_gets_the_closest_code and
+       test_falling_step_where_bisection_misses (3,000 targets on three
+       models against a brute-force minimum); the trims between 100 and
+       300 kHz recorded by ``make between``; the f0 rows at every corner and
+       mismatch sample; the largest step listed in the open items.
+   * - 13
+     - The trim session hangs on an ngspice question ("Run Spice anyway?
+       y/n") that swallows its end marker.
+     - serious
+     - Whenever ngspice is quiet, the session reads its system call, and if
+       ngspice waits on its input with nothing left to read and no marker,
+       the session fails with the deck line.
+     - test_undefined_parameter_fails_with_the_deck_line
+   * - 14
+     - The code between the search and the pins is untested: reversed fine
+       bits, a conjugated record, a dropped noise cross-check, THD over too
+       few harmonics, a wrong THD drive, a coarse search short of state 19
+       and a refused command all pass.
+     - serious
+     - An RLC stand-in for the macro in the benches' own fixture reveals
+       every bit and the sign of the phase; each analysis must make a new
+       plot; the THD bench prints and checks its swing at vin.
+     - test_code_map_and_reading_through_the_pins,
+       test_analysis_that_makes_no_plot_fails, test_refused_command_fails,
+       test_thd_counts_harmonics_2_to_10,
+       test_thd_bench_refuses_a_wrong_swing_at_vin,
+       test_noise_spectrum_that_disagrees_with_the_total_fails and
+       test_search_reaches_both_ends_of_the_array
+   * - 15
+     - Measurements accept two peaks, a truncated record, a grid too coarse
+       for the Q, NaN targets, a dead output and too many harmonics.
+     - moderate
+     - Each is refused with its own error.
+     - test_two_peaks_fail_in_both_orders,
+       test_record_short_of_its_sweep_fails,
+       test_grid_too_coarse_for_the_q_fails,
+       test_target_that_is_no_frequency_fails, test_dead_output_fails and
+       test_harmonic_beyond_the_record_fails
+   * - 16
+     - The excess phase sits on its budget at ss transistors with bcs
+       passives, and S falls below the value the DAC span was sized from
+       at ff transistors with wcs passives.
+     - moderate
+     - The crossings are run outside CI and recorded. The trim bench's rows
+       and the follower's phase margin held at all eleven crossings. The block budgets that miss there are the
+       ones of cases 10 and 12 (saturation margin, A with the output low,
+       fine span 1.152 and largest step 2.98%), all listed in the open
+       items.
+     - ``make crossings`` and ``make mismatch``, recorded under doc/runs
+   * - 17
+     - A ring of full MIM dummies breaks the kit's recommended total MIM
+       area (MIM.gR).
+     - serious
+     - The dummies are Metal5 and TopMetal1 plates without MIM. One array
+       holds 151,632 um2 of MIM; the pair, 303,264 um2, is above the
+       recommendation for a whole chip, which the README states for the
+       host chip.
+     - DRC of cap_array in ``signoff run signoff/cap_array.toml``
+   * - 18
+     - The span has about 0.25 pF of room at ff_hot, and extraction adds
+       more than that to state 0.
+     - serious
+     - The counts are solved from an extraction at ff_hot for a span of at
+       least 10.2 (C0 of 40 units gives 10.29), C0 takes the outer columns
+       beside the grounded dummies, and the array bench prints each
+       increment's off share.
+     - Row array_span on the extracted array at its three corners
+       (``signoff run signoff/cap_array.toml``)

@@ -2,7 +2,7 @@
 
 Wesbiq is a trimmable gm-C bandpass biquad, a hard macro for the receive channel of a wearable bio-impedance chip on IHP SG13G2 with the 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and 0 to 85 C. The tester trims its centre frequency f0 to 100 kHz or 300 kHz within 2% with a log-spaced capacitor array (coarse, 20 states at 1.13 per state) and a bias DAC (fine, 3 bits). Q = 4 and 0 dB gain at f0 are set by ratios and never trimmed.
 
-This is the first cut of the whole circuit: every block is transistors, the control logic is synthesised to the kit's cells and simulated at transistor level in every macro run, and the figures below are taken on schematics. Nothing is drawn yet.
+Every block is transistors, the control logic is synthesised to the kit's cells and simulated at transistor level in every macro run, and the capacitor array is drawn in Magic, extracted and simulated as extracted in every bench of the macro. The other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -55,22 +55,37 @@ Every figure is from the schematic netlists (no layout yet) with estimated wire 
 
 The typical corner gives, after trim to 300 kHz: coarse state 3, fine code 0, f0 = 298.9 kHz, Q = 4.01, gain −0.12 dB (`make trim`). After trim to 100 kHz: state 13, code 4, f0 = 100.6 kHz, Q = 3.90, gain −0.26 dB (trim bench, tt).
 
+## Area
+
+| Part | Area (µm²) | Source |
+|---|---|---|
+| cap_array, drawn, each of two | 225,975 (553.9 × 408.0 µm) | `cap_array.area_um2`, `signoff run signoff/cap_array.toml` |
+| OTAs, DAC, test switch and follower | 34,586 | estimate, `make area`: device footprints from the schematics times 2 for spacing, wells and wiring |
+| control logic | 442 | estimate, `make area`: Yosys cell area at 60% utilisation |
+| macro | about 487,000 | the two drawn arrays plus the estimates |
+
+The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors another 2,600 µm². The kit recommends at most 174,800 µm² of MIM on a whole chip (rule MIM.gR), so the macro alone holds 1.75 times that. One array passes the rule in its own DRC, but a host chip with two arrays must accept the excess or waive the rule at its own level.
+
 ## Sign-off
 
-The project needs the `signoff` command (installed on the project's machines) and runs it whole in CI as `signoff run signoff/wesbiq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are still missing the verdict is SIGNOFF OPEN at best, and every row or part not met or not built stands in `signoff/pending` with its reason. CI prints that list.
+The project needs the `signoff` command (installed on the project's machines). CI runs it whole on both configurations: `signoff run signoff/cap_array.toml` (kind analog: DRC, LVS, extraction and the span row of the drawn array) and `signoff run signoff/wesbiq.toml` (kind models: every row of the macro on transistors, with both arrays extracted). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While parts are still missing the macro's verdict is SIGNOFF OPEN at best, and every row, part or budget not met or not built stands in `signoff/pending` with its reason. CI prints that list.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells and synthesises the control logic to sg13g2 cells and a SPICE netlist, all under `build/` |
+| `make` | netlists the xschem cells, synthesises the control logic to sg13g2 cells and a SPICE netlist, and draws the capacitor array, all under `build/` |
 | `make trim` | the main job: trims the macro at the typical corner to 300 kHz and prints the codes, f0, Q and gain |
-| `make test` | the Python tests of the trim search and the measurements |
-| `make signoff` | the whole sign-off run over every corner (several minutes) |
+| `make test` | the Python tests of the trim search, the session, the measurements and the report scripts |
+| `make signoff` | the whole sign-off run of both configurations over every corner |
 | `make blocks` | every block bench once at the typical corner |
+| `make layout` | draws `cap_array` in Magic into `build/layout/` (.mag and GDS) |
+| `make picture` | the PNG of the drawn array in `doc/img/` |
+| `make area` | the estimated area of the undrawn blocks |
+| `make crossings`, `make mismatch`, `make between` | sweeps outside CI, recorded in `doc/runs/` |
 | `signoff sim signoff/wesbiq.toml BENCH --corner CORNER` | one bench at one corner |
 
-Tools: xschem, ngspice (with the kit's OSDI models), Yosys with `read_slang`, Python 3 with NumPy and pytest, and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is there.
+Tools: xschem, ngspice (with the kit's OSDI models), Yosys with `read_slang`, Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is there.
 
 ## Pins
 
@@ -92,31 +107,44 @@ The SPICE subcircuit `wesbiq` (in `cells/wesbiq.spice`) takes the buses bit by b
 
 ### Trim
 
-The search is Python (`wesbiq/trim.py`). The coarse pass holds fine code 0 and bisects for the state M with f0(M, 0) ≤ target < f0(M − 1, 0), because f0 falls with M. The fine pass bisects the code, then compares the codes either side of the target and state M − 1 at code 0, and keeps the closest. Each measurement is an AC sweep of the whole macro (10 kHz to 3 MHz, 400 points a decade). f0 is the peak of |H| (a parabola through the three points around it, in log frequency), Q comes from the −3 dB width with the sign of the phase slope at f0, so an unstable pole pair reads negative, and the gain is |H| at f0. All the sweeps of a search run in one ngspice session, so a mismatch sample holds through the search and the runs after it. A measurement that is missing, garbled or outside the sweep stops the search with an error, and never becomes a code. A trim to one target takes about 8 sweeps.
+The search is Python (`wesbiq/trim.py`). The coarse pass holds fine code 0 and bisects for the state M with f0(M, 0) ≤ target < f0(M − 1, 0), because f0 falls with M. The fine pass then keeps the closest code of all, in state M and in the neighbouring states whose fine ranges overlap it. It measures the codes that are still open, the one whose estimate lies nearest the target first, and rules a code out only where a measured code must be at least as close by the two orders that the macro keeps: f0 falls as the state rises at every fine code, and setting a fine bit never lowers f0. The step from one code to the next may fall, and nothing relies on it. A trim takes about 10 AC sweeps.
+
+Each measurement is an AC sweep of the whole macro (10 kHz to 3 MHz, 400 points a decade). f0 is the peak of |H| (a parabola through the three points around it, in log frequency), Q comes from the −3 dB width with the sign of the phase slope at f0, so an unstable pole pair reads negative, and the gain is |H| at f0. A response with two peaks, a record cut short, a −3 dB width of fewer than 20 points, a dead output or a target that is no frequency stops the search with an error and never becomes a code. All the sweeps of a search run in one ngspice session, so a mismatch sample holds through the search and the runs after it. The session fails at once when ngspice refuses a command, makes no new plot, or waits for input that will never come. Details are in `doc/notes/benches.md`.
 
 ### OTA
 
-The integrator OTA is a source-degenerated NMOS pair with split tail sinks, rppd degeneration (x = gm R/2 = 0.54) and a PMOS mirror load. The quarter OTA is exactly one slice of it, and the integrator is four repeated slices, so Gm/4, the DC gain and the excess phase match by construction. Two things were added to reach the gain and phase budgets at 1.08 V. Each input and mirror device is a stacked pair on one gate, because the lv NMOS has an intrinsic gain of only 25 to 45 even at L = 4 to 8 µm and the plain pair gave A = 25. A cmim across the degeneration resistor gives a phase lead that cancels most of the mirror pole's lag at 300 kHz. Details are in `doc/notes/ota.md`.
+The integrator OTA is a source-degenerated NMOS pair with split tail sinks, rppd degeneration (x = gm R/2 = 0.58 at tt) and a PMOS mirror load. The quarter OTA is exactly one slice of it, and the integrator is four repeated slices, so Gm/4, the DC gain and the excess phase match by construction. Each input and mirror device is a stacked pair on one gate, because the lv NMOS has an intrinsic gain of only 25 to 45 and the plain pair gave A = 25. A cmim across the degeneration resistor gives a phase lead that cancels most of the mirror pole's lag at 300 kHz. Details are in `doc/notes/ota.md`.
 
-OTA bench (`signoff sim signoff/wesbiq.toml ota --corner CORNER`, integrator / quarter where they differ):
+OTA bench (`signoff sim signoff/wesbiq.toml ota --corner CORNER`), biased by the real bias DAC, integrator / quarter where they differ. Figures are at fine code 4 except the margin, the span and the step.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Budget |
 |---|---|---|---|---|---|---|
-| Gm (µS) | 70.07 / 17.52 | 68.78 / 17.19 | 59.63 / 14.91 | 67.36 / 16.84 | 78.57 / 19.64 | 70 / 17.5 at tt |
-| DC gain A | 377 | 394 | 280 | 202 | 432 | ≥ 200 |
-| excess phase at 300 kHz (mrad) | 1.02 / 1.14 | −2.07 / −1.94 | 1.52 / 1.69 | 5.11 / 5.22 | 2.05 / 2.14 | ≤ 6 |
-| current sensitivity S | 0.400 | 0.391 | 0.396 | 0.411 | 0.397 | about 0.4 |
-| input capacitance (fF) | 285 / 71 | 284 / 71 | 302 / 76 | 301 / 75 | 283 / 71 | ≤ 600 per device |
-| output capacitance (fF) | 184 / 49 | 189 / 51 | 191 / 51 | 192 / 51 | 179 / 47 | |
-| HD3 at 50 mV peak (%) | 0.21 | 0.23 | 0.25 | 0.22 | 0.25 | < 0.4 |
-| noise factor F | 4.82 / 4.81 | 4.92 / 4.91 | 4.80 / 4.79 | 4.71 / 4.70 | 4.80 / 4.79 | about 4.5 |
-| supply current (µA) | 13.6 / 3.40 | 12.8 / 3.19 | 13.4 / 3.35 | 14.5 / 3.63 | 14.0 / 3.51 | ≤ 18 / 4.5 at tt |
+| Gm (µS) | 69.94 / 17.49 | 68.46 / 17.11 | 59.45 / 14.86 | 67.32 / 16.83 | 78.57 / 19.64 | 70 / 17.5 at tt |
+| DC gain A, out at vref | 374 | 390 | 278 | 202 | 428 | ≥ 200 |
+| DC gain A, out at vref − 50 mV | 367 | 396 | 256 | 89 | 418 | ≥ 200 |
+| DC gain A, out at vref + 50 mV | 377 | 379 | 272 | 251 | 436 | ≥ 200 |
+| excess phase at 300 kHz (mrad) | 0.69 / 0.80 | −2.41 / −2.28 | 1.22 / 1.38 | 4.84 / 4.96 | 1.73 / 1.83 | ≤ 6 |
+| fine Gm span, code 7 over 0 | 1.166 | 1.163 | 1.165 | 1.171 | 1.165 | ≥ 1.16 |
+| largest fine Gm step (%) | 2.76 | 2.72 | 2.79 | 2.84 | 2.74 | ≤ 2.8 |
+| input capacitance (fF) | 284 / 71 | 284 / 71 | 303 / 76 | 301 / 75 | 283 / 71 | ≤ 600 per device |
+| HD3 at 50 mV peak (%) | 0.20 | 0.22 | 0.25 | 0.22 | 0.23 | < 0.4 |
+| noise factor F | 4.88 / 4.87 | 4.98 / 4.97 | 4.86 / 4.85 | 4.76 / 4.75 | 4.86 / 4.85 | about 4.5 |
+| supply current (µA) | 13.9 / 3.46 | 12.9 / 3.24 | 13.6 / 3.40 | 14.8 / 3.69 | 14.4 / 3.59 | ≤ 18 / 4.5 at tt |
+| worst saturation margin (mV) | −5.7 | −48.4 | −98.4 | −92.0 | −10.8 | ≥ 50 at ff_hot and ss_cold |
 
-Every column is a run of the OTA bench on the committed cells at that corner. At ff_hot with the output 50 mV below vref the DC gain falls to 88, because the upper input device leaves saturation there. The THD row still holds at ff_hot.
+The saturation margin is taken over inputs and output at ±50 mV about vref and fine codes 0 and 7, and it is unmet. At ff_hot the input pair's Vgs leaves M2 and M2C 0.294 V between the tail node and the output, against 0.301 V of Vdsat, so a resize only moves margin from one device to the other. The gain with the output 50 mV low falls to 89 there for the same reason. Three attempts are recorded in the OTA note, and the items are listed in `signoff/pending`. The gain, Q and THD rows hold, because the loop forgives a gain that swings. The excess phase also reaches 6.63 mrad at ff_hot at code 0 (6.77 in the quarter, ota bench with `--at code=0,7`), which is listed as well.
 
-### Capacitor array and DAC
+### Capacitor array
 
-Each array is C0 (43 units) plus 19 increments of 6 to 55 units of one 18 × 18 µm cmim (0.489 pF), 468 units and 0.152 mm² of cmim per array. Each increment sits behind a series pair of NMOS switches, sized at 1 µm a unit, whose midpoint a small PMOS lifts to vdd when off, so the shunt conductance on its node stays at or below 0.09 µS at ff_hot in the states of the 300 kHz trim (array bench, ff_hot). The array therefore has a vdd pin, which the plan's pin list did not show. The bias DAC mirrors iref into a base of 14 units plus binary parts of 1, 2 and 4, a current span of 1.49 with steps of 4.9 to 7.0%, and cascoded mirrors hold a tail unit between 1.60 and 1.74 µA at code 4 over the corners (dac bench). Details are in `doc/notes/cap_array.md` and `doc/notes/bias_dac.md`.
+Each array is C0 (40 units) plus 19 increments of 6 to 56 units of one 18 × 18 µm cmim, 468 units and 0.152 mm² of MIM per array. Each increment sits behind a series pair of NMOS switches, sized at 1 µm a unit, whose midpoint a small PMOS lifts to vdd when off, so the array has a vdd pin. The counts were solved from an extraction at ff_hot, where the wiring does not follow the bcs cap corner and the span is smallest, for a span of at least 10.2.
+
+![cap_array layout](doc/img/cap_array.png)
+
+`layout/cap_array.tcl` draws the cell in Magic from the kit's device generators. The units sit in an 18 × 26 grid at a 19.8 µm pitch inside a ring of 92 dummy plates (Metal5 and TopMetal1 without MIM, on vss), because full MIM dummies would break the kit's recommended total MIM area. Each increment is placed point-symmetric about the centre of the grid, so a linear gradient moves every state alike: the worst state centroid is 2.0 µm from the centre, 0.002% of a state ratio per 1%/mm of gradient. C0 takes the outer columns beside the grounded dummies, so no increment plate faces them on those sides. The switches sit in a row along the bottom edge over a substrate tap strip, and the common top plate is on TopMetal1. Details are in `doc/notes/cap_array.md`.
+
+### Bias DAC
+
+The DAC mirrors iref into a base of 15 units plus binary parts of 1, 2 and 4, a current span of 22/15 = 1.47. The reference current runs down two stacked diodes, a cascode unit on a mirror unit, so every output unit sits at the reference's own Vds, and every device that must be saturated keeps 56 mV or more at every corner (dac bench). The base trades the Gm span against the first Gm step, and no base meets both budgets over the corners' current sensitivity, so the step (2.84% at ff_hot) is listed. A tail unit still sits at another drain voltage than the DAC's diode and reads up to 7.6% below its share of the reference at ss_cold (dac bench), which the fine trim absorbs and which is listed too. Details are in `doc/notes/bias_dac.md`.
 
 ### Test path
 
@@ -124,19 +152,27 @@ The input switch is a T-switch: two transmission gates in series whose midpoint 
 
 The follower's feedback is wired inside its cell, so the stability bench takes the loop gain from the closed-loop response as T = H/(1 − H), which holds for a unity-feedback loop. A scratch copy with the loop broken by 1 GH and 1 F gave phase margins 0.3 to 0.5° lower than this method.
 
-### Planted fault
+### Planted faults
 
-`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative (−4.13 at tt) and the transient function row reads −3.09 dB at tt, against −0.14 dB on the clean copy.
+`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails.
+
+### Sweeps outside CI
+
+Three make targets run what is too long for CI through `signoff sim` and record their tables, misses included, in `doc/runs/`. `make crossings` runs each block's shortest bench and the trim bench at eleven crossings of the specification's ranges (`sweeps/crossings.toml`): sf and fs at 1.2 V, ss with bcs passives and ff with wcs passives, ss at 1.32 V and ff at 1.08 V and 0 C. It holds the plan's block budgets there as rows. `make mismatch` runs the trim with 30 samples at tt and 10 at ss_hot and ff_hot, and THD with 10 at ff_hot (`sweeps/mismatch.toml`). `make between` trims to 130, 167.74, 215 and 260 kHz at the five locked corners (`sweeps/between.toml`).
+
+All three ran on the commit that added them to this file, with both arrays extracted. At the crossings every row of the trim bench and the follower's phase margin held (worst trimmed f0 error −1.14%, ss_bcs_cold; fine over coarse 1.124, ff_wcs_cold), and the block budgets missed only where they miss at the locked corners too: the OTA's saturation margin at every crossing, its gain with the output low at fs_hot and ff_wcs_hot, the fine span at ff_wcs_cold and ff_wcs_hot and the largest fine step at four crossings (`doc/runs/crossings.md`). With mismatch the worst trimmed f0 error was +1.15% (ff_hot), Q stayed within 3.77 to 4.08, the gain within −0.55 to +0.02 dB and THD at or below −52.5 dB (`doc/runs/mismatch.md`). The trims between the two targets landed within −1.01% to +0.56% (`doc/runs/between.md`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and the hand-written top level `wesbiq.spice` |
+| `layout/` | the Magic script of the capacitor array and its generated placement plan |
 | `rtl/` | the control decode in SystemVerilog |
 | `benches/` | ngspice decks of the blocks and the macro; `include/fixture.sp` is the macro's test fixture |
 | `wesbiq/` | the trim search, the measurements, the ngspice session and the command benches |
-| `scripts/` | synthesis, the netlister of the synthesised logic, the array schematic generator |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `scripts/` | synthesis, the netlister of the synthesised logic, the array generator, the layout picture, the area estimate and the sweep tables |
+| `signoff/` | the two sign-off configurations, the locked limits and the open items |
+| `sweeps/` | configurations of the sweeps outside CI |
 | `tests/` | Python tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes of each block |
+| `doc/` | the design review table, the design notes of each block, the recorded sweeps in `runs/` and the pictures in `img/` |

@@ -149,7 +149,7 @@ Note that the excess phase turns into a small lead at ss_cold (−2.4 mrad), whe
 
 - The saturation margin and the gain over the swing are unmet at ff_hot and ss_cold for the reasons in the headroom section, after three recorded attempts (design notes). The filter rows still hold at ff_hot and ss_cold (trim bench, both corners), because the loop forgives a gain that swings.
 - The largest fine Gm step is 2.84% at ff_hot and 2.79% at ss_hot. The DAC's base of 15 units trades this against the fine span, which is 1.163 at ss_cold (`doc/notes/bias_dac.md`).
-- The excess phase at ff_hot reaches 6.63 mrad (6.77 mrad in the quarter) at code 0, where the tail current is lowest and the mirror pole slowest. More CL would pull it down but deepen the lead at ss_cold, where code 5 already reads −2.88 mrad. It was not changed.
+- The excess phase at ff_hot reaches 6.63 mrad (6.77 mrad in the quarter) at code 0, where the tail current is lowest and the mirror pole slowest. More CL pulls it down but deepens the lead at ss_cold, which costs gain there, and the gain at ff_hot does not need it, because the lag partly cancels the 10/A loss (gain_300k −0.15 dB at ff_hot, trim bench). Three attempts are recorded: CL at 16.12 µm a side, as drawn in the cells, gives 6.63 and 6.77 mrad; 17.0 µm gives 5.78 and 5.91 mrad at ff_hot, code 0, but −5.47 mrad at ss_cold, code 7, and the 300 kHz trim at ss_cold then reads −0.62 dB and Q = 3.79 against −0.55 dB and 3.82; 17.4 µm gives 5.38 and 5.51 mrad but −6.30 mrad at ss_cold, code 7 (ota bench with `--at code=0,4,7`, ff_hot and ss_cold, and trim bench at ss_cold without mismatch samples, on scratch copies of the cells). CL stays at 16.12 µm, which keeps the most gain margin at ss_cold, and the budget at code 0 is listed as unmet.
 - F is 4.75 to 4.98 against the budget of about 4.5. A further cut needs a larger mirror (more lag to cancel) or more RP drop (less headroom at ss_hot).
 
 ## Design notes
