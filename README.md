@@ -25,35 +25,38 @@ With G1 = G2 = G, C1 = C2 = C and Gin = Gq = G/4, the loop gives f0 = G/(2πC), 
 
 ## Results
 
-Every figure is from the schematic netlists (no layout yet) with estimated wire loads, measured by the project's benches through `signoff sim signoff/wesbiq.toml BENCH --corner CORNER`, run at each of the five locked corners on the commit that added this table. The worst corner is given. Mismatch rows are 10 fixed-seed samples at tt.
+Every figure below is from `signoff run signoff/wesbiq.toml`, run whole by `.ci/run` in a fresh clone of commit 18e5422 (the circuit of this commit). The macro is simulated on transistors, with every block a schematic with estimated wire loads except the two capacitor arrays, which are the netlist extracted from the drawn `cap_array`. The sign-off's own table says "met on the schematic" for these rows, because the other blocks are schematics. The worst corner is given. Mismatch rows are 10 fixed-seed samples at tt.
 
 | Row | Limit | Worst value | At | Bench | Status |
 |---|---|---|---|---|---|
-| f0 after trim to 100 kHz | ±2 % | −1.08 % | ss_cold | trim | met |
-| f0 after trim to 300 kHz | ±2 % | +1.42 % | ss_hot | trim | met |
-| f0 after trim to 300 kHz, mismatch | ±2 % | −1.42 % | tt, sample 6 | trim | met |
-| highest f0 of the range (state 0, code 7) | ≥ 300 kHz | 390.5 kHz | ss_hot | trim | met |
-| lowest f0 of the range (state 19, code 0) | ≤ 100 kHz | 54.9 kHz | ff_cold | trim | met |
-| fine range over one coarse step | ≥ 1.0 | 1.33 | ss_cold | trim | met |
-| Q at the 100 kHz trim | 3.2 to 4.8 | 3.87 | ff_hot | trim | met |
-| Q at the 300 kHz trim | 3.2 to 4.8 | 3.93 | ss_cold | trim | met |
-| Q at the 300 kHz trim, mismatch | 3.2 to 4.8 | 3.90 to 4.14 | tt | trim | met |
-| gain at f0, 100 kHz trim | ±1 dB | −0.33 dB | ff_hot | trim | met |
-| gain at f0, 300 kHz trim | ±1 dB | −0.31 dB | ss_cold | trim | met |
-| gain at f0, 300 kHz trim, mismatch | ±1 dB | −0.30 dB | tt, sample 5 | trim | met |
-| output noise, 10 kHz to 3 MHz, 300 kHz trim | ≤ 100 µVrms | 88.5 µVrms | ss_hot | noise | met |
-| the same, stretch | ≤ 70 µVrms | 88.5 µVrms | ss_hot | noise | missed (gates nothing) |
-| THD at 100 mVpp, 300 kHz trim | ≤ −40 dB | −52.2 dB | ss_cold | thd | met, stretch (−46 dB) met too |
+| f0 after trim to 100 kHz | ±2 % | +0.42 % | ss_cold | trim | met, arrays extracted |
+| f0 after trim to 300 kHz | ±2 % | +1.00 % | ff_hot | trim | met, arrays extracted |
+| f0 after trim to 300 kHz, mismatch | ±2 % | +0.72 % | tt, sample 5 | trim | met, arrays extracted |
+| highest f0 of the range (state 0, code 7) | ≥ 300 kHz | 397.9 kHz | ss_hot | trim | met |
+| lowest f0 of the range (state 19, code 0) | ≤ 100 kHz | 54.4 kHz | ff_cold | trim | met |
+| fine range over one coarse step | ≥ 1.0 | 1.20 | ss_cold | trim | met |
+| Q at the 100 kHz trim | 3.2 to 4.8 | 3.85 | ff_hot | trim | met |
+| Q at the 300 kHz trim | 3.2 to 4.8 | 3.84 | ss_cold | trim | met |
+| Q at the 300 kHz trim, mismatch | 3.2 to 4.8 | 3.87 to 4.01 | tt | trim | met |
+| gain at f0, 100 kHz trim | ±1 dB | −0.39 dB | ff_hot | trim | met |
+| gain at f0, 300 kHz trim | ±1 dB | −0.51 dB | ss_cold | trim | met |
+| gain at f0, 300 kHz trim, mismatch | ±1 dB | −0.42 dB | tt, sample 10 | trim | met |
+| output noise, 10 kHz to 3 MHz, 300 kHz trim | ≤ 100 µVrms | 85.6 µVrms | ss_hot | noise | met |
+| the same, stretch | ≤ 70 µVrms | 85.6 µVrms (67.7 at best) | ss_hot | noise | missed (gates nothing) |
+| THD at 100 mVpp, 300 kHz trim | ≤ −40 dB | −54.2 dB | ss_hot | thd | met, stretch (−46 dB) met too |
 | test-mode output loss at 300 kHz into 20 pF | ≤ 0.5 dB | 0.034 dB | ff_hot | testbus | met |
-| isolation, bus to filter, bus at vss, vref and vdd | ≥ 40 dB | 69.9 dB | ff_hot | testbus | met |
+| isolation, bus to filter, bus at vss, vref and vdd | ≥ 40 dB | 69.7 dB | ff_hot | testbus | met |
 | isolation, filter to bus | ≥ 40 dB | 88.2 dB | ff_hot | testbus | met |
 | follower phase margin into 20 pF | ≥ 45° | 57.3° | ff_hot | stability | met |
-| supply current, normal mode, fine code 7 | ≤ 100 µA | 52.0 µA (iref included) | tt | idle | met |
-| transient gain at the trimmed f0, whole circuit | ±1 dB | −0.33 dB (tt: −0.14 dB) | ss_cold | function | met |
+| supply current, normal mode, fine code 7 | ≤ 100 µA | 51.9 µA (iref included) | tt | idle | met |
+| transient gain at the trimmed f0, whole circuit | ±1 dB | −0.52 dB (tt: −0.34 dB) | ss_cold | function | met |
+| span of the drawn array, state 19 over state 0 | ≥ 10 | 10.29 | ff_hot | array (`signoff/cap_array.toml`) | met, extracted |
 | model against transistors, f0 | ±3 % | | | model | not built |
 | control logic bench and flow | | | | logic, flow | not built |
 
-The typical corner gives, after trim to 300 kHz: coarse state 3, fine code 0, f0 = 298.9 kHz, Q = 4.01, gain −0.12 dB (`make trim`). After trim to 100 kHz: state 13, code 4, f0 = 100.6 kHz, Q = 3.90, gain −0.26 dB (trim bench, tt).
+`signoff run signoff/cap_array.toml` in the same run ended SIGNOFF PASS: DRC with no error, LVS matched, the span row at tt, ss_cold and ff_hot, and the layout fault caught. The planted damping swap gave −4.15 dB on the function row at tt, so the faults check passed.
+
+At the typical corner the trim to 300 kHz lands on coarse state 4, fine code 5, with f0 = 299.0 kHz, Q = 3.91 and a gain of −0.33 dB. The trim to 100 kHz lands on state 13, code 4, with f0 = 99.7 kHz, Q = 3.90 and −0.26 dB (trim bench, tt, same run).
 
 ## Area
 
