@@ -13,8 +13,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wesbiq_ctrl.spice
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist logic layout picture area test signoff trim blocks crossings mismatch between clean
-all: netlist layout
+.PHONY: all netlist logic model layout picture area test signoff trim blocks crossings mismatch between model-records clean
+all: netlist model layout
 
 netlist: $(NETLISTS)
 
@@ -27,6 +27,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
 	@grep -qi '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+# the OTA model, compiled for ngspice
+model: build/model/ota.osdi
+
+build/model/ota.osdi: model/ota.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # The drawn array: the Magic script writes build/layout/ afresh each time.
 # Magic in batch does not fail on a script error, so the GDS is checked.
@@ -115,6 +122,15 @@ between: all
 	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/between $(SWEEPS)/between.*
 	$(call sweep_run,sweeps/between.toml,all,between,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot$(comma)ff_cold,--samples 0,between)
 	$(call record,between,Trims between the two specified targets)
+
+# The model's records: the full trim map and THD against amplitude at every
+# corner, each with its own block runs
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+model-records: all
+	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/model-records $(SWEEPS)/model-records.*
+	$(call sweep_run,sweeps/model-records.toml,all,model_map model_thd,$(MODEL_CORNERS),--samples 0,model-records)
+	$(call record,model-records,Model records: trim map and THD against amplitude)
 
 comma := ,
 
