@@ -14,6 +14,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlist logic layout picture area test signoff trim blocks crossings mismatch between clean
+.PHONY: plots plots-transistors plots-model
 all: netlist layout
 
 netlist: $(NETLISTS)
@@ -117,6 +118,27 @@ between: all
 	$(call record,between,Trims between the two specified targets)
 
 comma := ,
+
+# Datasheet plots in doc/img. Each transistor run gets its own folder, because
+# signoff sim empties its --out folder first. Noise is shown at ss_hot, where
+# the noise row is at its worst. The model's trim_map.csv and thd_amplitude.csv
+# are read from MODEL_RECORDS.
+PLOTS := build/plots
+NOISE_CORNER := ss_hot
+MODEL_RECORDS ?=
+
+plots: plots-transistors plots-model
+
+plots-transistors: all
+	signoff sim signoff/wesbiq.toml responses --corner tt --samples 0 -j 2 --out $(PLOTS)/responses
+	signoff sim signoff/wesbiq.toml noise --corner $(NOISE_CORNER) --samples 0 -j 2 --out $(PLOTS)/noise
+	signoff sim signoff/wesbiq.toml thd --corner tt --samples 0 -j 2 --out $(PLOTS)/thd
+	$(PYTHON) scripts/plot_datasheet.py --out doc/img --responses $(PLOTS)/responses tt \
+	    --noise $(PLOTS)/noise $(NOISE_CORNER) --thd $(PLOTS)/thd tt
+
+plots-model:
+	@test -n "$(MODEL_RECORDS)" || { echo "set MODEL_RECORDS to the folder that holds the model's trim_map.csv and thd_amplitude.csv"; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py --out doc/img --model $(MODEL_RECORDS)
 
 clean:
 	rm -rf build

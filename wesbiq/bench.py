@@ -1,9 +1,11 @@
 """Command benches of the whole macro: trim search first, then the figure.
+The responses bench alone sweeps the coarse states untrimmed.
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set; the
 project root is the working folder. Figures are printed as 'name = value'."""
 
 import argparse
+import csv
 import os
 import re
 import sys
@@ -21,6 +23,10 @@ TARGETS = {"100k": 100e3, "300k": 300e3}
 DRIVE = 0.05
 DRIVE_PP = 0.1
 DRIVE_TOLERANCE = 0.02
+THD_CYCLES = 10
+
+# fine code of the responses bench, where the integrators are 70 uS at tt
+RESPONSE_CODE = 4
 
 
 def figure(name, value):
@@ -42,6 +48,25 @@ def target(text):
         if value == specified:
             return label, value
     return f"{value / 1e3:.6g}k".replace(".", "p"), value
+
+
+def csv_field(value):
+    return str(int(value)) if isinstance(value, (int, np.integer)) else repr(float(value))
+
+
+def write_record(path, columns):
+    """A CSV file with one column for each name of columns, all of one length.
+
+    Numbers are written in full, so a measurement of the file repeats the
+    bench's own: a window of whole cycles cut to nine digits can come out a
+    hair short and be refused."""
+    lengths = {len(values) for values in columns.values()}
+    if len(lengths) != 1:
+        raise measure.MeasurementError(f"the columns of {Path(path).name} differ in length")
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(columns)
+        writer.writerows([csv_field(value) for value in row] for row in zip(*columns.values()))
 
 
 def trim_figures(search, label, frequency):
@@ -67,13 +92,17 @@ def run_trim(search, targets):
     figure("fine_over_step", min(ratios))
 
 
-def run_noise(macro, search):
+def run_noise(macro, search, folder=None):
+    """With a folder, the whole spectrum of the noise run goes to noise.csv."""
     result = trim_figures(search, "300k", TARGETS["300k"])
-    total = macro.noise(result.coarse, result.fine, 10e3, 3e6)
+    total, spectrum = macro.noise(result.coarse, result.fine, 10e3, 3e6)
     figure("vn_uvrms", total * 1e6)
+    if folder is not None:
+        write_record(Path(folder) / "noise.csv", {"frequency_hz": spectrum[:, 0], "density_v_rthz": spectrum[:, 1]})
 
 
-def run_thd(macro, search):
+def run_thd(macro, search, folder=None):
+    """With a folder, vout and vin over the window that the THD is taken from go to thd.csv."""
     frequency = TARGETS["300k"]
     result = trim_figures(search, "300k", frequency)
     records = macro.transient(result.coarse, result.fine, DRIVE, frequency, 40)
@@ -81,7 +110,27 @@ def run_thd(macro, search):
     figure("vin_mvpp", swing * 1e3)
     if abs(swing / DRIVE_PP - 1) > DRIVE_TOLERANCE:
         raise measure.MeasurementError(f"vin swings {swing * 1e3:.4g} mVpp, not {DRIVE_PP * 1e3:g} mVpp")
-    figure("thd_db", measure.thd_db(*records["vout"], frequency, cycles=10))
+    figure("thd_db", measure.thd_db(*records["vout"], frequency, cycles=THD_CYCLES))
+    if folder is not None:
+        time, output = records["vout"]
+        if not np.array_equal(time, records["vin"][0]):
+            raise measure.MeasurementError("vout and vin come on different time axes")
+        first = measure.window_start(time, frequency, THD_CYCLES)
+        write_record(Path(folder) / "thd.csv",
+                     {"time_s": time[first:], "vout_v": output[first:], "vin_v": records["vin"][1][first:]})
+
+
+def run_responses(macro, folder, fine=RESPONSE_CODE):
+    """|H| at every coarse state at one fine code, untrimmed, into responses.csv."""
+    columns = {"state": [], "code": [], "frequency_hz": [], "magnitude_db": []}
+    for state in range(STATES):
+        frequency, response = macro.record(state, fine)
+        figure(f"f0_state{state}_khz", measure.bandpass(frequency, response, band=macro.band).f0 / 1e3)
+        columns["state"].extend([state] * frequency.size)
+        columns["code"].extend([fine] * frequency.size)
+        columns["frequency_hz"].extend(frequency)
+        columns["magnitude_db"].extend(measure.decibels(response))
+    write_record(Path(folder) / "responses.csv", columns)
 
 
 def run_function(macro, search):
@@ -97,7 +146,7 @@ def run_function(macro, search):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wesbiq command benches")
-    parser.add_argument("bench", choices=["trim", "noise", "thd", "function"])
+    parser.add_argument("bench", choices=["trim", "noise", "thd", "function", "responses"])
     parser.add_argument("--targets", nargs="+", type=target, default=list(TARGETS.items()),
                         help="trim targets from 100k to 300k (trim bench only)")
     arguments = parser.parse_args(argv)
@@ -120,8 +169,12 @@ def main(argv=None):
         search = Search(macro.response)
         if arguments.bench == "trim":
             run_trim(search, targets)
+        elif arguments.bench == "responses":
+            run_responses(macro, folder)
+        elif arguments.bench == "function":
+            run_function(macro, search)
         else:
-            {"noise": run_noise, "thd": run_thd, "function": run_function}[arguments.bench](macro, search)
+            {"noise": run_noise, "thd": run_thd}[arguments.bench](macro, search, folder)
         figure("ac_runs", macro.runs)
     except (measure.MeasurementError, SimulationError) as error:
         print(f"wesbiq bench {arguments.bench} stopped: {error}", file=sys.stderr)

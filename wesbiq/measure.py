@@ -172,3 +172,34 @@ def integrated_noise(frequency, density, low, high):
     grid = np.geomspace(low, high, 4000)
     power = np.interp(np.log(grid), np.log(frequency), density ** 2)
     return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def decibels(values):
+    """20 log10 of the magnitude of each value, which must be finite and not zero."""
+    magnitude = np.abs(_clean("record", values))
+    if np.any(magnitude == 0):
+        raise MeasurementError("the record holds a zero, which has no level in dB")
+    return 20 * np.log10(magnitude)
+
+
+def window_start(time, frequency, cycles):
+    """Index of the first sample that tone() reads for the last whole cycles,
+    so a record cut there gives the same tone, THD and swing."""
+    time = _clean("time", time)
+    if not np.isfinite(frequency) or frequency <= 0 or cycles < 1:
+        raise MeasurementError("a window needs a positive frequency and at least one cycle")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("the time axis must not fall")
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise MeasurementError(f"the record holds fewer than {cycles} cycles")
+    return max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+
+
+def harmonics_dbc(time, signal, frequency, cycles=10, highest=10):
+    """Level of harmonics 1 to highest in dB below the fundamental; index 0 is
+    the fundamental itself at 0 dBc."""
+    amplitudes = np.abs(tone(time, signal, frequency, cycles, highest))[1:]
+    if amplitudes[0] <= 0:
+        raise MeasurementError("the fundamental is zero")
+    return 20 * np.log10(np.maximum(amplitudes, 1e-300) / amplitudes[0])

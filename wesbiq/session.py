@@ -270,20 +270,26 @@ class Macro:
         start = (coarse, fine) if start is None else start
         self.session.set(coarse=coarse, fine=fine, coarse_start=start[0], fine_start=start[1])
 
-    def response(self, coarse, fine):
+    def record(self, coarse, fine):
+        """Frequency and complex vout of one AC sweep at a code."""
         self.codes(coarse, fine)
         self.session.analysis(self.sweep)
         self.runs += 1
         data = self.session.table("v(vout)")
         if data.shape[1] != 3:
             raise measure.MeasurementError(f"the AC record has {data.shape[1]} columns, not frequency, real and imaginary")
-        return measure.bandpass(data[:, 0], data[:, 1] + 1j * data[:, 2], band=self.band)
+        return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+    def response(self, coarse, fine):
+        return measure.bandpass(*self.record(coarse, fine), band=self.band)
 
     def noise(self, coarse, fine, low, high):
+        """The RMS output noise from low to high, and the spectrum it came from
+        as frequency and V/sqrt(Hz) columns."""
         self.codes(coarse, fine)
         # the sweep overshoots the band a little, since a log sweep can stop short of its end
         data = self.session.noise(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
-        return measure.integrated_noise(data[:, 0], data[:, 1], low, high)
+        return measure.integrated_noise(data[:, 0], data[:, 1], low, high), data
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6,
                   nodes=("vout", "vin", "signal")):
