@@ -14,6 +14,36 @@ Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.b
 
 The session's code map and reading are tested through `tests/cases/rlc_macro.sp`, an RLC stand-in for the macro placed in the benches' own fixture. Its coarse pins add 140 pF a state to 330 pF and its fine pins add 1/16, 1/8 and 1/4 of 1/mH to 1/(1 mH), so every bit moves f0 and Q by a known amount and a record read as its conjugate gives a negative Q. The trim, thd, noise and function benches also run on it whole. Its noise is checked against the 3.6 kΩ drive resistor, the fixture's 10 kΩ source and the 50 Ω of vref, integrated over the tank's response.
 
+## Records and datasheet plots
+
+Three benches leave their records in the run folder as CSV files, with every number written in full.
+
+| Bench | File | Columns | Contents |
+|---|---|---|---|
+| noise | `noise.csv` | frequency_hz, density_v_rthz | the whole output noise spectrum of the 300 kHz trim, 9.5 kHz to 3.15 MHz |
+| thd | `thd.csv` | time_s, vout_v, vin_v | the last ten cycles of the 300 kHz tone and the sample before them, which is exactly the window that `thd_db` is taken from |
+| responses | `responses.csv` | state, code, frequency_hz, magnitude_db | \|H\| of every coarse state at fine code 4, one row per point |
+
+The responses bench runs no trim search. It sweeps states 0 to 19 at fine code 4 and prints the f0 of each state (`f0_state0_khz` and so on). It has no rows, so only `signoff sim` runs it.
+
+`scripts/plot_datasheet.py` draws the datasheet's plots into `doc/img/`. It finds a bench's record in the folder that `signoff sim --out DIR` leaves, under `DIR/spec/BENCH/CORNER/`, and the model's `trim_map.csv` (corner, state, code, f0_hz) and `thd_amplitude.csv` (corner, vin_mvpp, thd_db) in one folder. The trim map must hold all 20 states and 8 codes at every corner it names. Every record is read and checked before anything is drawn, and a missing, empty or garbled record stops the script with its file and line. The harmonics in dBc, the THD and the swing at vin come from `wesbiq/measure.py` over the same window as the bench, so the plot repeats the bench's figure. Each title names the bench and corner and says whether the array was extracted, which the script reads from the cells that signoff put in the run folder.
+
+| Plot | Made from | Make target |
+|---|---|---|
+| `response.png` | responses bench, tt | `plots-transistors` |
+| `noise.png` | noise bench, ss_hot, where the noise row is worst | `plots-transistors` |
+| `thd_spectrum.png` | thd bench, tt | `plots-transistors` |
+| `trim_map.png` | the Verilog-A model, every corner | `plots-model MODEL_RECORDS=DIR` |
+| `thd_amplitude.png` | the Verilog-A model | `plots-model MODEL_RECORDS=DIR` |
+
+The three transistor plots in `doc/img/` were made by `make plots-transistors`, which runs each bench with `--samples 0 -j 2` into `build/plots/`. Those runs gave:
+
+- responses bench, tt: f0 at fine code 4 from 480.2 kHz at state 0 to 48.1 kHz at state 19, a span of 9.98.
+- noise bench, ss_hot: state 2, code 5 at 299.71 kHz, 85.57 µVrms.
+- thd bench, tt: state 4, code 5 at 299.04 kHz, vin 99.97 mVpp, THD −55.17 dB (HD2 −55.4 dBc, HD3 −68.6 dBc).
+
+The model plots have not been made, since the model does not exist yet. Their reading and drawing were run only on the made-up records in `tests/cases/plots/model/`. `make plots` makes both parts and stops with a message when `MODEL_RECORDS` is not set.
+
 ## Failures met
 
 ### Search missed closer codes
@@ -52,6 +82,14 @@ The first noise run asked for 10 kHz to 3 MHz and got a record that stopped just
 
 A mismatch sample at ff_hot (trim bench, ff_hot, sample 6) stopped the search on "Warning: singular matrix: check node xdut.xfollower.comp". With the follower off, its internal nodes hang on off devices only, and ngspice warns before it recovers by gmin stepping. The session treated every such line as an error. It now stops on the messages that mean an analysis was lost (an error line, "simulation(s) aborted", "iteration limit reached", a time step too small) and logs the rest.
 
+### THD window cut short by rounding
+
+The first `thd.csv` was written with nine significant digits. A window of exactly ten cycles then came out a hair shorter than ten cycles (9.99999999 on a test tone), and `measure.tone` refused it, so the plot could not repeat the bench's THD. The records are now written with every digit of each number (the shortest text that reads back to the same float), and the tests check that the THD of the file equals the bench's figure.
+
+### PNG files too large
+
+The first `response.png` was 162 kB, because twenty antialiased curves put thousands of colours in the picture. The script now reduces each PNG to 128 colours, which brought it to 39 kB (responses bench, tt) without a visible change.
+
 ### Ports joined by a wire in the logic
 
 The first synthesis joined `tg_on` to `atb_in_en` and `fol_on` to `atb_out_en` by plain wires, which a SPICE subcircuit cannot express. `insbuf` now puts a kit buffer between such ports, so every enable is driven by a cell.
@@ -59,3 +97,5 @@ The first synthesis joined `tg_on` to `atb_in_en` and `fol_on` to `atb_out_en` b
 ## What was run
 
 For the search, session and measurement changes, the trim bench and the thd bench each ran once at tt without mismatch samples. The noise and function benches, the other corners and the mismatch samples were not rerun on the macro. They ran on the RLC stand-in only.
+
+For the records and the plots, the responses bench (tt), the noise bench (ss_hot) and the thd bench (tt) each ran once through `make plots-transistors` without mismatch samples. The trim, function and other benches were not rerun. The records of all three benches, and the script on bad records, are also covered by tests on the RLC stand-in and on made-up files.
