@@ -14,6 +14,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlist logic model layout picture area test signoff trim blocks crossings mismatch between model-records clean
+.PHONY: plots plots-transistors plots-model
 all: netlist model layout
 
 netlist: $(NETLISTS)
@@ -133,6 +134,29 @@ model-records: all
 	$(call record,model-records,Model records: trim map and THD against amplitude)
 
 comma := ,
+
+# Datasheet plots in doc/img. Each transistor run gets its own folder, because
+# signoff sim empties its --out folder first. Noise is shown at ss_hot, where
+# the noise row is at its worst. The model's plots take the records of the
+# last make model-records, one file a corner, gathered here.
+PLOTS := build/plots
+NOISE_CORNER := ss_hot
+MODEL_RUNS := $(SWEEPS)/model-records/all/spec
+
+plots: plots-transistors plots-model
+
+plots-transistors: all
+	signoff sim signoff/wesbiq.toml responses --corner tt --samples 0 -j 2 --out $(PLOTS)/responses
+	signoff sim signoff/wesbiq.toml noise --corner $(NOISE_CORNER) --samples 0 -j 2 --out $(PLOTS)/noise
+	signoff sim signoff/wesbiq.toml thd --corner tt --samples 0 -j 2 --out $(PLOTS)/thd
+	$(PYTHON) scripts/plot_datasheet.py --out doc/img --responses $(PLOTS)/responses tt \
+	    --noise $(PLOTS)/noise $(NOISE_CORNER) --thd $(PLOTS)/thd tt
+
+plots-model:
+	@mkdir -p $(PLOTS)/model
+	awk 'FNR > 1 || NR == 1' $(MODEL_RUNS)/model_map/*/trim_map.csv > $(PLOTS)/model/trim_map.csv
+	awk 'FNR > 1 || NR == 1' $(MODEL_RUNS)/model_thd/*/thd_amplitude.csv > $(PLOTS)/model/thd_amplitude.csv
+	$(PYTHON) scripts/plot_datasheet.py --out doc/img --model $(PLOTS)/model
 
 clean:
 	rm -rf build
