@@ -313,9 +313,9 @@ def run_thd(macro, model, corner, path):
             break
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["corner", "vin_mvpp", "vout_mvpp", "thd_db"])
-        for vin, vout, thd in rows:
-            writer.writerow([corner, f"{vin * 1e3:.6g}", f"{vout * 1e3:.6g}", f"{thd:.6g}"])
+        writer.writerow(["corner", "vin_mvpp", "thd_db"])
+        for vin, _, thd in rows:
+            writer.writerow([corner, f"{vin * 1e3:.6g}", f"{thd:.6g}"])
     vin, vout, thd = (np.array(column) for column in zip(*rows))
     figure("thd_100mvpp_db", float(np.interp(np.log(0.1), np.log(vin), thd)))
     level = level_at(vin, thd, ONE_PERCENT_DB)
