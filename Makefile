@@ -124,14 +124,14 @@ between: all
 	$(call sweep_run,sweeps/between.toml,all,between,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot$(comma)ff_cold,--samples 0,between)
 	$(call record,between,Trims between the two specified targets)
 
-# The model's records: the full trim map and THD against amplitude at every
-# corner, each with its own block runs
+# The model's records: the full trim map, THD against amplitude and a long
+# spectrum at every corner, each with its own block runs
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
 model-records: all
 	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/model-records $(SWEEPS)/model-records.*
-	$(call sweep_run,sweeps/model-records.toml,all,model_map model_thd,$(MODEL_CORNERS),--samples 0,model-records)
-	$(call record,model-records,Model records: trim map and THD against amplitude)
+	$(call sweep_run,sweeps/model-records.toml,all,model_map model_thd model_spectrum,$(MODEL_CORNERS),--samples 0,model-records)
+	$(call record,model-records,Model records: trim map$(comma) THD against amplitude and long spectra)
 
 comma := ,
 

@@ -226,3 +226,44 @@ def test_tone_at_no_frequency_fails(frequency):
     time, signal = sine_record([0.05])
     with pytest.raises(measure.MeasurementError):
         measure.thd_db(time, signal, frequency)
+
+
+def record_with_spur(harmonic_level, spur_level, frequency=300e3, cycles=40, points=40000):
+    """A tone with its second harmonic and a tone at 1.5 f, each at a level in dBc."""
+    time = np.linspace(0, cycles / frequency, points)
+    signal = 0.6 + 0.05 * (np.sin(2 * np.pi * frequency * time) + 10 ** (harmonic_level / 20) * np.sin(4 * np.pi * frequency * time)
+                           + 10 ** (spur_level / 20) * np.sin(3 * np.pi * frequency * time))
+    return time, signal
+
+
+def test_spectrum_bins_and_levels():
+    time, signal = record_with_spur(-40, -60)
+    bins, levels = measure.spectrum_dbc(time, signal, 300e3, 32)
+    assert bins[1] == pytest.approx(300e3 / 32)
+    assert bins[-1] == pytest.approx(3e6)
+    assert levels[32] == pytest.approx(0.0, abs=1e-9)
+    assert levels[64] == pytest.approx(-40, abs=0.05)
+    assert levels[48] == pytest.approx(-60, abs=0.05)
+
+
+@pytest.mark.parametrize("harmonic, spur, where, level", [(-40, -60, 600e3, -40), (-60, -40, 450e3, -40)])
+def test_largest_spur_in_both_orders(harmonic, spur, where, level):
+    time, signal = record_with_spur(harmonic, spur)
+    bins, levels = measure.spectrum_dbc(time, signal, 300e3, 32)
+    found, found_level = measure.largest_spur_dbc(bins, levels, 300e3)
+    assert found == pytest.approx(where)
+    assert found_level == pytest.approx(level, abs=0.05)
+
+
+def test_spectrum_of_a_garbled_or_short_record_fails():
+    time, signal = record_with_spur(-40, -60)
+    signal[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.spectrum_dbc(time, signal, 300e3, 32)
+    with pytest.raises(measure.MeasurementError):
+        measure.spectrum_dbc(time[:1000], signal[:1000], 300e3, 32)
+
+
+def test_largest_spur_needs_other_bins():
+    with pytest.raises(measure.MeasurementError):
+        measure.largest_spur_dbc([0.0, 300e3], [-10.0, 0.0], 300e3)

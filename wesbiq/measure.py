@@ -112,11 +112,10 @@ def _single_peak(frequency, decibels, peak, within_db, rise_db=1.0):
             index += step
 
 
-def tone(time, signal, frequency, cycles, highest=10, per_period=4):
-    """Complex amplitudes of the fundamental and its harmonics up to highest
-    over the last whole cycles of a uniformly resampled transient; index k is
-    harmonic k. The record must hold per_period points in every period of the
-    highest harmonic."""
+def _window(time, signal, frequency, cycles, highest, per_period):
+    """The bin frequencies and complex amplitudes of the last whole cycles of
+    a uniformly resampled transient, up to the bin of harmonic highest. The
+    record must hold per_period points in every period of that harmonic."""
     time = _clean("time", time)
     signal = _clean("signal", signal, time.size)
     if not np.isfinite(frequency) or frequency <= 0 or cycles < 1 or highest < 1:
@@ -134,8 +133,38 @@ def tone(time, signal, frequency, cycles, highest=10, per_period=4):
     points = max(64, 8 * highest) * cycles
     grid = start + np.arange(points) * (cycles / frequency) / points
     samples = np.interp(grid, time, signal)
-    spectrum = np.fft.rfft(samples) / points * 2
-    return spectrum[::cycles][:highest + 1]
+    spectrum = (np.fft.rfft(samples) / points * 2)[:highest * cycles + 1]
+    return np.arange(spectrum.size) * frequency / cycles, spectrum
+
+
+def tone(time, signal, frequency, cycles, highest=10, per_period=4):
+    """Complex amplitudes of the fundamental and its harmonics up to highest
+    over the last whole cycles of a uniformly resampled transient; index k is
+    harmonic k. The record must hold per_period points in every period of the
+    highest harmonic."""
+    return _window(time, signal, frequency, cycles, highest, per_period)[1][::cycles]
+
+
+def spectrum_dbc(time, signal, frequency, cycles, highest=10, per_period=4):
+    """Every bin from DC to harmonic highest of the last whole cycles, as bin
+    frequencies and levels in dB below the fundamental. Bins between the
+    harmonics are 1/cycles of the tone apart."""
+    bins, spectrum = _window(time, signal, frequency, cycles, highest, per_period)
+    fundamental = abs(spectrum[cycles])
+    if fundamental <= 0:
+        raise MeasurementError("the fundamental is zero")
+    return bins, 20 * np.log10(np.maximum(np.abs(spectrum), 1e-300) / fundamental)
+
+
+def largest_spur_dbc(bins, levels, frequency):
+    """The highest bin other than DC and the fundamental, as frequency and dBc."""
+    bins = _clean("bins", bins)
+    levels = _clean("levels", levels, bins.size)
+    others = np.nonzero((bins > 0) & (np.abs(bins - frequency) > 1e-6 * frequency))[0]
+    if others.size == 0:
+        raise MeasurementError("the spectrum holds no bin besides DC and the fundamental")
+    worst = others[np.argmax(levels[others])]
+    return float(bins[worst]), float(levels[worst])
 
 
 def thd_db(time, signal, frequency, cycles=10, highest=10):

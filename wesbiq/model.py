@@ -41,6 +41,11 @@ TARGET = 300e3
 # THD sweep: source peaks for 50 mVpp to 1 Vpp at vin, up to 1% THD
 SWEEP_PEAKS = (0.025, 0.035, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5)
 ONE_PERCENT_DB = -40.0
+
+# long spectrum: 100 mVpp, settled for 32 cycles, then 128 cycles read
+SPECTRUM_PEAK = 0.05
+SPECTRUM_SETTLE = 32
+SPECTRUM_CYCLES = 128
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -333,6 +338,30 @@ def run_thd(macro, model, corner, path):
     return rows
 
 
+def run_spectrum(model, corner, path):
+    """A long output spectrum at 100 mVpp and 300 kHz, at the model's own
+    trim: every bin to the tenth harmonic over the last SPECTRUM_CYCLES."""
+    trimmed = Search(model.response).trim(TARGET)
+    figure("coarse_300k", trimmed.coarse)
+    figure("fine_300k", trimmed.fine)
+    records = model.transient(trimmed.coarse, trimmed.fine, SPECTRUM_PEAK, TARGET, SPECTRUM_SETTLE + SPECTRUM_CYCLES)
+    time, output = records["vout"]
+    figure("vin_mvpp", measure.amplitude_pp(*records["vin"], TARGET, cycles=SPECTRUM_CYCLES) * 1e3)
+    bins, levels = measure.spectrum_dbc(time, output, TARGET, SPECTRUM_CYCLES)
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["corner", "frequency_hz", "level_dbc"])
+        for frequency, level in zip(bins, levels):
+            writer.writerow([corner, f"{frequency:.6g}", f"{level:.6g}"])
+    harmonics = levels[::SPECTRUM_CYCLES]
+    figure("thd_db", measure.thd_db(time, output, TARGET, cycles=SPECTRUM_CYCLES))
+    figure("hd2_dbc", harmonics[2])
+    figure("hd3_dbc", harmonics[3])
+    spur, level = measure.largest_spur_dbc(bins, levels, TARGET)
+    figure("sfdr_db", -level)
+    figure("sfdr_spur_khz", spur / 1e3)
+
+
 def environment():
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
@@ -343,7 +372,7 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wesbiq model benches")
-    parser.add_argument("bench", choices=["agreement", "map", "thd"])
+    parser.add_argument("bench", choices=["agreement", "map", "thd", "spectrum"])
     arguments = parser.parse_args(argv)
     header, netlist, folder, vdd, corner = environment()
 
@@ -359,6 +388,8 @@ def main(argv=None):
 
         if arguments.bench == "map":
             run_map(model, corner, folder / "trim_map.csv")
+        elif arguments.bench == "spectrum":
+            run_spectrum(model, corner, folder / "spectrum.csv")
         else:
             macro_deck = folder / "macro.sp"
             macro_deck.write_text(deck_text("wesbiq macro", header, netlist, TOP, MACRO_FIXTURE))
