@@ -306,7 +306,7 @@ def run_thd(macro, model, corner, path):
     trimmed = Search(macro.response).trim(TARGET)
     figure("coarse_300k", trimmed.coarse)
     figure("fine_300k", trimmed.fine)
-    noise = macro.noise(trimmed.coarse, trimmed.fine, 10e3, 3e6)
+    noise, _ = macro.noise(trimmed.coarse, trimmed.fine, 10e3, 3e6)
     figure("noise_uvrms", noise * 1e6)
 
     rows = []
