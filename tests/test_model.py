@@ -280,3 +280,39 @@ def test_model_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         model.main(["agreement"])
+
+
+# the THD record, on stand-ins with a known distortion law
+
+class Distorting(Scaled):
+    """HD3 of strength * peak^2 at the output, so 1% THD falls at
+    peak = sqrt(0.01 / strength); the output noise is 50 uVrms."""
+
+    def __init__(self, strength):
+        super().__init__()
+        self.strength = strength
+
+    def noise(self, coarse, fine, low, high):
+        return 50e-6, None
+
+    def transient(self, coarse, fine, peak, frequency, cycles):
+        time = np.linspace(0, cycles / frequency, cycles * 200 + 1)
+        phase = 2 * np.pi * frequency * time
+        vin = 0.6 + peak * np.sin(phase)
+        vout = 0.6 + peak * (np.sin(phase) + self.strength * peak ** 2 * np.sin(3 * phase))
+        return {"vin": (time, vin), "vout": (time, vout)}
+
+
+def test_thd_record_finds_the_level_and_the_gap(capsys, tmp_path):
+    rows = model.run_thd(Distorting(strength=0.5), Distorting(strength=0.25), "tt", tmp_path / "thd.csv")
+    figures = printed(capsys)
+    # model: 1% at a peak of 0.2 V, 400 mVpp at vin and at vout
+    assert figures["vin_1pct_mvpp"] == pytest.approx(400, rel=1e-3)
+    assert figures["vout_1pct_mvpp"] == pytest.approx(400, rel=1e-3)
+    assert figures["dynamic_range_db"] == pytest.approx(20 * math.log10(0.2 / math.sqrt(2) / 50e-6), abs=0.01)
+    assert figures["noise_uvrms"] == pytest.approx(50)
+    assert figures["thd_100mvpp_db"] == pytest.approx(20 * math.log10(0.25 * 0.05 ** 2), abs=0.05)
+    # the transistor stand-in distorts twice as much at the same level
+    assert figures["thd_gap_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert rows[-1][2] >= model.ONE_PERCENT_DB > rows[-2][2]
+    assert (tmp_path / "thd.csv").read_text().splitlines()[0] == "corner,vin_mvpp,thd_db"
