@@ -13,12 +13,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wesbiq_ctrl.spice
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist logic layout picture area test signoff trim blocks crossings mismatch between clean
+.PHONY: all netlist logic logic-bench flow layout picture area test signoff trim blocks crossings mismatch between clean
 all: netlist layout
 
 netlist: $(NETLISTS)
 
-logic: build/netlist/wesbiq_ctrl.spice
+logic: build/netlist/wesbiq_ctrl.spice build/logic/wesbiq_ctrl.v
 
 # xschem runs started together can exit early without a netlist unless the undo
 # buffer is kept in memory, and some need a ~/.xschem folder
@@ -50,7 +50,7 @@ area: netlist
 	$(PYTHON) scripts/area_estimate.py cells/wesbiq.spice $(filter-out build/netlist/cap_array.spice,$(NETLISTS)) \
 	    --drawn cap_array --logic wesbiq_ctrl=$$(sed -n "s/.*Chip area for module '\\\\wesbiq_ctrl': //p" build/logic/synth.log)
 
-build/logic/wesbiq_ctrl.json: rtl/wesbiq_ctrl.sv scripts/synth.tcl
+build/logic/wesbiq_ctrl.json build/logic/wesbiq_ctrl.v &: rtl/wesbiq_ctrl.sv scripts/synth.tcl
 	@mkdir -p $(@D)
 	LIBERTY=$(LIBERTY) yosys -q -c scripts/synth.tcl -l build/logic/synth.log > /dev/null
 
@@ -60,6 +60,14 @@ build/netlist/wesbiq_ctrl.spice: build/logic/wesbiq_ctrl.json scripts/logic_to_s
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the decode's Icarus benches on RTL and gates, and its routed flow with
+# timing at the slow and fast corners; both run in signoff's folder
+logic-bench: logic
+	signoff sim signoff/wesbiq.toml logic --corner tt
+
+flow:
+	signoff sim signoff/wesbiq.toml flow --corner tt
 
 signoff: all
 	signoff run signoff/cap_array.toml
