@@ -14,7 +14,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlist logic logic-bench flow model layout picture area test signoff trim blocks crossings mismatch between model-records clean
-.PHONY: plots plots-transistors plots-model
+.PHONY: plots plots-transistors plots-model results
 all: netlist model layout
 
 netlist: $(NETLISTS)
@@ -165,6 +165,14 @@ plots-model:
 	awk 'FNR > 1 || NR == 1' $(MODEL_RUNS)/model_map/*/trim_map.csv > $(PLOTS)/model/trim_map.csv
 	awk 'FNR > 1 || NR == 1' $(MODEL_RUNS)/model_thd/*/thd_amplitude.csv > $(PLOTS)/model/thd_amplitude.csv
 	$(PYTHON) scripts/plot_datasheet.py --out doc/img --model $(PLOTS)/model
+
+# The datasheet's results table, from the spec tables of the last sign-off run
+# of both configurations; RUN names that run in words
+results:
+	@test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff, in words"; exit 1; }
+	$(PYTHON) scripts/datasheet_results.py doc/datasheet.md --run "$(RUN)" \
+	    --part signoff/wesbiq.limits.toml build/signoff/wesbiq/spec/table.md \
+	    --part signoff/cap_array.limits.toml build/signoff/cap_array/spec/table.md
 
 clean:
 	rm -rf build

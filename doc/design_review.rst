@@ -7,9 +7,8 @@ then reviewed as netlists and benches (cases 10 to 16), and the plan's new
 parts for the drawn array and the model by calculation and with the kit's DRC
 deck (cases 17 to 19). Each case is stated as
 it failed on paper, with its severity, the change that answers it, and the
-test or run that covers it. "Not yet" names the part of the work that will
-cover it. Figures quoted as measured name their bench and corner; the runs are
-listed in the README's table of results.
+test or run that covers it. Figures quoted as measured name their bench and
+corner; the sign-off run's figures are in the datasheet's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +62,8 @@ listed in the README's table of results.
      - The swap is aimed at the transient function row, and Q carries the
        sign of the phase slope. The fine bits reversed in the top netlist
        are the model's fault.
-     - [[fault]] damping_swap against function_typical. The model fault:
-       not yet (the model).
+     - [[fault]] damping_swap against function_typical, and
+       fine_bits_reversed against model_f0 (see case 19).
    * - 6
      - The drawn array had no configuration that runs DRC and LVS.
      - serious
@@ -78,8 +77,9 @@ listed in the README's table of results.
      - serious
      - The model carries each OTA's input and output capacitance from the
        block bench; input length set by the gate capacitance budget.
-     - Row model_f0: not yet (the model). The OTA bench prints the port
-       capacitances.
+     - Row model_f0 at every corner (model bench), whose model OTAs carry
+       the input and output capacitances measured at that corner. The OTA
+       bench prints them too.
    * - 8
      - Test switches at mid-rail are nearly off at ss_cold and 1.08 V, so the
        follower's in-loop pole falls under its 5 MHz UGB.
@@ -216,9 +216,10 @@ listed in the README's table of results.
      - serious
      - The dummies are Metal5 and TopMetal1 plates without MIM. One array
        holds 151,632 um2 of MIM; the pair, 303,264 um2, is above the
-       recommendation for a whole chip, which the README states for the
+       recommendation for a whole chip, which the datasheet states for the
        host chip.
-     - DRC of cap_array in ``signoff run signoff/cap_array.toml``
+     - DRC of cap_array in ``signoff run signoff/cap_array.toml``; the
+       datasheet's section on layout and area
    * - 18
      - The span has about 0.25 pF of room at ff_hot, and extraction adds
        more than that to state 0.
@@ -229,3 +230,17 @@ listed in the README's table of results.
        increment's off share.
      - Row array_span on the extracted array at its three corners
        (``signoff run signoff/cap_array.toml``)
+   * - 19
+     - The fine-bits-reversed fault is seen only where the trim lands on a
+       code that reversal moves. Codes 0, 2, 5 and 7 read the same either
+       way, and the slow corners trim to code 0 with and without the fault,
+       so a model compared only at the trimmed code passes there.
+     - minor
+     - The model bench compares f0 at all eight fine codes of the trimmed
+       state and prints the worst, with the model's Gm, output resistance,
+       phase and limit measured at each code on the OTAs' own DACs. Clean,
+       the worst error was -0.098% at tt and -0.145% at ff_hot (model
+       bench); with the fault it was +6.95% at ss_cold, where the trim lands
+       on code 1 (code 4 worst).
+     - [[fault]] fine_bits_reversed against model_f0, which the sign-off
+       runs at every corner; test_agreement_sees_a_fault_at_codes_other_than_the_trimmed_one

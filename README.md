@@ -4,6 +4,8 @@ Wesbiq is a trimmable gm-C bandpass biquad, a hard macro for the receive channel
 
 Every block is transistors, the control logic is synthesised to the kit's cells and simulated at transistor level in every macro run, and the capacitor array is drawn in Magic, extracted and simulated as extracted in every bench of the macro. The other blocks are schematics with estimated wire loads.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its users: pins, operating conditions, trimming, the results of the sign-off run with their plots, the model, the area and the known limits.
+
 ## Block diagram
 
 ```
@@ -25,53 +27,11 @@ With G1 = G2 = G, C1 = C2 = C and Gin = Gq = G/4, the loop gives f0 = G/(2πC), 
 
 ## Results
 
-Every figure below is from `signoff run signoff/wesbiq.toml`, run whole by `.ci/run` in a fresh clone of commit 18e5422 (the circuit of this commit). The macro is simulated on transistors, with every block a schematic with estimated wire loads except the two capacitor arrays, which are the netlist extracted from the drawn `cap_array`. The sign-off's own table says "met on the schematic" for these rows, because the other blocks are schematics. The worst corner is given. Mismatch rows are 10 fixed-seed samples at tt.
-
-| Row | Limit | Worst value | At | Bench | Status |
-|---|---|---|---|---|---|
-| f0 after trim to 100 kHz | ±2 % | +0.42 % | ss_cold | trim | met, arrays extracted |
-| f0 after trim to 300 kHz | ±2 % | +1.00 % | ff_hot | trim | met, arrays extracted |
-| f0 after trim to 300 kHz, mismatch | ±2 % | +0.72 % | tt, sample 5 | trim | met, arrays extracted |
-| highest f0 of the range (state 0, code 7) | ≥ 300 kHz | 397.9 kHz | ss_hot | trim | met |
-| lowest f0 of the range (state 19, code 0) | ≤ 100 kHz | 54.4 kHz | ff_cold | trim | met |
-| fine range over one coarse step | ≥ 1.0 | 1.20 | ss_cold | trim | met |
-| Q at the 100 kHz trim | 3.2 to 4.8 | 3.85 | ff_hot | trim | met |
-| Q at the 300 kHz trim | 3.2 to 4.8 | 3.84 | ss_cold | trim | met |
-| Q at the 300 kHz trim, mismatch | 3.2 to 4.8 | 3.87 to 4.01 | tt | trim | met |
-| gain at f0, 100 kHz trim | ±1 dB | −0.39 dB | ff_hot | trim | met |
-| gain at f0, 300 kHz trim | ±1 dB | −0.51 dB | ss_cold | trim | met |
-| gain at f0, 300 kHz trim, mismatch | ±1 dB | −0.42 dB | tt, sample 10 | trim | met |
-| output noise, 10 kHz to 3 MHz, 300 kHz trim | ≤ 100 µVrms | 85.6 µVrms | ss_hot | noise | met |
-| the same, stretch | ≤ 70 µVrms | 85.6 µVrms (67.7 at best) | ss_hot | noise | missed (gates nothing) |
-| THD at 100 mVpp, 300 kHz trim | ≤ −40 dB | −54.2 dB | ss_hot | thd | met, stretch (−46 dB) met too |
-| test-mode output loss at 300 kHz into 20 pF | ≤ 0.5 dB | 0.034 dB | ff_hot | testbus | met |
-| isolation, bus to filter, bus at vss, vref and vdd | ≥ 40 dB | 69.7 dB | ff_hot | testbus | met |
-| isolation, filter to bus | ≥ 40 dB | 88.2 dB | ff_hot | testbus | met |
-| follower phase margin into 20 pF | ≥ 45° | 57.3° | ff_hot | stability | met |
-| supply current, normal mode, fine code 7 | ≤ 100 µA | 51.9 µA (iref included) | tt | idle | met |
-| transient gain at the trimmed f0, whole circuit | ±1 dB | −0.52 dB (tt: −0.34 dB) | ss_cold | function | met |
-| span of the drawn array, state 19 over state 0 | ≥ 10 | 10.29 | ff_hot | array (`signoff/cap_array.toml`) | met, extracted |
-| model against transistors, f0 | ±3 % | | | model | not built |
-| control logic bench and flow | | | | logic, flow | not built |
-
-`signoff run signoff/cap_array.toml` in the same run ended SIGNOFF PASS: DRC with no error, LVS matched, the span row at tt, ss_cold and ff_hot, and the layout fault caught. The planted damping swap gave −4.15 dB on the function row at tt, so the faults check passed.
-
-At the typical corner the trim to 300 kHz lands on coarse state 4, fine code 5, with f0 = 299.0 kHz, Q = 3.91 and a gain of −0.33 dB. The trim to 100 kHz lands on state 13, code 4, with f0 = 99.7 kHz, Q = 3.90 and −0.26 dB (trim bench, tt, same run).
-
-## Area
-
-| Part | Area (µm²) | Source |
-|---|---|---|
-| cap_array, drawn, each of two | 225,975 (553.9 × 408.0 µm) | `cap_array.area_um2`, `signoff run signoff/cap_array.toml` |
-| OTAs, DAC, test switch and follower | 34,586 | estimate, `make area`: device footprints from the schematics times 2 for spacing, wells and wiring |
-| control logic | 442 | estimate, `make area`: Yosys cell area at 60% utilisation |
-| macro | about 487,000 | the two drawn arrays plus the estimates |
-
-The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors another 2,600 µm². The kit recommends at most 174,800 µm² of MIM on a whole chip (rule MIM.gR), so the macro alone holds 1.75 times that. One array passes the rule in its own DRC, but a host chip with two arrays must accept the excess or waive the rule at its own level.
+The results table of the sign-off run is in the datasheet, each row with its worst corner, its bench and whether it judges the macro in transistors with the arrays extracted, the model, the logic or the routed block. `make results` writes that table from the tables that `signoff run` leaves in `build/signoff/*/spec/`. The area, with the MIM area that the host chip must accept, is there too.
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the project's machines). CI runs it whole on both configurations: `signoff run signoff/cap_array.toml` (kind analog: DRC, LVS, extraction and the span row of the drawn array) and `signoff run signoff/wesbiq.toml` (kind models: every row of the macro on transistors, with both arrays extracted). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While parts are still missing the macro's verdict is SIGNOFF OPEN at best, and every row, part or budget not met or not built stands in `signoff/pending` with its reason. CI prints that list.
+The project needs the `signoff` command (installed on the project's machines). CI runs it whole on both configurations: `signoff run signoff/cap_array.toml` (kind analog: DRC, LVS, extraction and the span row of the drawn array) and `signoff run signoff/wesbiq.toml` (kind models: every row of the macro on transistors, with both arrays extracted). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. Every budget of the plan that is not met stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
 ## Using it
 
@@ -85,10 +45,14 @@ The project needs the `signoff` command (installed on the project's machines). C
 | `make layout` | draws `cap_array` in Magic into `build/layout/` (.mag and GDS) |
 | `make picture` | the PNG of the drawn array in `doc/img/` |
 | `make area` | the estimated area of the undrawn blocks |
-| `make crossings`, `make mismatch`, `make between` | sweeps outside CI, recorded in `doc/runs/` |
+| `make model` | compiles the Verilog-A OTA model with OpenVAF |
+| `make logic-bench`, `make flow` | the control logic's testbench and power-up test in Icarus, and its routed flow with timing |
+| `make crossings`, `make mismatch`, `make between`, `make model-records` | sweeps outside CI, recorded in `doc/runs/` |
+| `make plots` | the datasheet's plots in `doc/img/`, from fresh bench runs and the last `make model-records` |
+| `make results` | the datasheet's results table from the last `make signoff` |
 | `signoff sim signoff/wesbiq.toml BENCH --corner CORNER` | one bench at one corner |
 
-Tools: xschem, ngspice (with the kit's OSDI models), Yosys with `read_slang`, Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is there.
+Tools: xschem, ngspice (with the kit's OSDI models), OpenVAF, Yosys with `read_slang`, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is there.
 
 ## Pins
 
@@ -155,13 +119,21 @@ The input switch is a T-switch: two transmission gates in series whose midpoint 
 
 The follower's feedback is wired inside its cell, so the stability bench takes the loop gain from the closed-loop response as T = H/(1 − H), which holds for a unity-feedback loop. A scratch copy with the loop broken by 1 GH and 1 F gave phase margins 0.3 to 0.5° lower than this method.
 
+### Model
+
+`model/ota.va` models one OTA as Imax·tanh(Gm·vid/Imax) through one pole (or lead) for its excess phase, with its output resistance and port capacitances. The model bench (`wesbiq/model.py`) measures every parameter at the corner it runs at, from the OTAs on their own bias DACs at each fine code and from the extracted array, builds the filter from four model OTAs (`model/filter.spice`) in the macro's own fixture, and compares f0 with the transistors at all eight codes of the 300 kHz trim. Details are in `doc/notes/model.md`.
+
+### Control logic
+
+The decode is combinational. Its testbench puts it between models of the arrays, whose unit counts come from the drawn array's plan, and of the test switches, and checks every code with every mode on the RTL and the gate-level netlist. The flow script runs the stock OpenROAD flow at the kit's slow and fast corners and times the routed block one corner at a time. Details are in `doc/notes/logic.md`.
+
 ### Planted faults
 
-`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails.
+`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails. `tests/faults/fine_bits_reversed.patch` wires the fine bits to the DAC in reverse order in the top netlist, which no block bench can see. The model bench compares every fine code of the trimmed state, so the model row fails at every corner. `tests/faults/thermometer_off_by_one.patch` makes state M turn on only M − 1 increments in the decode, and the logic bench fails.
 
 ### Sweeps outside CI
 
-Three make targets run what is too long for CI through `signoff sim` and record their tables, misses included, in `doc/runs/`. `make crossings` runs each block's shortest bench and the trim bench at eleven crossings of the specification's ranges (`sweeps/crossings.toml`): sf and fs at 1.2 V, ss with bcs passives and ff with wcs passives, ss at 1.32 V and ff at 1.08 V and 0 C. It holds the plan's block budgets there as rows. `make mismatch` runs the trim with 30 samples at tt and 10 at ss_hot and ff_hot, and THD with 10 at ff_hot (`sweeps/mismatch.toml`). `make between` trims to 130, 167.74, 215 and 260 kHz at the five locked corners (`sweeps/between.toml`).
+Three make targets run what is too long for CI through `signoff sim` and record their tables, misses included, in `doc/runs/`. `make crossings` runs each block's shortest bench and the trim bench at eleven crossings of the specification's ranges (`sweeps/crossings.toml`): sf and fs at 1.2 V, ss with bcs passives and ff with wcs passives, ss at 1.32 V and ff at 1.08 V and 0 C. It holds the plan's block budgets there as rows. `make mismatch` runs the trim with 30 samples at tt and 10 at ss_hot and ff_hot, and THD with 10 at ff_hot (`sweeps/mismatch.toml`). `make between` trims to 130, 167.74, 215 and 260 kHz at the five locked corners (`sweeps/between.toml`). `make model-records` runs the model's full trim map, THD against amplitude and a long spectrum at the five corners (`sweeps/model-records.toml`).
 
 All three ran on the commit that added them to this file, with both arrays extracted. At the crossings every row of the trim bench and the follower's phase margin held (worst trimmed f0 error −1.14%, ss_bcs_cold; fine over coarse 1.124, ff_wcs_cold), and the block budgets missed only where they miss at the locked corners too: the OTA's saturation margin at every crossing, its gain with the output low at fs_hot and ff_wcs_hot, the fine span at ff_wcs_cold and ff_wcs_hot and the largest fine step at four crossings (`doc/runs/crossings.md`). With mismatch the worst trimmed f0 error was +1.15% (ff_hot), Q stayed within 3.77 to 4.08, the gain within −0.55 to +0.02 dB and THD at or below −52.5 dB (`doc/runs/mismatch.md`). The trims between the two targets landed within −1.01% to +0.56% (`doc/runs/between.md`).
 
@@ -172,10 +144,12 @@ All three ran on the commit that added them to this file, with both arrays extra
 | `cells/` | xschem leaf cells and the hand-written top level `wesbiq.spice` |
 | `layout/` | the Magic script of the capacitor array and its generated placement plan |
 | `rtl/` | the control decode in SystemVerilog |
-| `benches/` | ngspice decks of the blocks and the macro; `include/fixture.sp` is the macro's test fixture |
-| `wesbiq/` | the trim search, the measurements, the ngspice session and the command benches |
-| `scripts/` | synthesis, the netlister of the synthesised logic, the array generator, the layout picture, the area estimate and the sweep tables |
+| `model/` | the Verilog-A OTA, the model filter and the fixture of the model's block runs |
+| `flow/` | the control logic's flow configuration, constraints and timing script |
+| `benches/` | ngspice decks of the blocks and the macro, and the logic's Icarus benches in `logic/`; `include/fixture.sp` is the macro's test fixture |
+| `wesbiq/` | the trim search, the measurements, the ngspice session, the model and the command benches |
+| `scripts/` | synthesis, the netlister of the synthesised logic, the array generator, the layout picture, the area estimate, the sweep tables, the datasheet's plots and results table |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items |
 | `sweeps/` | configurations of the sweeps outside CI |
 | `tests/` | Python tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes of each block, the recorded sweeps in `runs/` and the pictures in `img/` |
+| `doc/` | the datasheet, the design review table, the design notes of each block, the recorded sweeps in `runs/` and the pictures in `img/` |

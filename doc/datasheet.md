@@ -1,0 +1,135 @@
+# Wesbiq datasheet
+
+Wesbiq is a trimmable gm-C bandpass biquad for the receive channel of a wearable bio-impedance chip. It is a hard macro on IHP SG13G2 that uses only the 1.2 V sg13_lv devices. After trim its centre frequency f0 lies within 2% of 100 kHz or 300 kHz, with a Q of 4 and 0 dB gain at f0 that are set by ratios and never trimmed.
+
+The filter is a two-integrator loop of four single-ended OTAs around two matched capacitor arrays, all referred to `vref`. The two integrator OTAs (70 µS at tt) set f0 = Gm/(2πC). An input OTA and a damping OTA, each a quarter of the integrator, set the gain at f0 (Gin/Gq = 1) and Q (G/Gq = 4). The coarse trim switches capacitance in both arrays at once, 20 states at 1.13 a state, so f0 moves while Q and the gain stay put. The fine trim scales the current of every OTA through a 3-bit bias DAC, about 2% to 3% a step. A test mode puts the filter's input and output on an analog test bus.
+
+```
+  vin ──[input OTA, Gm/4]──┐
+                           ▼
+          ┌──────────────── bp ─────────────┬───────────── vout
+          │  [damping OTA, Gm/4, −bp]       │
+          │  [capacitor array C1]           ├──[follower]── atb_out
+  lp ──[integrator 1, −lp]──▶ bp            │
+  bp ──[integrator 2, +bp]──▶ lp ──[capacitor array C2]
+  vin ──[T-switch]── atb_in
+
+  iref ──[bias DAC, fine[2:0]]── bias of every OTA and the follower
+  coarse[4:0], atb_in_en, atb_out_en ──[decode]── array switches, test switches
+```
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vin | input | filter input, biased at vref, from a source of up to 10 kΩ |
+| vout | output | bandpass output at vref, for a next stage of up to 1 pF |
+| vref | input | signal reference, 0.60 V from a low-impedance reference |
+| iref | input | 5 µA, sunk by the macro from the chip's reference |
+| coarse[4:0] | input | coarse state, 0 (highest f0) to 19; 20 to 31 act as 19 |
+| fine[2:0] | input | fine code, 0 (lowest Gm) to 7 |
+| atb_in_en | input | high: vin is connected to atb_in |
+| atb_out_en | input | high: the follower drives vout onto atb_out |
+| atb_in, atb_out | analog | test bus lines, 20 pF each |
+
+The code and mode pins are CMOS logic levels on vdd. They come from the host chip's trim registers and are decoded without a clock, so a new code takes effect within a few nanoseconds and there is no load strobe. In the SPICE view (`cells/wesbiq.spice`) the buses are split into `coarse0` to `coarse4` and `fine0` to `fine2`.
+
+## Operating conditions
+
+| Item | Range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | 0 to 85 C |
+| vref | 0.60 V |
+| iref | 5 µA |
+| source at vin | up to 10 kΩ |
+| load on vout | 1 pF |
+| input swing | 100 mVpp for the THD row; see the THD curve below for more |
+
+Every figure in this sheet is simulated at five corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The slow corners take high rppd and cmim values and the fast corners low ones.
+
+## Trimming
+
+The tester trims each part once, with the filter in its normal mode. A measurement is an AC sweep (or a tone sweep) from vin to vout, and f0 is the peak of |H|. The search has two passes.
+
+1. Coarse: hold fine code 0 and bisect the state for the M with f0(M, 0) ≤ target < f0(M − 1, 0). f0 falls as the state rises, so five measurements find it.
+2. Fine: measure the codes that could still be closest, in state M and its neighbours, and keep the closest code of all. A fine bit never lowers f0, and f0 never rises with the state, so most codes are ruled out without a measurement. The fine range of a state is wider than one coarse step at every corner, so the target always lies inside some state's range.
+
+A trim takes about ten measurements. `wesbiq/trim.py` is the search as product code, and `make trim` runs it on the transistor netlist at tt. Q and the gain are not trimmed.
+
+| Target | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 100 kHz: state, code | TRIM100 |
+| 300 kHz: state, code | TRIM300 |
+
+(trim bench, RUN)
+
+The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 9.98 at tt (responses bench, tt, transistors with both arrays extracted).
+
+![Response over the coarse states at tt](img/response.png)
+
+The trim map shows f0 of every state and fine code at each corner, taken from the Verilog-A model with its parameters from the block runs at that corner (`make model-records`, recorded in `doc/runs/model-records.md`). Both targets lie inside the range at every corner with at least two states to spare at each end.
+
+![Trim map over the corners](img/trim_map.png)
+
+## Results
+
+Each row is held at all five corners, and the mismatch rows over 10 fixed-seed samples at tt. "Macro in transistors, both arrays extracted" means the whole macro on transistors, with every block a schematic with estimated wire loads except the two capacitor arrays, which are the netlist extracted from the drawn array. The sign-off calls those rows "met on the schematic", because the other blocks are schematics.
+
+<!-- results: written by scripts/datasheet_results.py -->
+<!-- end of results -->
+
+## Noise and distortion
+
+The output noise density at the 300 kHz trim is shown at ss_hot, the corner where the integrated noise is highest. The loop shapes the OTAs' noise into a peak at f0, which carries most of the total.
+
+![Output noise density at the 300 kHz trim](img/noise.png)
+
+The THD spectrum at 100 mVpp and 300 kHz is from the thd bench's own transient at tt. The second harmonic dominates, from the single-ended OTAs.
+
+![THD spectrum at 100 mVpp](img/thd_spectrum.png)
+
+THD against input swing comes from the model, swept at the transistors' own 300 kHz trim at each corner until it passes 1%. The model reaches 1% at 440 to 524 mVpp at vin, a dynamic range of 61.7 to 63.5 dB over the transistors' output noise from 10 kHz to 3 MHz (model_thd, `make model-records`). The model's tanh makes only odd harmonics and has no output swing limit, so it reads better than the transistors at large swings. One transient of the transistors at the model's 1% level gave 1.1 to 3.0 dB more THD at four corners and 8.3 dB more at ss_hot (−31.7 dB at 505 mVpp). Take the curve as the OTAs' input limit, and expect the transistors to reach 1% at ss_hot below 500 mVpp.
+
+![THD against input swing, model](img/thd_amplitude.png)
+
+## Model
+
+`model/ota.va` is a Verilog-A model of one OTA for system simulation. Its output current is Imax·tanh(Gm·vid/Imax), followed by one pole (or lead) that carries the excess phase, with the output resistance and the input and output capacitances. `model/filter.spice` wires four of them as the macro, under the macro's own pins, with the arrays as series RC. OpenVAF compiles the model (`make model`), and ngspice loads it with `pre_osdi`.
+
+The model bench measures every parameter at the corner it runs at, from the OTAs on their own bias DACs at each fine code and from the extracted array at the trimmed state, and compares the model's f0 with the transistors' at all eight fine codes of the 300 kHz trim (row model_f0 above). At tt the integrator at code 4 has Gm = 69.9 µS, Imax = 14.1 µA, an output resistance of 5.3 MΩ, an input capacitance of 284 fF and an excess phase of 0.69 mrad at 300 kHz (model_map, tt, `make model-records`). Details are in `doc/notes/model.md`.
+
+## Control logic
+
+The decode turns the coarse state into a thermometer code on both arrays' switches (state M turns on increments 1 to M) and the two mode bits into the test switches' enables and their complements. It is synthesised to the kit's standard cells, and the macro's transistor runs include that netlist. Its testbench runs every code with every mode against the unit counts of the drawn array, on the RTL and on the gate-level netlist, and a power-up test fails on any unknown or floating output.
+
+The stock OpenROAD flow routes it at the kit's slow and fast Liberty corners with a 5% derate, against a 20 ns virtual clock of the host's trim registers, 4 ns of input delay and 0.6 pF on every output (the heaviest switch line, sw19). The routed block has 64 cells in a 60 × 60.5 µm core. Details are in `doc/notes/logic.md`.
+
+## Layout and area
+
+Only the capacitor array is drawn. One cell serves both arrays: C0 of 40 units plus 19 increments of 6 to 56 units of one 18 × 18 µm cmim, 468 units in an 18 × 26 grid inside a ring of 92 dummy plates. Each increment is placed point-symmetric about the centre, so a linear gradient moves every state alike. The switches sit in a row along the bottom edge.
+
+![Drawn capacitor array](img/cap_array.png)
+
+| Part | Area (µm²) | Source |
+|---|---|---|
+| capacitor array, each of two | 225,975 (553.9 × 408.0 µm) | the drawn cell, `signoff run signoff/cap_array.toml` |
+| OTAs, DAC, test switch and follower | 34,586 | estimate from the schematics' device footprints, `make area` |
+| control logic | 3,629 | the routed block's core, flow bench |
+| macro | about 490,000 | the sum |
+
+The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors another 2,600 µm². The kit recommends at most 174,800 µm² of MIM on a whole chip (rule MIM.gR), so the macro alone holds 1.75 times that. One array passes the rule in its own DRC. A host chip with both arrays must accept the excess at its own level or waive the rule there.
+
+## Known limits
+
+The specification's rows are all met. The items below are budgets of the plan, each missed after three recorded attempts, and one stretch row. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
+
+| Item | Budget | Best figure | Run |
+|---|---|---|---|
+| output noise, stretch row | 70 µVrms | 85.6 µVrms at ss_hot | noise bench |
+| OTA saturation margin over ±50 mV | 50 mV | −92.0 mV at ff_hot, −48.4 mV at ss_cold | ota bench |
+| OTA DC gain over ±50 mV of output | 200 | 89 at ff_hot, output low | ota bench |
+| OTA excess phase at code 0 | 6 mrad | 6.63 mrad at ff_hot | ota bench, code 0 |
+| fine Gm step | 2.8% | 2.84% at ff_hot | ota bench |
+| DAC tail copy | a few percent | −7.6% at ss_cold | dac bench |
