@@ -118,14 +118,10 @@ def _window(time, signal, frequency, cycles, highest, per_period):
     record must hold per_period points in every period of that harmonic."""
     time = _clean("time", time)
     signal = _clean("signal", signal, time.size)
-    if not np.isfinite(frequency) or frequency <= 0 or cycles < 1 or highest < 1:
-        raise MeasurementError("a tone needs a positive frequency, at least one cycle and one harmonic")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("the time axis must not fall")
+    if highest < 1:
+        raise MeasurementError("a tone needs at least one harmonic")
+    first = window_start(time, frequency, cycles)
     start = time[-1] - cycles / frequency
-    if start < time[0]:
-        raise MeasurementError(f"the record holds fewer than {cycles} cycles")
-    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
     longest = np.max(np.diff(time[first:]))
     if longest * highest * frequency * per_period > 1 + 1e-9:
         raise MeasurementError(f"harmonic {highest} is beyond the record: the record's longest step is {longest:.3g} s, "
