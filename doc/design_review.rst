@@ -239,8 +239,7 @@ corner; the sign-off run's figures are in the datasheet's table of results.
      - The model bench compares f0 at all eight fine codes of the trimmed
        state and prints the worst, with the model's Gm, output resistance,
        phase and limit measured at each code on the OTAs' own DACs. Clean,
-       the worst error was -0.098% at tt and -0.145% at ff_hot (model
-       bench); with the fault it was +6.95% at ss_cold, where the trim lands
-       on code 1 (code 4 worst).
+       the worst error was -0.36% (ss_hot, model bench, sign-off run); with
+       the fault it was +6.95% to +7.38% at all five corners.
      - [[fault]] fine_bits_reversed against model_f0, which the sign-off
        runs at every corner; test_agreement_sees_a_fault_at_codes_other_than_the_trimmed_one

@@ -47,7 +47,7 @@ The code and mode pins are CMOS logic levels on vdd. They come from the host chi
 | load on vout | 1 pF |
 | input swing | 100 mVpp for the THD row; see the THD curve below for more |
 
-Every figure in this sheet is simulated at five corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The slow corners take high rppd and cmim values and the fast corners low ones.
+The macro is simulated at five corners, and each figure below names the corners it covers: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C). The slow corners take high rppd and cmim values and the fast corners low ones.
 
 ## Trimming
 
@@ -60,10 +60,10 @@ A trim takes about ten measurements. `wesbiq/trim.py` is the search as product c
 
 | Target | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 100 kHz: state, code | TRIM100 |
-| 300 kHz: state, code | TRIM300 |
+| 100 kHz: state, code | 13, 4 | 12, 4 | 11, 5 | 14, 7 | 14, 0 |
+| 300 kHz: state, code | 4, 5 | 3, 4 | 2, 5 | 4, 3 | 5, 1 |
 
-(trim bench, RUN)
+(trim bench, the sign-off run of the results below)
 
 The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 9.98 at tt (responses bench, tt, transistors with both arrays extracted).
 
@@ -75,9 +75,49 @@ The trim map shows f0 of every state and fine code at each corner, taken from th
 
 ## Results
 
-Each row is held at all five corners, and the mismatch rows over 10 fixed-seed samples at tt. "Macro in transistors, both arrays extracted" means the whole macro on transistors, with every block a schematic with estimated wire loads except the two capacitor arrays, which are the netlist extracted from the drawn array. The sign-off calls those rows "met on the schematic", because the other blocks are schematics.
+Each row of the macro is held at all five corners, except the supply current and the typical function row, which the specification states at tt, and the mismatch rows, which take 10 fixed-seed samples at tt. The array's span row is held at its own configuration's corners (tt, ss_cold and ff_hot). "Macro in transistors, both arrays extracted" means the whole macro on transistors, with every block a schematic with estimated wire loads except the two capacitor arrays, which are the netlist extracted from the drawn array. The sign-off calls those rows "met on the schematic", because the other blocks are schematics. The logic and flow rows run once, with no transistor corner (the table says tt), and the flow times the kit's own slow and fast Liberty corners.
+
+The same run planted the three faults of the macro's configuration in copies and each failed its row: the damping OTA's inputs swapped gave −4.15 dB on the transient function row at tt, the fine bits reversed in the top netlist gave a model error of +6.95% to +7.38% at all five corners, and an off-by-one thermometer decode gave 320 logic bench errors. The array's own configuration caught its layout fault (the lift PMOS gate cut from its switch line) by LVS.
 
 <!-- results: written by scripts/datasheet_results.py -->
+
+From `signoff run` of both configurations in `.ci/run`, in a fresh clone of commit ec1767e with an empty HOME, which ended SIGNOFF PASS for both.
+
+| Row | Limit | Worst | At | Bench | View | Status |
+|---|---|---|---|---|---|---|
+| f0 error after trim to 100 kHz | at least -2, at most 2 % | 0.42136 % | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
+| f0 error after trim to 300 kHz | at least -2, at most 2 % | 0.99737 % | ff_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
+| f0 error after trim to 300 kHz, mismatch | at least -2, at most 2 % | 0.72493 % | tt sample 5 | trim | macro in transistors, both arrays extracted | met on the schematic |
+| highest f0 of the trim range (state 0, fine 7) | at least 300 kHz | 397.87 kHz | ss_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
+| lowest f0 of the trim range (state 19, fine 0) | at most 100 kHz | 54.437 kHz | ff_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
+| fine range over one coarse step, at both trimmed states | at least 1 | 1.1986 | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
+| Q at the 100 kHz trim | at least 3.2, at most 4.8 | 3.8478 | ff_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
+| Q at the 300 kHz trim | at least 3.2, at most 4.8 | 3.8356 | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
+| Q at the 300 kHz trim, mismatch | at least 3.2, at most 4.8 | 3.8744 | tt sample 10 | trim | macro in transistors, both arrays extracted | met on the schematic |
+| gain at f0, 100 kHz trim | at least -1, at most 1 dB | -0.38965 dB | ff_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
+| gain at f0, 300 kHz trim | at least -1, at most 1 dB | -0.511 dB | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
+| gain at f0, 300 kHz trim, mismatch | at least -1, at most 1 dB | -0.41797 dB | tt sample 10 | trim | macro in transistors, both arrays extracted | met on the schematic |
+| output noise 10 kHz to 3 MHz, 300 kHz trim | at most 100 uV | 85.571 uV | ss_hot | noise | macro in transistors, both arrays extracted | met on the schematic |
+| output noise 10 kHz to 3 MHz, 300 kHz trim (stretch) | at most 70 uV | 85.571 uV | ss_hot | noise | macro in transistors, both arrays extracted | missed on the schematic (stretch) |
+| THD at 100 mVpp, 300 kHz trim | at most -40 dB | -54.25 dB | ss_hot | thd | macro in transistors, both arrays extracted | met on the schematic |
+| THD at 100 mVpp, 300 kHz trim (stretch) | at most -46 dB | -54.25 dB | ss_hot | thd | macro in transistors, both arrays extracted | met on the schematic (stretch) |
+| test-mode output loss at 300 kHz into 20 pF | at most 0.5 dB | 0.0343 dB | ff_hot | testbus | macro in transistors, both arrays extracted | met on the schematic |
+| isolation at 300 kHz, bus to filter, switches off | at least 40 dB | 69.74 dB | ff_hot | testbus | macro in transistors, both arrays extracted | met on the schematic |
+| isolation at 300 kHz, filter to bus, switches off | at least 40 dB | 88.224 dB | ff_hot | testbus | macro in transistors, both arrays extracted | met on the schematic |
+| test follower phase margin into 20 pF | at least 45 deg | 57.275 deg | ff_hot | stability | follower schematic | met on the schematic |
+| supply current, normal mode, test path off | at most 100 uA | 51.892 uA | tt | idle | macro in transistors, both arrays extracted | met on the schematic |
+| transient gain at f0 after trim, whole circuit, typical | at least -1, at most 1 dB | -0.34145 dB | tt | function | macro in transistors, both arrays extracted | met on the schematic |
+| transient gain at f0 after trim, whole circuit | at least -1, at most 1 dB | -0.52461 dB | ss_cold | function | macro in transistors, both arrays extracted | met on the schematic |
+| model against transistors, f0 at the same code | at least -3, at most 3 % | -0.35938 % | ss_hot | model | Verilog-A model against the macro in transistors | met on the schematic |
+| control logic bench errors | at most 0 | 0 | tt | logic | RTL and gate-level netlist in Icarus | met |
+| control logic outputs unknown after power-up | at most 0 | 0 | tt | logic | RTL and gate-level netlist in Icarus | met |
+| setup slack, slow Liberty, 5% derate | at least 0 ns | 12.637 ns | tt | flow | routed block in OpenROAD | met |
+| hold slack, slow Liberty, 5% derate | at least 0 ns | 0.7379 ns | tt | flow | routed block in OpenROAD | met |
+| setup slack, fast Liberty, 5% derate | at least 0 ns | 13.403 ns | tt | flow | routed block in OpenROAD | met |
+| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.4264 ns | tt | flow | routed block in OpenROAD | met |
+| routing violations of the control logic | at most 0 | 0 | tt | flow | routed block in OpenROAD | met |
+| capacitance of state 19 over state 0 at 300 kHz, extracted | at least 10 | 10.291 | ff_hot | array | drawn array, extracted | met |
+
 <!-- end of results -->
 
 ## Noise and distortion
@@ -86,7 +126,7 @@ The output noise density at the 300 kHz trim is shown at ss_hot, the corner wher
 
 ![Output noise density at the 300 kHz trim](img/noise.png)
 
-The THD spectrum at 100 mVpp and 300 kHz is from the thd bench's own transient at tt. The second harmonic dominates, from the single-ended OTAs.
+The THD spectrum at 100 mVpp and 300 kHz is from the thd bench's own transient at tt. The second harmonic dominates at −55 dBc, with the third at −69 dBc.
 
 ![THD spectrum at 100 mVpp](img/thd_spectrum.png)
 
@@ -104,7 +144,7 @@ The model bench measures every parameter at the corner it runs at, from the OTAs
 
 The decode turns the coarse state into a thermometer code on both arrays' switches (state M turns on increments 1 to M) and the two mode bits into the test switches' enables and their complements. It is synthesised to the kit's standard cells, and the macro's transistor runs include that netlist. Its testbench runs every code with every mode against the unit counts of the drawn array, on the RTL and on the gate-level netlist, and a power-up test fails on any unknown or floating output.
 
-The stock OpenROAD flow routes it at the kit's slow and fast Liberty corners with a 5% derate, against a 20 ns virtual clock of the host's trim registers, 4 ns of input delay and 0.6 pF on every output (the heaviest switch line, sw19). The routed block has 64 cells in a 60 × 60.5 µm core. Details are in `doc/notes/logic.md`.
+The stock OpenROAD flow routes it at the kit's slow and fast Liberty corners with a 5% derate, against a 20 ns virtual clock of the host's trim registers, 4 ns of input delay and 0.6 pF on every output (the heaviest switch line, sw19). The routed block has 64 cells in a 60 × 60.5 µm core (flow bench). Details are in `doc/notes/logic.md`.
 
 ## Layout and area
 
@@ -123,7 +163,7 @@ The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors an
 
 ## Known limits
 
-The specification's rows are all met. The items below are budgets of the plan, each missed after three recorded attempts, and one stretch row. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
+Every row of the specification is met except the stretch noise row, which gates nothing. The other items below are budgets of the plan, each missed after three recorded attempts. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
 
 | Item | Budget | Best figure | Run |
 |---|---|---|---|

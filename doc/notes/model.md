@@ -29,13 +29,17 @@ Each fine code gets its own set, so the model holds the DAC's steps as measured.
 
 The model bench trims the transistor macro to 300 kHz with the tester's search, then compares f0 of the model with f0 of the transistors at all eight fine codes of the trimmed state and prints the worst as `model.f0_err_pct` (row model_f0, ±3%). Taking every code matters for the planted fault `tests/faults/fine_bits_reversed.patch`, which wires the fine bits to the DAC in reverse order in the top netlist. Reversal leaves codes 0, 2, 5 and 7 alone, and the slow corners trim to an unmoved code, so a comparison at the trimmed code alone would not see it there.
 
-| Run | Trimmed code | Worst error | At code |
+| Corner | Trimmed code | Worst error | At code |
 |---|---|---|---|
-| model bench, tt | state 4, code 5 | −0.098% | 7 |
-| model bench, ff_hot | state 4, code 3 | −0.145% | 7 |
-| model bench, ss_cold, fine bits reversed | state 3, code 1 | +6.95% | 4 (−6.71% at code 1) |
+| tt | state 4, code 5 | −0.098% | 7 |
+| ss_cold | state 3, code 4 | −0.136% | 7 |
+| ss_hot | state 2, code 5 | −0.359% | 7 |
+| ff_hot | state 4, code 3 | −0.145% | 7 |
+| ff_cold | state 5, code 1 | −0.073% | 7 |
 
-The clean error grows by about 0.01% a code. The rest of the sign-off run's figures are in the README.
+(model bench, the sign-off run of the datasheet's results)
+
+The error grows steadily with the code at every corner, by at most 0.05% a code at ss_hot. With the fine bits reversed the same run gave +6.95% to +7.38% at the five corners. A scratch run of the model bench at ss_cold with the fault gave +6.95% at code 4 and −6.71% at code 1, the trimmed code, so the fault moves the trimmed code there too.
 
 ## Records
 
