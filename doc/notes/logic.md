@@ -90,7 +90,7 @@ Fanout limits are listed in each timing report but not counted, because `sta::ma
 
 `tests/faults/thermometer_off_by_one.patch` changes the compare to `coarse > k`, so state M turns on increments 1 to M − 1. Its build step is `make logic`, which remakes the gate-level netlist, and it is aimed at the logic_bench row. In a scratch copy of the project with the patch applied and `make logic` rerun, the logic bench gave bench_errors = 320 (160 in each view, from state 1 up) and unknown_outputs = 0. With the patch reversed in the same copy it gave 0 and 0.
 
-`signoff run signoff/wesbiq.toml --only faults` planted the patch in its own copy, ran the build step and failed logic_bench there with 320 at tt, as it should. That run then went on to the clean spec group at every corner on one core, and it was stopped before it finished, so the faults check has no verdict of its own yet.
+The whole sign-off run in `.ci/run` (fresh clone of commit ec1767e) planted the patch in its own copy, ran the build step and failed logic_bench there with 320 at tt, and its faults check passed.
 
 ## Design notes
 
