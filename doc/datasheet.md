@@ -163,7 +163,7 @@ The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors an
 
 ## Known limits
 
-Every row of the specification is met except the stretch noise row, which gates nothing. The other items below are budgets of the plan, each missed after three recorded attempts. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
+Every row of the specification is met except the stretch noise row, which gates nothing. The other items below are budgets of the plan, each missed after three recorded attempts, and the model's own THD record. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
 
 | Item | Budget | Best figure | Run |
 |---|---|---|---|
@@ -173,3 +173,4 @@ Every row of the specification is met except the stretch noise row, which gates 
 | OTA excess phase at code 0 | 6 mrad | 6.63 mrad at ff_hot | ota bench, code 0 |
 | fine Gm step | 2.8% | 2.84% at ff_hot | ota bench |
 | DAC tail copy | a few percent | −7.6% at ss_cold | dac bench |
+| model THD against the transistors at the model's 1% level | within 3 dB | 8.3 dB at ss_hot | model_thd, `make model-records` |
