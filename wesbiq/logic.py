@@ -9,6 +9,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from .bench import figure
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/wesbiq_ctrl.sv"
 GATES = ROOT / "build/logic/wesbiq_ctrl.v"
@@ -23,10 +25,6 @@ CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell
 
 class LogicError(Exception):
     pass
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def kit_path(*parts):

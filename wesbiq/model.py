@@ -19,6 +19,7 @@ import numpy as np
 
 
 from . import measure
+from .bench import figure
 from .session import Macro, Session, SimulationError, deck_text, messages
 from .trim import CODES, STATES, Search
 
@@ -47,10 +48,6 @@ SPECTRUM_PEAK = 0.05
 SPECTRUM_SETTLE = 32
 SPECTRUM_CYCLES = 128
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 @dataclass
