@@ -94,7 +94,7 @@ blocks: all
 # its benches through signoff sim and tabulates the rows by corner.
 JOBS ?= 8
 SWEEPS := build/sweeps
-CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ss_hv_cold,ss_hv_hot,ff_lv_cold
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ss_hv_cold,ss_hv_hot,ff_hv_hot,ff_lv_cold
 CROSSING_BENCHES := ota array dac tgate follower stability trim
 
 define record

@@ -1,6 +1,6 @@
 * Wesbiq top level
 .subckt wesbiq vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4
-+ fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out
++ fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out precharge
 
 * control decode
 xctrl coarse0 coarse1 coarse2 coarse3 coarse4 atb_in_en atb_out_en
@@ -17,9 +17,9 @@ xdamp vref vout vout vbn vdd vss ota_quarter
 xint1 vref lp vout vbn vdd vss ota_integrator
 xint2 vout vref lp vbn vdd vss ota_integrator
 xc1 vout sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ vdd vss cap_array
++ precharge vdd vss cap_array
 xc2 lp sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ vdd vss cap_array
++ precharge vdd vss cap_array
 
 * test bus
 xtgate vin atb_in tg_on tg_on_b vref vdd vss tgate

@@ -60,6 +60,7 @@ proc owner {row column} {
 # Devices
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 ccov +40]
 set lift [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 viagate 0 botc 0]
+set precharge [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 viagate 0 botc 0 conn_gates 1]
 foreach entry $switches {
     lassign $entry k width fingers finger
     set switch_cell($k) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger l 0.13 nf $fingers \
@@ -156,6 +157,7 @@ foreach k [array names bus_x] {
 set left_edge [expr {-$pitch - $plate}]
 set right_edge [expr {$columns * $pitch + $plate}]
 set strip 0.51
+set pre_rail_y [expr {$stack_y - 3.0}]
 foreach entry $switches {
     lassign $entry k width fingers finger
     set column $drop_column($k)
@@ -183,11 +185,21 @@ foreach entry $switches {
     }
     set last_strip [expr {$first_strip + $fingers * $strip}]
 
+    # precharge NMOS right of A, plate strip up and middle strip down
+    set pre_left [expr {$last_strip + 1.2}]
+    set pre_right [expr {$pre_left + $strip}]
+    set pre_top [expr {$a_bottom + 1.0}]
+    place $precharge [expr {$pre_left + $strip / 2.0}] [expr {$pre_top - 0.5 + 0.095}]
+    rect metal2 [expr {$pre_left - 0.1}] [expr {$a_bottom - 0.70}] [expr {$pre_left + 0.1}] [expr {$a_bottom + 0.03}]
+    rect metal2 [expr {$pre_right - 0.1}] [expr {$pre_top - 0.03}] [expr {$pre_right + 0.1}] [expr {$a_top + 0.70}]
+
     # plate bar and the stack up to the drop on TopMetal1
     set x $drop_x($k)
-    set bar [expr {$a_top + 0.55}]
+    # the pads sit on the plate bar and rise above it, never below, where they
+    # would leave a notch against a plate strip
+    set bar [expr {$a_top + 0.65}]
     rect metal2 [expr {min($first_strip - 0.1, $x - 0.25)}] [expr {$a_top + 0.40}] \
-        [expr {max($last_strip + 0.1, $x + 0.25)}] [expr {$a_top + 0.70}]
+        [expr {max($pre_right + 0.1, $x + 0.25)}] [expr {$a_top + 0.70}]
     square metal2 $x $bar 0.25
     square via2 $x $bar 0.15
     square metal3 $x $bar 0.25
@@ -213,7 +225,20 @@ foreach entry $switches {
     rect metal2 [expr {$lift_x + 0.155}] [expr {$lift_top - 0.03}] [expr {$lift_x + 0.355}] [expr {$b_top + 0.70}]
 
     # middle bar: A source, B drain, lift drain
-    rect metal2 [expr {$lift_x + 0.155}] [expr {$b_top + 0.40}] [expr {$last_strip + 0.1}] [expr {$b_top + 0.70}]
+    rect metal2 [expr {$lift_x + 0.155}] [expr {$b_top + 0.40}] [expr {$pre_left + 0.1}] [expr {$b_top + 0.70}]
+
+    # precharge gate up to Metal4 and down to the pre rail
+    set pre_x [expr {$pre_right + 0.8}]
+    set pre_y [expr {$pre_top + 0.22}]
+    rect metal1 [expr {$pre_left + 0.1}] [expr {$pre_top + 0.14}] [expr {$pre_x + 0.2}] [expr {$pre_top + 0.30}]
+    square metal1 $pre_x $pre_y 0.2
+    square via1 $pre_x $pre_y 0.1
+    square metal2 $pre_x $pre_y 0.25
+    square via2 $pre_x $pre_y 0.15
+    square metal3 $pre_x $pre_y 0.25
+    square via3 $pre_x $pre_y 0.15
+    rect metal4 [expr {$pre_x - 0.25}] $pre_rail_y [expr {$pre_x + 0.25}] [expr {$pre_y + 0.25}]
+    square via3 $pre_x [expr {$pre_rail_y + 0.2}] 0.15
 
     # gate line on Metal1
     set gate_x [expr {$active_left - 0.5}]
@@ -233,6 +258,7 @@ rect psc [expr {$left_edge + 0.2}] [expr {$stack_y - 1.58}] [expr {$right_edge -
 rect metal1 $left_edge [expr {$stack_y - 1.75}] $right_edge [expr {$stack_y - 1.25}]
 rect via1 [expr {$left_edge + 0.2}] [expr {$stack_y - 1.6}] [expr {$right_edge - 0.2}] [expr {$stack_y - 1.4}]
 rect metal3 $left_edge [expr {$stack_y + 1.25}] $right_edge [expr {$stack_y + 1.65}]
+rect metal3 $left_edge $pre_rail_y $right_edge [expr {$pre_rail_y + 0.4}]
 
 # dummy ring to the vss rail at both bottom corners
 foreach x [list [expr {-$pitch}] [expr {$columns * $pitch}]] {
@@ -256,6 +282,7 @@ for {set k 1} {$k < 20} {incr k} {
     lassign $gate_label($k) x y
     pin sw$k metal1 $x $y
 }
+pin pre metal3 [expr {$left_edge + 1.0}] [expr {$pre_rail_y + 0.2}]
 pin vdd metal3 [expr {$left_edge + 1.0}] [expr {$stack_y + 1.45}]
 pin vss metal2 [expr {$left_edge + 1.0}] [expr {$stack_y - 1.0}]
 

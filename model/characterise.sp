@@ -93,5 +93,7 @@ rsw16 drive16 sw16 1k
 rsw17 drive17 sw17 1k
 rsw18 drive18 sw18 1k
 rsw19 drive19 sw19 1k
+vpre pre_drive 0 0
+rpre pre_drive pre 1k
 xarray top sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ vdd vss cap_array
++ pre vdd vss cap_array

@@ -12,6 +12,13 @@ STATES = 20
 RATIO = 1.13
 SPAN_TARGET = 10.2
 
+# f0 over the coarse states sees the arrays with the fixed capacitance of
+# their nodes: on bp the next stage's 1 pF, the OTA ports, the follower input
+# and the wiring, on lp the OTA ports and the wiring (estimates at ff_hot from
+# the ota bench's port capacitances and the top level's wire loads)
+NODE_FIXED_PF = {"bp": 1.75, "lp": 0.5}
+F0_SPAN_TARGET = 10.2
+
 # unit cmim, 18 um x 18 um, in a grid of whole units with a ring of dummies
 UNIT_SIDE_UM = 18.0
 UNIT_PF = UNIT_SIDE_UM**2 * 1.5e-3 + 4 * UNIT_SIDE_UM * 40e-6
@@ -25,6 +32,8 @@ SWITCH_L_UM = 0.13
 FINGER_MAX_UM = 4.0
 LIFT_W_UM = 1.0
 LIFT_L_UM = 0.13
+PRECHARGE_W_UM = 1.0
+PRECHARGE_L_UM = 0.13
 
 # Extracted array at ff_hot (array bench on the layout drawn from these
 # counts). An off increment hangs its plate, switch junctions and drop wiring
@@ -75,8 +84,18 @@ def state_capacitance(c0, increments, unit, fixed, shares):
     return values
 
 
+def f0_span(values):
+    """f0 of state 0 over f0 of state 19, with both nodes' fixed capacitance."""
+    first, last = values[0], values[-1]
+    product = 1.0
+    for fixed in NODE_FIXED_PF.values():
+        product *= (last + fixed) / (first + fixed)
+    return math.sqrt(product)
+
+
 def solve_counts():
-    """C0 and the increments for a span of at least SPAN_TARGET, steps closest to equal.
+    """C0 and the increments for an array span of at least SPAN_TARGET and an
+    f0 span of at least F0_SPAN_TARGET, steps closest to equal.
 
     For each C0 the span is set by the total, so the cumulative totals are
     searched within two units of the geometric curve between the two ends for
@@ -121,13 +140,13 @@ def solve_counts():
         values = state_capacitance(c0, increments, unit, fixed, [share_of(n) for n in increments])
         span = values[-1] / values[0]
         error = layers[-1][TOTAL_UNITS][0]
-        if span < SPAN_TARGET:
+        if span < SPAN_TARGET or f0_span(values) < F0_SPAN_TARGET:
             continue
         # the largest C0 that meets the span keeps the total capacitance
         if best is None or c0 > best[0]:
             best = (c0, increments, values, error)
     if best is None:
-        raise SystemExit("no C0 meets the span target")
+        raise SystemExit("no C0 meets the span targets")
     return best
 
 
@@ -376,9 +395,10 @@ def schematic(c0, increments):
     text(-40, -440, f"switch pair W = {SWITCH_W_PER_UNIT_UM:g} um per unit at L = 0.13u, so Ron*C is equal on every increment and the on-switch loss at top stays low at 300 kHz")
     text(-40, -400, "PMOS lifts the pair midpoint to vdd when off, so the device next to the cap sees negative Vgs. At 1u it only has to beat the lower NMOS leakage.")
     text(-40, -360, "no wire loads here: the array is drawn (layout/cap_array.tcl) and simulated as extracted")
+    text(-40, -320, "MNxP precharges an off plate through the lifted midpoint to vdd - Vt while pre is high, so the plate does not float up from 0 V for a millisecond. Off, it sits at negative Vgs like MNxA.")
 
     # ports
-    ports = [("iopin", "top")] + [("ipin", f"sw{k}") for k in range(1, STATES)] + [("iopin", "vdd"), ("iopin", "vss")]
+    ports = [("iopin", "top")] + [("ipin", f"sw{k}") for k in range(1, STATES)] + [("ipin", "pre"), ("iopin", "vdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         lines.append(f"C {{{kind}.sym}} {-200} {-300 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
@@ -416,12 +436,18 @@ def schematic(c0, increments):
         lines.append(label(x + 170, y - 30, middle, right=True))
         lines.append(label(x + 170, y - 60, "vdd", right=True))
 
+        lines.append(mos("sg13_lv_nmos", f"MN{k}P", x + 150, y + 60, PRECHARGE_W_UM, PRECHARGE_L_UM, 1, "sg13_lv_nmos"))
+        lines.append(label(x + 170, y + 30, plate, right=True))
+        lines.append(label(x + 130, y + 60, "pre"))
+        lines.append(label(x + 170, y + 90, middle, right=True))
+        lines.append(label(x + 170, y + 60, "vss", right=True))
+
         text(x - 20, y + 130, f"{units} units, W = {width:g}u")
     return "\n".join(lines) + "\n"
 
 
 def symbol():
-    height = 20 * (STATES + 1)
+    height = 20 * (STATES + 2)
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
         "G {}",
@@ -443,6 +469,10 @@ def symbol():
         lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name=sw{k} dir=in}}")
         lines.append(f"L 4 -80 {y} -60 {y} {{}}")
         lines.append(f"T {{sw{k}}} -55 {y - 5} 0 0 0.2 0.2 {{}}")
+    y = 20 * (STATES - 1)
+    lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name=pre dir=in}}")
+    lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+    lines.append(f"T {{pre}} -55 {y - 5} 0 0 0.2 0.2 {{}}")
     lines.append("B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}")
     lines.append("L 4 0 -40 0 -20 {}")
     lines.append("T {vdd} 5 -38 0 0 0.2 0.2 {}")
@@ -471,6 +501,8 @@ def main():
         step = values[state] / values[state - 1] if state else float("nan")
         print(f"{state:5d}  {state:3d}  {units:5d}  {values[state]:7.2f}  {step:.4f}")
     print(f"span at ff_hot = {values[-1] / values[0]:.3f}, worst step error {100 * (math.exp(error) - 1):.2f}%")
+    fixed_nodes = ", ".join(f"{node} {value:g} pF" for node, value in NODE_FIXED_PF.items())
+    print(f"f0 span at ff_hot with the nodes' fixed capacitance ({fixed_nodes}) = {f0_span(values):.3f}")
 
     # centroid residual, in unit pitches from the array centre
     offsets = centroid_offsets(grid, c0, increments)

@@ -24,7 +24,7 @@ def test_unit_counts_of_a_small_plan():
 
 def test_unit_counts_of_the_drawn_array():
     counts = logic.unit_counts(logic.PLAN.read_text())
-    assert counts[0] == 40 and sum(counts) == 468
+    assert counts[0] == 38 and sum(counts) == 468
     assert counts[1:] == sorted(counts[1:])
 
 

@@ -267,3 +267,78 @@ def test_spectrum_of_a_garbled_or_short_record_fails():
 def test_largest_spur_needs_other_bins():
     with pytest.raises(measure.MeasurementError):
         measure.largest_spur_dbc([0.0, 300e3], [-10.0, 0.0], 300e3)
+
+
+# settling of the tone gain, on a tone whose envelope settles with a known law
+def settling_record(tau, step, frequency=300e3, stop=150e-6, start=2e-6, phase=0.3):
+    time = np.arange(0, stop, 1 / frequency / 100)
+    source = 0.6 + 0.05 * np.sin(2 * np.pi * frequency * time)
+    envelope = np.where(time < start, 0.0, 1 + step * np.exp(-(time - start) / tau))
+    output = 0.6 + 0.05 * envelope * np.sin(2 * np.pi * frequency * time + phase)
+    return time, output, source
+
+
+def test_cycle_gains_follow_the_envelope():
+    time, output, source = settling_record(10e-6, -0.5)
+    ends, gains = measure.cycle_gains_db(time, output, source, 300e3, 2e-6)
+    assert ends[0] == pytest.approx(2e-6 + 1 / 300e3)
+    assert np.diff(ends) == pytest.approx(np.full(ends.size - 1, 1 / 300e3))
+    assert gains[-1] == pytest.approx(0.0, abs=0.01)
+    # the first cycle reads about the envelope in its middle, 1 - 0.5 exp(-0.5 T / tau)
+    expected = 20 * math.log10(1 - 0.5 * math.exp(-0.5 / 300e3 / 10e-6))
+    assert gains[0] == pytest.approx(expected, abs=0.3)
+    assert gains[5] == pytest.approx(20 * math.log10(1 - 0.5 * math.exp(-5.5 / 300e3 / 10e-6)), abs=0.1)
+
+
+@pytest.mark.parametrize("step", [-0.5, 0.5])
+def test_settling_time_known_answer(step):
+    # within 0.2 dB once |step| exp(-t / tau) is below 10^(0.01) - 1 or 1 - 10^(-0.01)
+    tau = 10e-6
+    time, output, source = settling_record(tau, step)
+    ends, gains = measure.cycle_gains_db(time, output, source, 300e3, 2e-6)
+    settle = measure.settling_time(ends, gains, 0.2, 10)
+    bound = 1 - 10 ** (-0.01) if step < 0 else 10 ** 0.01 - 1
+    expected = tau * math.log(abs(step) / bound)
+    assert expected - 1 / 300e3 < settle <= expected + 2 / 300e3
+
+
+def test_settling_time_scales_with_the_time_constant():
+    fast = measure.settling_time(*measure.cycle_gains_db(*settling_record(5e-6, -0.5), 300e3, 2e-6), 0.2, 10)
+    slow = measure.settling_time(*measure.cycle_gains_db(*settling_record(10e-6, -0.5), 300e3, 2e-6), 0.2, 10)
+    assert slow / fast == pytest.approx(2.0, rel=0.15)
+
+
+def test_settled_from_the_first_cycle_reads_zero():
+    time, output, source = settling_record(10e-6, 0.0)
+    assert measure.settling_time(*measure.cycle_gains_db(time, output, source, 300e3, 2e-6), 0.2, 10) == 0.0
+
+
+def test_a_late_excursion_sets_the_settling_time():
+    ends = np.arange(1, 41) / 300e3
+    gains = np.zeros(40)
+    gains[5] = -1.0
+    gains[20] = 0.3
+    assert measure.settling_time(ends, gains, 0.2, 10) == pytest.approx(21 / 300e3)
+    gains[20] = 0.1
+    assert measure.settling_time(ends, gains, 0.2, 10) == pytest.approx(6 / 300e3)
+
+
+def test_settling_refuses_bad_records():
+    time, output, source = settling_record(10e-6, -0.5)
+    ends, gains = measure.cycle_gains_db(time, output, source, 300e3, 2e-6)
+    garbled = gains.copy()
+    garbled[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(ends, garbled, 0.2, 10)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(ends[:10], gains[:10], 0.2, 10)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(ends[np.r_[0:5, 6:ends.size]], gains[np.r_[0:5, 6:ends.size]], 0.2, 10)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_gains_db(time, output, source, 300e3, time[-1] + 1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_gains_db(time[::10], output[::10], source[::10], 300e3, 2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_gains_db(time, output[:-1], source, 300e3, 2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_gains_db(time, output, np.full(time.size, 0.6), 300e3, 2e-6)

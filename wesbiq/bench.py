@@ -28,6 +28,15 @@ THD_CYCLES = 10
 # fine code of the responses bench, where the integrators are 70 uS at tt
 RESPONSE_CODE = 4
 
+# function bench from power-up: the supply ramps up in 1 us, the code is
+# written 1 us later, and precharge stays high for 20 us after it
+POWERUP_RAMP = 1e-6
+CODE_AT = 2e-6
+PRECHARGE_HOLD = 20e-6
+SETTLE_BUDGET = 100e-6
+SETTLE_TOLERANCE_DB = 0.2
+FINAL_CYCLES = 10
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -134,14 +143,20 @@ def run_responses(macro, folder, fine=RESPONSE_CODE):
 
 
 def run_function(macro, search):
-    """A tone at the trimmed f0, with the codes stepped from state 0, code 0 by the pins."""
+    """A tone at the trimmed f0 from power-up: the supply comes up with every
+    plate at 0 V, then the pins write the code with precharge held high. The
+    settling time counts from the code write, and the gain is taken over the
+    last cycles, which start after the settling budget."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
-    records = macro.transient(result.coarse, result.fine, DRIVE, frequency, 40, start=(0, 0))
+    stop = CODE_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
+    records = macro.powerup(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
+                            CODE_AT + PRECHARGE_HOLD, POWERUP_RAMP)
     time, output = records["vout"]
-    source_time, source = records["signal"]
-    source = np.interp(time, source_time, source)
-    figure("gain_f0_db", measure.tone_gain_db(time, output, source, frequency, cycles=10))
+    source = np.interp(time, *records["signal"])
+    ends, gains = measure.cycle_gains_db(time, output, source, frequency, CODE_AT)
+    figure("settle_us", 1e6 * measure.settling_time(ends, gains, SETTLE_TOLERANCE_DB, FINAL_CYCLES))
+    figure("gain_f0_db", measure.tone_gain_db(time, output, source, frequency, cycles=FINAL_CYCLES))
 
 
 def main(argv=None):

@@ -228,3 +228,58 @@ def harmonics_dbc(time, signal, frequency, cycles=10, highest=10):
     if amplitudes[0] <= 0:
         raise MeasurementError("the fundamental is zero")
     return 20 * np.log10(np.maximum(amplitudes, 1e-300) / amplitudes[0])
+
+
+def cycle_gains_db(time, output, source, frequency, start, per_period=16):
+    """Gain in dB of output over source at the tone in each whole cycle from
+    start to the end of the record, with the end time of each cycle. Each
+    cycle is resampled on a uniform grid, so the record must hold per_period
+    points in every period."""
+    time = _clean("time", time)
+    output = _clean("output", output, time.size)
+    source = _clean("source", source, time.size)
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError("a cycle needs a positive frequency")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time axis must rise")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"the start {start:g} s lies outside the record")
+    period = 1 / frequency
+    count = int(np.floor((time[-1] - start) * frequency * (1 + 1e-9)))
+    if count < 1:
+        raise MeasurementError("the record holds no whole cycle after the start")
+    inside = time >= start
+    if np.max(np.diff(time[inside])) * per_period > period * (1 + 1e-9):
+        raise MeasurementError(f"the record has fewer than {per_period} points in some period")
+    points = 64
+    phase = np.exp(-2j * np.pi * np.arange(points) / points)
+    ends, gains = [], []
+    for cycle in range(count):
+        grid = start + (cycle + np.arange(points) / points) * period
+        out = np.dot(np.interp(grid, time, output), phase)
+        samples = np.interp(grid, time, source)
+        into = np.dot(samples, phase)
+        if abs(into) <= 1e-9 * points * np.max(np.abs(samples)):
+            raise MeasurementError(f"the source tone is zero in the cycle ending at {grid[0] + period:g} s")
+        ends.append(start + (cycle + 1) * period)
+        gains.append(20 * np.log10(max(abs(out), 1e-300) / abs(into)))
+    return np.array(ends), np.array(gains)
+
+
+def settling_time(ends, gains_db, tolerance_db, final_cycles):
+    """Time after which the gain of every cycle stays within tolerance_db of
+    the final gain, the mean of the last final_cycles cycles, counted from the
+    start of the first cycle. Zero if the first cycle is already within it."""
+    ends = _clean("cycle ends", ends)
+    gains_db = _clean("cycle gains", gains_db, ends.size)
+    if tolerance_db <= 0 or final_cycles < 1:
+        raise MeasurementError("settling needs a positive tolerance and at least one final cycle")
+    if ends.size <= final_cycles:
+        raise MeasurementError(f"{ends.size} cycles leave none before the final {final_cycles}")
+    period = ends[1] - ends[0]
+    if np.any(np.abs(np.diff(ends) - period) > 1e-6 * period):
+        raise MeasurementError("the cycles are not one period apart")
+    final = np.mean(gains_db[-final_cycles:])
+    outside = np.nonzero(np.abs(gains_db - final) > tolerance_db)[0]
+    first_start = ends[0] - period
+    return 0.0 if outside.size == 0 else float(ends[outside[-1]] - first_start)

@@ -291,13 +291,20 @@ class Macro:
         data = self.session.noise(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
         return measure.integrated_noise(data[:, 0], data[:, 1], low, high), data
 
-    def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6,
-                  nodes=("vout", "vin", "signal")):
-        """Time and value columns of each node, with a tone of the given peak
-        amplitude at the source."""
-        self.session.set(amp=amplitude, ftone=frequency, tcode=switch_at)
-        self.codes(coarse, fine, start)
-        stop = cycles / frequency
+    def powerup(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, ramp=1e-6,
+                nodes=("vout", "signal")):
+        """Time and value columns of each node from power-up: the supply,
+        reference and iref ramp up from 0 V in ramp, the code pins go from 0
+        to the code at code_at, and precharge is high until precharge_until."""
+        self.session.set(amp=amplitude, ftone=frequency, tcode=code_at, powerup=1, tramp=ramp,
+                         tprecharge=precharge_until)
+        self.codes(coarse, fine, (0, 0))
+        try:
+            return self.run_transient(frequency, stop, nodes)
+        finally:
+            self.session.set(powerup=0)
+
+    def run_transient(self, frequency, stop, nodes):
         self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
         records = {}
         for node in nodes:
@@ -306,3 +313,11 @@ class Macro:
                 raise measure.MeasurementError(f"the transient record of {node} needs time and one value")
             records[node] = (data[:, 0], data[:, 1])
         return records
+
+    def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6,
+                  nodes=("vout", "vin", "signal")):
+        """Time and value columns of each node, with a tone of the given peak
+        amplitude at the source."""
+        self.session.set(amp=amplitude, ftone=frequency, tcode=switch_at)
+        self.codes(coarse, fine, start)
+        return self.run_transient(frequency, cycles / frequency, nodes)

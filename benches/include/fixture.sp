@@ -3,18 +3,20 @@
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 .param coarse=4 fine=4 coarse_start=4 fine_start=4 tcode=1u
+.param powerup=0 tramp=1u tprecharge=2u
 .param in_en=0 out_en=0
 .param amp=0 ftone=300k
 .param bus_select=1 bus_ac=0 bus_ohms=1meg in_ac=1
 
-* supplies and reference
-vsupply vdd 0 {vdd}
+* supplies and reference; with powerup set they ramp up from 0 V in tramp,
+* so the transient starts with every node, plates too, at 0 V
+vsupply vdd 0 pwl(0 {vdd * (1 - powerup)} {tramp} {vdd})
 vground vss 0 0
-vreference vref_source 0 0.6
+vreference vref_source 0 pwl(0 {0.6 * (1 - powerup)} {tramp} 0.6)
 rreference vref_source vref 50
 
 * the chip's reference current, sunk by the macro
-ireference vdd iref 5u
+ireference vdd iref pwl(0 {5u * (1 - powerup)} {tramp} 5u)
 rreference_out vdd iref 20meg
 
 * input from a 10 kOhm source
@@ -43,6 +45,10 @@ rfine2 fine2_drive fine2 1k
 rin_en in_en_drive atb_in_en 1k
 rout_en out_en_drive atb_out_en 1k
 
+* precharge from logic: at power-up, high with the supply until tprecharge
+vprecharge precharge_drive 0 pwl(0 0 {tramp} {vdd * powerup} {tprecharge} {vdd * powerup} {tprecharge + 2n} 0)
+rprecharge precharge_drive precharge 1k
+
 * loads: the next stage on vout, and 20 pF bus lines held by the bus keeper
 * at vss, vref or vdd (bus_select 0, 1, 2), or driven through bus_ohms
 cvout vout 0 1p
@@ -53,4 +59,4 @@ catb_out atb_out 0 20p
 ratb_out atb_out bus_keeper {bus_ohms}
 
 xdut vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4 fine0 fine1 fine2
-+ atb_in_en atb_out_en atb_in atb_out wesbiq
++ atb_in_en atb_out_en atb_in atb_out precharge wesbiq

@@ -16,6 +16,7 @@ The picture is made by `make picture` from the drawn GDS and shows Activ, poly, 
 |---|---|---|
 | top | inout | filter node (`bp` or `lp`), at vref = 0.6 V |
 | sw1 .. sw19 | input | switch lines from logic, 0 or vdd |
+| pre | input | precharge line of every increment, from the macro's `precharge` pin |
 | vdd | supply | lifts the switch midpoints |
 | vss | supply | C0, the switches and the dummy ring |
 
@@ -147,9 +148,15 @@ The noise bench at ss_hot on the same netlists (`--samples 0`) trims to state 2,
 
 `tests/faults/lift_gate_open.patch` shortens the Metal1 stub from the lift PMOS gate so that it stops 0.35 µm short of the gate line. Every lift PMOS gate is then left off its swK line. Its build step redraws the layout, and LVS fails on it (each swK port lacks one sg13_lv_pmos gate).
 
-## Special cases
+## Precharge
 
-A plate that has just been switched off starts near 0 V, and its NMOS is not cut off until the plate has floated up. In a scratch transient of the schematic netlist at ff_hot, plate 19 reached 0.1 V after 97 µs and 0.2 V after 1.7 ms. At tt it took 9 ms to reach 0.1 V, but there the off NMOS conducts little anyway. A bench that changes the coarse state during a transient at ff_hot will see extra loss on the node for the first milliseconds, so such benches should start from the final state.
+When an increment turns off, its lift PMOS pulls the midpoint to vdd, but the bottom plate still sits at 0 V. It can only float up through the subthreshold current of MN{k}A, and while it does, that current's conductance hangs on `top` in series with the increment. Its value is about C_off/t at a time t after the change, whatever the switch's size, because the plate rises until the current has fallen to what charges it. With the 300 kHz trim at ff_hot about 170 pF is off, so the node carries microsiemens for hundreds of microseconds, against the 0.2 µS budget. The same happens after power-up, when every plate starts at 0 V.
+
+Each increment therefore has a small precharge NMOS, MN{k}P (1 µm / 0.13 µm), from its plate to its midpoint, with every gate on one line, `pre`. While `pre` is high, an off increment's plate is pulled through MN{k}P to the lifted midpoint and stops about one threshold below vdd (0.8 to 0.9 V at ff_hot). An on increment has its midpoint at vss, so MN{k}P only sits in parallel with MN{k}A. When `pre` falls, MN{k}P and MN{k}A both see a gate 0.8 V below their source and are cut off for good, so the plate keeps its charge and the node sees no conductance from it.
+
+The plates cannot be pulled up in a few nanoseconds and released, because their charge goes through `top`. Lifting 170 pF of plates by 0.8 V lifts `top` by several hundred millivolts, and once the OTAs have brought `top` back to vref, the released plates come down with it by the same amount. `pre` must therefore stay high until the loop has pulled `top` back, which takes a few tens of microseconds with every increment's capacitance still on the node. MN{k}A would do the same job if its gate fell late, but that needs a delay of tens of microseconds on every switch line, so a common line that the host holds is used instead.
+
+In a scratch transient of the macro at ff_hot (schematic arrays, 300 kHz trim, precharge held for 18 µs after the code), the plates settled at 0.78 to 0.90 V and the gain at f0 was within 0.1 dB of its final value 38 µs after the code was written. The function bench now starts every corner from power-up in this way and prints the settling time (see `doc/notes/benches.md`).
 
 ## What the extraction adds
 
