@@ -103,6 +103,7 @@ def test_trim_bench_on_the_stand_in(capsys, stand_in_bench):
         assert figures[f"q_{label}"] > 0 and abs(figures[f"gain_{label}_db"]) < 0.01
     assert figures["f0_top_khz"] == pytest.approx(values(0, CODES - 1)[0] / 1e3, rel=1e-4)
     assert figures["f0_bottom_khz"] == pytest.approx(values(STATES - 1, 0)[0] / 1e3, rel=1e-4)
+    assert figures["f0_span"] == pytest.approx(values(0, 0)[0] / values(STATES - 1, 0)[0], rel=1e-4)
 
 
 def test_thd_bench_on_the_stand_in(capsys, stand_in_bench):

@@ -135,3 +135,31 @@ def test_transient_steps_the_code_through_the_pins(stand_in):
     source = np.interp(time, *records["signal"])
     assert measure.tone_gain_db(time, output, source, f0) == pytest.approx(0.0, abs=0.05)
     assert measure.amplitude_pp(*records["vin"], f0) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_powerup_ramps_the_supply_writes_the_code_and_releases_precharge(stand_in):
+    f0 = values(6, 3)[0]
+    records = stand_in.powerup(6, 3, 0.05, f0, 40e-6, 5e-6, 25e-6,
+                               nodes=("vdd", "precharge", "coarse0", "coarse1", "coarse2"))
+
+    def level(node, time):
+        return float(np.interp(time, *records[node]))
+
+    assert level("vdd", 0) == pytest.approx(0, abs=1e-6)
+    assert level("vdd", 0.5e-6) == pytest.approx(0.6, rel=1e-3)
+    assert level("vdd", 2e-6) == pytest.approx(1.2, rel=1e-3)
+    assert level("precharge", 0) == pytest.approx(0, abs=1e-3)
+    assert level("precharge", 20e-6) == pytest.approx(1.2, rel=1e-3)
+    assert level("precharge", 30e-6) == pytest.approx(0, abs=1e-3)
+    # 6 is 110: coarse1 and coarse2 rise at the write, coarse0 stays low
+    for node, bit in (("coarse0", 0), ("coarse1", 1), ("coarse2", 1)):
+        assert level(node, 4.9e-6) == pytest.approx(0, abs=1e-3)
+        assert level(node, 6e-6) == pytest.approx(1.2 * bit, abs=1e-3)
+
+
+def test_powerup_leaves_the_supply_up_for_the_next_run(stand_in):
+    f0, q = values(6, 3)[:2]
+    stand_in.powerup(6, 3, 0.05, f0, 20e-6, 5e-6, 10e-6)
+    result = stand_in.response(6, 3)
+    assert result.f0 == pytest.approx(f0, rel=1e-4)
+    assert result.q == pytest.approx(q, rel=1e-3)

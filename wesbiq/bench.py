@@ -98,6 +98,7 @@ def run_trim(search, targets):
     if all(label in targets for label in TARGETS):
         figure("f0_top_khz", search.f0(0, CODES - 1) / 1e3)
         figure("f0_bottom_khz", search.f0(STATES - 1, 0) / 1e3)
+        figure("f0_span", search.f0(0, 0) / search.f0(STATES - 1, 0))
     figure("fine_over_step", min(ratios))
 
 
