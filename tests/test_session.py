@@ -139,8 +139,8 @@ def test_transient_steps_the_code_through_the_pins(stand_in):
 
 def test_powerup_ramps_the_supply_writes_the_code_and_releases_precharge(stand_in):
     f0 = values(6, 3)[0]
-    records = stand_in.powerup(6, 3, 0.05, f0, 40e-6, 5e-6, 25e-6,
-                               nodes=("vdd", "precharge", "coarse0", "coarse1", "coarse2"))
+    records = stand_in.powerup(6, 3, 0.05, f0, 40e-6, 5e-6, 25e-6, (19, 0),
+                               nodes=("vdd", "precharge", "coarse0", "coarse1", "coarse2", "fine1"))
 
     def level(node, time):
         return float(np.interp(time, *records[node]))
@@ -151,15 +151,16 @@ def test_powerup_ramps_the_supply_writes_the_code_and_releases_precharge(stand_i
     assert level("precharge", 0) == pytest.approx(0, abs=1e-3)
     assert level("precharge", 20e-6) == pytest.approx(1.2, rel=1e-3)
     assert level("precharge", 30e-6) == pytest.approx(0, abs=1e-3)
-    # 6 is 110: coarse1 and coarse2 rise at the write, coarse0 stays low
-    for node, bit in (("coarse0", 0), ("coarse1", 1), ("coarse2", 1)):
-        assert level(node, 4.9e-6) == pytest.approx(0, abs=1e-3)
-        assert level(node, 6e-6) == pytest.approx(1.2 * bit, abs=1e-3)
+    # from 19 (10011) to 6 (00110) and fine 0 to 3, the pins rising with the supply
+    for node, before, after in (("coarse0", 1, 0), ("coarse1", 1, 1), ("coarse2", 0, 1), ("fine1", 0, 1)):
+        assert level(node, 0) == pytest.approx(0, abs=1e-3)
+        assert level(node, 4.9e-6) == pytest.approx(1.2 * before, abs=1e-3)
+        assert level(node, 6e-6) == pytest.approx(1.2 * after, abs=1e-3)
 
 
 def test_powerup_leaves_the_supply_up_for_the_next_run(stand_in):
     f0, q = values(6, 3)[:2]
-    stand_in.powerup(6, 3, 0.05, f0, 20e-6, 5e-6, 10e-6)
+    stand_in.powerup(6, 3, 0.05, f0, 20e-6, 5e-6, 10e-6, (0, 0))
     result = stand_in.response(6, 3)
     assert result.f0 == pytest.approx(f0, rel=1e-4)
     assert result.q == pytest.approx(q, rel=1e-3)

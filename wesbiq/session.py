@@ -291,14 +291,15 @@ class Macro:
         data = self.session.noise(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
         return measure.integrated_noise(data[:, 0], data[:, 1], low, high), data
 
-    def powerup(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, ramp=1e-6,
+    def powerup(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, start, ramp=1e-6,
                 nodes=("vout", "signal")):
         """Time and value columns of each node from power-up: the supply,
-        reference and iref ramp up from 0 V in ramp, the code pins go from 0
-        to the code at code_at, and precharge is high until precharge_until."""
+        reference, iref and the code pins ramp up from 0 V in ramp, the pins
+        to the start code, the code is written at code_at, and precharge is
+        high until precharge_until."""
         self.session.set(amp=amplitude, ftone=frequency, tcode=code_at, powerup=1, tramp=ramp,
                          tprecharge=precharge_until)
-        self.codes(coarse, fine, (0, 0))
+        self.codes(coarse, fine, start)
         try:
             return self.run_transient(frequency, stop, nodes)
         finally:

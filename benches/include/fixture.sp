@@ -4,6 +4,7 @@
 
 .param coarse=4 fine=4 coarse_start=4 fine_start=4 tcode=1u
 .param powerup=0 tramp=1u tprecharge=2u
+.param tpins={1n + powerup * tramp}
 .param in_en=0 out_en=0
 .param amp=0 ftone=300k
 .param bus_select=1 bus_ac=0 bus_ohms=1meg in_ac=1
@@ -23,15 +24,16 @@ rreference_out vdd iref 20meg
 vsignal signal 0 dc 0.6 ac {in_ac} sin(0.6 {amp} {ftone})
 rsignal signal vin 10k
 
-* code pins, driven from logic through 1 kOhm with 2 ns edges
-vcoarse0 coarse0_drive 0 pwl(0 {vdd*bit(coarse_start, 0)} {tcode} {vdd*bit(coarse_start, 0)} {tcode+2n} {vdd*bit(coarse, 0)})
-vcoarse1 coarse1_drive 0 pwl(0 {vdd*bit(coarse_start, 1)} {tcode} {vdd*bit(coarse_start, 1)} {tcode+2n} {vdd*bit(coarse, 1)})
-vcoarse2 coarse2_drive 0 pwl(0 {vdd*bit(coarse_start, 2)} {tcode} {vdd*bit(coarse_start, 2)} {tcode+2n} {vdd*bit(coarse, 2)})
-vcoarse3 coarse3_drive 0 pwl(0 {vdd*bit(coarse_start, 3)} {tcode} {vdd*bit(coarse_start, 3)} {tcode+2n} {vdd*bit(coarse, 3)})
-vcoarse4 coarse4_drive 0 pwl(0 {vdd*bit(coarse_start, 4)} {tcode} {vdd*bit(coarse_start, 4)} {tcode+2n} {vdd*bit(coarse, 4)})
-vfine0 fine0_drive 0 pwl(0 {vdd*bit(fine_start, 0)} {tcode} {vdd*bit(fine_start, 0)} {tcode+2n} {vdd*bit(fine, 0)})
-vfine1 fine1_drive 0 pwl(0 {vdd*bit(fine_start, 1)} {tcode} {vdd*bit(fine_start, 1)} {tcode+2n} {vdd*bit(fine, 1)})
-vfine2 fine2_drive 0 pwl(0 {vdd*bit(fine_start, 2)} {tcode} {vdd*bit(fine_start, 2)} {tcode+2n} {vdd*bit(fine, 2)})
+* code pins, driven from logic through 1 kOhm with 2 ns edges; at power-up they
+* come up with the supply at the start code
+vcoarse0 coarse0_drive 0 pwl(0 {vdd*bit(coarse_start, 0)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 0)} {tcode} {vdd*bit(coarse_start, 0)} {tcode+2n} {vdd*bit(coarse, 0)})
+vcoarse1 coarse1_drive 0 pwl(0 {vdd*bit(coarse_start, 1)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 1)} {tcode} {vdd*bit(coarse_start, 1)} {tcode+2n} {vdd*bit(coarse, 1)})
+vcoarse2 coarse2_drive 0 pwl(0 {vdd*bit(coarse_start, 2)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 2)} {tcode} {vdd*bit(coarse_start, 2)} {tcode+2n} {vdd*bit(coarse, 2)})
+vcoarse3 coarse3_drive 0 pwl(0 {vdd*bit(coarse_start, 3)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 3)} {tcode} {vdd*bit(coarse_start, 3)} {tcode+2n} {vdd*bit(coarse, 3)})
+vcoarse4 coarse4_drive 0 pwl(0 {vdd*bit(coarse_start, 4)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 4)} {tcode} {vdd*bit(coarse_start, 4)} {tcode+2n} {vdd*bit(coarse, 4)})
+vfine0 fine0_drive 0 pwl(0 {vdd*bit(fine_start, 0)*(1 - powerup)} {tpins} {vdd*bit(fine_start, 0)} {tcode} {vdd*bit(fine_start, 0)} {tcode+2n} {vdd*bit(fine, 0)})
+vfine1 fine1_drive 0 pwl(0 {vdd*bit(fine_start, 1)*(1 - powerup)} {tpins} {vdd*bit(fine_start, 1)} {tcode} {vdd*bit(fine_start, 1)} {tcode+2n} {vdd*bit(fine, 1)})
+vfine2 fine2_drive 0 pwl(0 {vdd*bit(fine_start, 2)*(1 - powerup)} {tpins} {vdd*bit(fine_start, 2)} {tcode} {vdd*bit(fine_start, 2)} {tcode+2n} {vdd*bit(fine, 2)})
 vin_en in_en_drive 0 {vdd*in_en}
 vout_en out_en_drive 0 {vdd*out_en}
 rcoarse0 coarse0_drive coarse0 1k

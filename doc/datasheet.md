@@ -16,6 +16,7 @@ The filter is a two-integrator loop of four single-ended OTAs around two matched
 
   iref ──[bias DAC, fine[2:0]]── bias of every OTA and the follower
   coarse[4:0], atb_in_en, atb_out_en ──[decode]── array switches, test switches
+  precharge ── precharge line of both arrays
 ```
 
 ## Pins
@@ -32,8 +33,21 @@ The filter is a two-integrator loop of four single-ended OTAs around two matched
 | atb_in_en | input | high: vin is connected to atb_in |
 | atb_out_en | input | high: the follower drives vout onto atb_out |
 | atb_in, atb_out | analog | test bus lines, 20 pF each |
+| precharge | input | high for at least 20 µs after power-up and after every code write, low in operation |
 
-The code and mode pins are CMOS logic levels on vdd. They come from the host chip's trim registers and are decoded without a clock, so a new code takes effect within a few nanoseconds and there is no load strobe. In the SPICE view (`cells/wesbiq.spice`) the buses are split into `coarse0` to `coarse4` and `fine0` to `fine2`.
+The code, mode and precharge pins are CMOS logic levels on vdd. They come from the host chip's trim registers and are decoded without a clock, so the switches follow a new code within a few nanoseconds and there is no load strobe. The filter itself needs longer to settle after a code write, as the next section explains. In the SPICE view (`cells/wesbiq.spice`) the buses are split into `coarse0` to `coarse4` and `fine0` to `fine2`.
+
+## Power-up and code changes
+
+An increment that a code turns off keeps its capacitor on the filter node through a bottom plate that floats. Left to itself, that plate starts at 0 V and creeps up through the off switch's leakage, and until it has risen the node sees a loss of about C/t, which at ff_hot keeps the gain at f0 low for about a millisecond. The `precharge` pin lifts every off plate to about one threshold below vdd while it is high, after which the plates stay there. Drive it like this:
+
+1. Power up with `precharge` high (it may rise with the supply).
+2. Write the code. Keep `precharge` high for at least 20 µs after the write, then take it low.
+3. The gain at f0 is within 0.2 dB of its final value within 100 µs of the write.
+
+Do the same for every later code write, in particular one that lowers the coarse state, because that turns increments off. While `precharge` is high the filter is not in its normal state (every increment's capacitance is on the node), and `precharge` must be low in operation. Changing only the fine code needs no precharge.
+
+The function bench checks this from power-up at every corner. It ramps the supply from 0 V in 1 µs with every node at 0 V, writes the trimmed code through the decode 1 µs later with `precharge` held for 20 µs, and prints the time after which the gain at f0 stays within 0.2 dB of its final value, counted from the write (row settle_after_powerup, 100 µs at most). The results table below gives the worst figure.
 
 ## Operating conditions
 
@@ -51,7 +65,7 @@ The macro is simulated at five corners, and each figure below names the corners 
 
 ## Trimming
 
-The tester trims each part once, with the filter in its normal mode. A measurement is an AC sweep (or a tone sweep) from vin to vout, and f0 is the peak of |H|. The search has two passes.
+The tester trims each part once, with the filter in its normal mode. Each code that the search writes is written as in the previous section, with `precharge` high for 20 µs, before its response is measured. A measurement is an AC sweep (or a tone sweep) from vin to vout, and f0 is the peak of |H|. The search has two passes.
 
 1. Coarse: hold fine code 0 and bisect the state for the M with f0(M, 0) ≤ target < f0(M − 1, 0). f0 falls as the state rises, so five measurements find it.
 2. Fine: measure the codes that could still be closest, in state M and its neighbours, and keep the closest code of all. A fine bit never lowers f0, and f0 never rises with the state, so most codes are ruled out without a measurement. The fine range of a state is wider than one coarse step at every corner, so the target always lies inside some state's range.
