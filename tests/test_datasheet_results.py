@@ -31,6 +31,15 @@ def test_rows_in_the_limits_order_with_bench_and_view(datasheet):
     assert "From the test run." in text
 
 
+def test_one_sided_rows_quote_the_worst(datasheet):
+    # the noise row's worst is its greatest value and the phase margin's its least
+    assert datasheet_results.main([str(datasheet), "--run", "x", "--part", str(CASES / "limits_one_sided.toml"),
+                                   str(CASES / "table_one_sided.md")]) == 0
+    rows = [line for line in datasheet.read_text().splitlines() if line.startswith("| ")]
+    assert rows[1].startswith("| output noise 10 kHz to 3 MHz, 300 kHz trim | at most 100 uV | 85.571 uV | ss_hot | noise |")
+    assert rows[2].startswith("| test follower phase margin into 20 pF | at least 45 deg | 57.275 deg | ff_hot | stability |")
+
+
 def test_a_second_run_replaces_the_first(datasheet):
     arguments = [str(datasheet), "--part", str(CASES / "limits.toml"), str(CASES / "table.md")]
     datasheet_results.main([*arguments, "--run", "run one"])

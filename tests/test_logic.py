@@ -89,6 +89,31 @@ def test_missing_netlist_fails(tmp_path):
         logic.bench(tmp_path, tmp_path / "none.v")
 
 
+def printed(bench, reset):
+    """A stand-in for simulate() that prints the given summaries of the bench and the reset test."""
+    return lambda name, sources, folder, plusargs=(): bench if name.startswith("bench_") else reset
+
+
+def test_stand_in_summaries_pass(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "simulate", printed("checks = 532\nbench_errors = 2\n",
+                                                   "outputs_checked = 23\nunknown_outputs = 1\n"))
+    assert logic.check(tmp_path, "rtl", [logic.RTL]) == (2, 1)
+
+
+def test_bench_that_made_no_check_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "simulate", printed("checks = 0\nbench_errors = 0\n",
+                                                   "outputs_checked = 23\nunknown_outputs = 0\n"))
+    with pytest.raises(LogicError, match="made no check"):
+        logic.check(tmp_path, "rtl", [logic.RTL])
+
+
+def test_reset_test_that_checked_no_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "simulate", printed("checks = 532\nbench_errors = 0\n",
+                                                   "outputs_checked = 0\nunknown_outputs = 0\n"))
+    with pytest.raises(LogicError, match="checked no output"):
+        logic.check(tmp_path, "rtl", [logic.RTL])
+
+
 def test_missing_simulator_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert logic.main(["bench", "--out", str(tmp_path / "run")]) != 0

@@ -78,6 +78,18 @@ def test_analysis_that_makes_no_plot_fails(rlc, monkeypatch):
         rlc.analysis("acc dec 10 10k 1meg")
 
 
+@pytest.mark.parametrize("first, refused", [("ac dec 10 10k 1meg", "ac xyz 10 10k 1meg"),
+                                             ("tran 1u 10u", "tran 1u")])
+def test_refused_analysis_of_the_same_kind_fails(rlc, monkeypatch, first, refused):
+    # ngspice aborts these and keeps the previous plot, whose kind matches the line
+    rlc.analysis(first)
+    kept = rlc.plot
+    monkeypatch.setattr(session, "ERROR", re.compile(r"(?!)"))
+    with pytest.raises(SimulationError, match="made no new plot"):
+        rlc.analysis(refused)
+    assert rlc.plot == kept
+
+
 def test_every_analysis_makes_a_plot_of_its_own(rlc):
     plots = []
     for line in ["ac dec 10 10k 1meg", "ac dec 10 10k 1meg", "tran 1u 10u"]:

@@ -197,3 +197,16 @@ def test_fine_over_step_known_answer():
     search = Search(counted(plain(step=1.13, span=1.18))[0])
     assert search.fine_over_step(5) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
     assert search.fine_over_step(0) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
+
+
+def uneven_steps(coarse, fine):
+    """Steps of 1.08 and 1.20 in turn, so the step below a state differs from the one above."""
+    steps = [1.08 if state % 2 else 1.20 for state in range(1, coarse + 1)]
+    return 520e3 / 1.18 / math.prod(steps) * 1.18 ** (fine / (CODES - 1))
+
+
+@pytest.mark.parametrize("state, step", [(5, 1.08), (6, 1.20), (STATES - 1, 1.08), (0, 1.08)])
+def test_fine_over_step_takes_the_step_to_the_state_above(state, step):
+    # state 0 has no state above, so it takes its step to state 1
+    search = Search(counted(uneven_steps)[0])
+    assert search.fine_over_step(state) == pytest.approx(math.log(1.18) / math.log(step), rel=1e-9)

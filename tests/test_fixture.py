@@ -1,0 +1,73 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wesbiq.session import Session, deck_text
+
+ROOT = Path(__file__).parent.parent
+FIXTURE = ROOT / "benches/include/fixture.sp"
+VDD = 1.2
+TCODE = 20e-6
+PINS = [f"coarse{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(3)]
+
+
+def dut_pins(text):
+    """The nodes on the fixture's xdut line, with its continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    duts = [line.split() for line in lines if line.split() and line.split()[0].lower() == "xdut"]
+    assert len(duts) == 1, "the fixture needs exactly one xdut line"
+    words = [word.lower() for word in duts[0]]
+    assert "wesbiq" in words, "the xdut line does not instantiate wesbiq"
+    return words[1:words.index("wesbiq")]
+
+
+def stand_in(folder):
+    """A deck of the fixture around a wesbiq that only loads each of its pins with 1 GOhm."""
+    pins = dut_pins(FIXTURE.read_text())
+    body = [".param vdd=" + str(VDD), f".subckt wesbiq {' '.join(pins)}"]
+    body += [f"rpin{index} {pin} 0 1g" for index, pin in enumerate(pins)]
+    body.append(".ends")
+    macro = folder / "pins_only.sp"
+    macro.write_text("* stand-in macro: a load on each pin\n" + "\n".join(body) + "\n")
+    deck = folder / "fixture_pins.sp"
+    deck.write_text(deck_text("fixture with a pins-only stand-in", macro, FIXTURE))
+    return deck
+
+
+def levels(code, count):
+    return [VDD * (code >> bit & 1) for bit in range(count)]
+
+
+def test_stand_in_takes_every_pin_of_the_xdut_line():
+    pins = dut_pins(FIXTURE.read_text())
+    assert set(PINS) <= set(pins) and {"vdd", "vss", "vout", "iref"} <= set(pins)
+    assert dut_pins("* xdut x y wesbiq\nxdut a b\n+ c d wesbiq\n") == ["a", "b", "c", "d"]
+
+
+# Each case sets one bit of each field alone and steps to its complement, so a
+# swap of any two bits, or of a bit's start and end, moves some pin's level.
+# The fine field runs against the coarse one so that coarse k and fine k differ.
+STEPS = [(1 << bit, 31 - (1 << bit), 7 - (1 << bit % 3), 1 << bit % 3) for bit in range(5)]
+CASES = STEPS + [(end, start, fine_end, fine_start) for start, end, fine_start, fine_end in STEPS]
+
+
+@pytest.mark.parametrize("coarse_start, coarse, fine_start, fine", CASES)
+def test_code_pins_before_and_after_the_step(tmp_path, coarse_start, coarse, fine_start, fine):
+    session = Session(stand_in(tmp_path), tmp_path, tmp_path / "ngspice.log")
+    try:
+        session.set(coarse_start=coarse_start, coarse=coarse, fine_start=fine_start, fine=fine, tcode=TCODE)
+        session.analysis(f"tran 0.5u {2 * TCODE:g}")
+        before, after = {}, {}
+        for pin in PINS:
+            time, value = session.table(f"v({pin})").T
+            before[pin], after[pin] = np.interp([0.9 * TCODE, 2 * TCODE], time, value)
+    finally:
+        session.close()
+    assert [before[pin] for pin in PINS] == pytest.approx(levels(coarse_start, 5) + levels(fine_start, 3), abs=1e-3)
+    assert [after[pin] for pin in PINS] == pytest.approx(levels(coarse, 5) + levels(fine, 3), abs=1e-3)
