@@ -27,16 +27,16 @@ def dut_pins(text):
     return words[1:words.index("wesbiq")]
 
 
-def stand_in(folder):
+def stand_in(folder, fixture=FIXTURE):
     """A deck of the fixture around a wesbiq that only loads each of its pins with 1 GOhm."""
-    pins = dut_pins(FIXTURE.read_text())
-    body = [".param vdd=" + str(VDD), f".subckt wesbiq {' '.join(pins)}"]
+    pins = dut_pins(fixture.read_text())
+    body = [f".param vdd={VDD}", f".subckt wesbiq {' '.join(pins)}"]
     body += [f"rpin{index} {pin} 0 1g" for index, pin in enumerate(pins)]
     body.append(".ends")
     macro = folder / "pins_only.sp"
     macro.write_text("* stand-in macro: a load on each pin\n" + "\n".join(body) + "\n")
     deck = folder / "fixture_pins.sp"
-    deck.write_text(deck_text("fixture with a pins-only stand-in", macro, FIXTURE))
+    deck.write_text(deck_text("fixture with a pins-only stand-in", macro, fixture))
     return deck
 
 
@@ -50,16 +50,17 @@ def test_stand_in_takes_every_pin_of_the_xdut_line():
     assert dut_pins("* xdut x y wesbiq\nxdut a b\n+ c d wesbiq\n") == ["a", "b", "c", "d"]
 
 
-# Each case sets one bit of each field alone and steps to its complement, so a
-# swap of any two bits, or of a bit's start and end, moves some pin's level.
-# The fine field runs against the coarse one so that coarse k and fine k differ.
-STEPS = [(1 << bit, 31 - (1 << bit), 7 - (1 << bit % 3), 1 << bit % 3) for bit in range(5)]
+# In each case one pin is the only one high before the step and the only one low
+# after it, and the reverse case steps back, so a swap of any two pins, or of a
+# pin's start and end, moves some pin's level.
+STEPS = ([(1 << bit, 31 - (1 << bit), 0, 7) for bit in range(5)]
+         + [(0, 31, 1 << bit, 7 - (1 << bit)) for bit in range(3)])
 CASES = STEPS + [(end, start, fine_end, fine_start) for start, end, fine_start, fine_end in STEPS]
 
 
-@pytest.mark.parametrize("coarse_start, coarse, fine_start, fine", CASES)
-def test_code_pins_before_and_after_the_step(tmp_path, coarse_start, coarse, fine_start, fine):
-    session = Session(stand_in(tmp_path), tmp_path, tmp_path / "ngspice.log")
+def pin_levels(deck, folder, coarse_start, coarse, fine_start, fine):
+    """Each code pin's level just before the step and at twice its time."""
+    session = Session(deck, folder, folder / "ngspice.log")
     try:
         session.set(coarse_start=coarse_start, coarse=coarse, fine_start=fine_start, fine=fine, tcode=TCODE)
         session.analysis(f"tran 0.5u {2 * TCODE:g}")
@@ -69,5 +70,19 @@ def test_code_pins_before_and_after_the_step(tmp_path, coarse_start, coarse, fin
             before[pin], after[pin] = np.interp([0.9 * TCODE, 2 * TCODE], time, value)
     finally:
         session.close()
+    return before, after
+
+
+@pytest.mark.parametrize("coarse_start, coarse, fine_start, fine", CASES)
+def test_code_pins_before_and_after_the_step(tmp_path, coarse_start, coarse, fine_start, fine):
+    before, after = pin_levels(stand_in(tmp_path), tmp_path, coarse_start, coarse, fine_start, fine)
     assert [before[pin] for pin in PINS] == pytest.approx(levels(coarse_start, 5) + levels(fine_start, 3), abs=1e-3)
     assert [after[pin] for pin in PINS] == pytest.approx(levels(coarse, 5) + levels(fine, 3), abs=1e-3)
+
+
+def test_stand_in_follows_a_pin_added_to_the_fixture(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text(FIXTURE.read_text().replace(" wesbiq\n", " precharge wesbiq\n") + "rprecharge precharge 0 1k\n")
+    assert dut_pins(fixture.read_text())[-1] == "precharge"
+    before, after = pin_levels(stand_in(tmp_path, fixture), tmp_path, 1, 30, 0, 7)
+    assert after["coarse0"] == pytest.approx(0, abs=1e-3) and after["fine2"] == pytest.approx(VDD, abs=1e-3)
