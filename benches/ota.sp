@@ -16,6 +16,7 @@ vsig sig 0 dc 0.6 ac 1 sin(0.6 0.05 10k)
 * The open copies get the AC drive without the tone, because a tone on an
 * open output drives it into the rails and stalls the transient.
 vsig_open sig_open 0 dc 0.6 ac 1
+vinn_open inn_open_source 0 dc 0.6
 btemp temperature 0 v=temper
 
 * fine code from logic, 0 or vdd, through 1 kOhm at each DAC
@@ -47,7 +48,7 @@ hsense_int sense_int 0 vhold_int 1
 * ota_integrator, output open except at DC, where it sits at open_level
 xbias_open_int vbn_open_int vdd fine0_drive fine1_drive fine2_drive dac_fixture
 rsource_open_int sig_open inp_open_int 100
-rsource_inn_open_int ref inn_open_int 100
+rsource_inn_open_int inn_open_source inn_open_int 100
 xopen_int inp_open_int inn_open_int out_open_int vbn_open_int vdd 0 ota_integrator
 lhold_int out_open_int open_level 1g
 
@@ -77,7 +78,7 @@ hsense_qtr sense_qtr 0 vhold_qtr 1
 
 xbias_open_qtr vbn_open_qtr vdd fine0_drive fine1_drive fine2_drive dac_fixture
 rsource_open_qtr sig_open inp_open_qtr 100
-rsource_inn_open_qtr ref inn_open_qtr 100
+rsource_inn_open_qtr inn_open_source inn_open_qtr 100
 xopen_qtr inp_open_qtr inn_open_qtr out_open_qtr vbn_open_qtr vdd 0 ota_quarter
 lhold_qtr out_open_qtr open_level 1g
 
@@ -112,7 +113,7 @@ set fourgridsize=1000
 * read again as if new. Every figure starts as a sentinel, each analysis runs
 * at its own frequency or levels, and a figure is set only when the current
 * plot is the one just run.
-foreach name gm_int gm_qtr adc_int adc_qtr adc_lo_int adc_lo_qtr adc_hi_int adc_hi_qtr phi_int phi_qtr cin_int cin_qtr cout_int cout_qtr fn_int fn_qtr hd3_int hd3_qtr s_int s_qtr idd_int idd_qtr span_int span_qtr step_int step_qtr
+foreach name gm_int gm_qtr adc_int adc_qtr adc_lo_int adc_lo_qtr adc_hi_int adc_hi_qtr a_inp_high_int a_inp_high_qtr a_inp_low_int a_inp_low_qtr a_inn_high_int a_inn_high_qtr a_inn_low_int a_inn_low_qtr phi_int phi_qtr cin_int cin_qtr cout_int cout_qtr fn_int fn_qtr hd3_int hd3_qtr s_int s_qtr idd_int idd_qtr span_int span_qtr step_int step_qtr
   set $name = -1e30
 end
 set kt4 = -1e30
@@ -163,6 +164,46 @@ if abs(real(frequency) - 1.02) < 0.001
   set adc_hi_qtr = "$&gain"
 end
 alter vopen_level dc=0.6
+
+* DC gain with one input 50 mV off vref and the output held at vref by the
+* inductor, which then sinks the output's offset current
+alter vsig_open dc=0.65
+ac lin 1 1.03 1.03
+if abs(real(frequency) - 1.03) < 0.001
+  let gain = real(v(out_open_int)/(v(inp_open_int) - v(inn_open_int)))
+  set a_inp_high_int = "$&gain"
+  let gain = real(v(out_open_qtr)/(v(inp_open_qtr) - v(inn_open_qtr)))
+  set a_inp_high_qtr = "$&gain"
+end
+
+alter vsig_open dc=0.55
+ac lin 1 1.04 1.04
+if abs(real(frequency) - 1.04) < 0.001
+  let gain = real(v(out_open_int)/(v(inp_open_int) - v(inn_open_int)))
+  set a_inp_low_int = "$&gain"
+  let gain = real(v(out_open_qtr)/(v(inp_open_qtr) - v(inn_open_qtr)))
+  set a_inp_low_qtr = "$&gain"
+end
+alter vsig_open dc=0.6
+
+alter vinn_open dc=0.65
+ac lin 1 1.05 1.05
+if abs(real(frequency) - 1.05) < 0.001
+  let gain = real(v(out_open_int)/(v(inp_open_int) - v(inn_open_int)))
+  set a_inn_high_int = "$&gain"
+  let gain = real(v(out_open_qtr)/(v(inp_open_qtr) - v(inn_open_qtr)))
+  set a_inn_high_qtr = "$&gain"
+end
+
+alter vinn_open dc=0.55
+ac lin 1 1.06 1.06
+if abs(real(frequency) - 1.06) < 0.001
+  let gain = real(v(out_open_int)/(v(inp_open_int) - v(inn_open_int)))
+  set a_inn_low_int = "$&gain"
+  let gain = real(v(out_open_qtr)/(v(inp_open_qtr) - v(inn_open_qtr)))
+  set a_inn_low_qtr = "$&gain"
+end
+alter vinn_open dc=0.6
 
 * excess phase and input capacitance at 300 kHz
 ac lin 1 300k 300k
@@ -380,6 +421,26 @@ if $adc_hi_int > -1e29
 else
   echo "ERROR: a_dc_hi_int was not measured"
 end
+if $a_inp_high_int > -1e29
+  echo "a_inp_high_int = $a_inp_high_int"
+else
+  echo "ERROR: a_inp_high_int was not measured"
+end
+if $a_inp_low_int > -1e29
+  echo "a_inp_low_int = $a_inp_low_int"
+else
+  echo "ERROR: a_inp_low_int was not measured"
+end
+if $a_inn_high_int > -1e29
+  echo "a_inn_high_int = $a_inn_high_int"
+else
+  echo "ERROR: a_inn_high_int was not measured"
+end
+if $a_inn_low_int > -1e29
+  echo "a_inn_low_int = $a_inn_low_int"
+else
+  echo "ERROR: a_inn_low_int was not measured"
+end
 if $phi_int > -1e29
   echo "phi_mrad_int = $phi_int"
 else
@@ -440,6 +501,26 @@ if $adc_hi_qtr > -1e29
   echo "a_dc_hi_qtr = $adc_hi_qtr"
 else
   echo "ERROR: a_dc_hi_qtr was not measured"
+end
+if $a_inp_high_qtr > -1e29
+  echo "a_inp_high_qtr = $a_inp_high_qtr"
+else
+  echo "ERROR: a_inp_high_qtr was not measured"
+end
+if $a_inp_low_qtr > -1e29
+  echo "a_inp_low_qtr = $a_inp_low_qtr"
+else
+  echo "ERROR: a_inp_low_qtr was not measured"
+end
+if $a_inn_high_qtr > -1e29
+  echo "a_inn_high_qtr = $a_inn_high_qtr"
+else
+  echo "ERROR: a_inn_high_qtr was not measured"
+end
+if $a_inn_low_qtr > -1e29
+  echo "a_inn_low_qtr = $a_inn_low_qtr"
+else
+  echo "ERROR: a_inn_low_qtr was not measured"
 end
 if $phi_qtr > -1e29
   echo "phi_mrad_qtr = $phi_qtr"

@@ -61,18 +61,18 @@ The budget cannot be closed with this stack, for two reasons that the table show
 - At ff_hot the output side has no room even at vref. The input pair's Vgs sets the tail node at 0.306 V, so M2 and M2C share 0.600 − 0.306 = 0.294 V, while their two Vdsat add up to 0.301 V. Their margins therefore sum to −7 mV before any swing, and the swing takes another 50 mV (out low) to 100 mV (out low with inn high) from M2C. A narrower M2C only moves margin from M2 to M2C. The tail's 132 mV cannot be handed over either, because the input pair's Vgs is pinned by Gm, current and S. At 1.73 µA a side, Gm = 17.5 µS with x ≥ 0.5 needs gm/Id ≥ 15 at tt, against 16.3 now, and S ≈ 0.4 holds the pair in moderate inversion, so its Vgs can rise only a little (attempt 2 in the design notes).
 - At ss_cold the diode side is short. `d1` sits at 0.467 V at code 7, and the tail, M1 and M1C need their Vdsat (0.135, 0.131 and 0.101 V) plus 50 mV each, plus 50 mV for inp high and about 30 mV for inp low at the tail. That is about 0.60 V.
 
-The gain at the swing ends shows the same thing. At ff_hot A is 202 at vref, 89 with the output at 0.55 V and 251 at 0.65 V (ota bench, ff_hot). Every other corner keeps A at 256 or more over the output swing.
+The gain at the swing ends shows the same thing. At ff_hot A is 202 at vref, 89 with the output at 0.55 V and 251 at 0.65 V. With the output at vref and one input 50 mV off, it is 109 with `inn` at 0.65 V, where M2 takes more of the tail and M2C the least room, and 176 with `inp` at 0.65 V (ota bench, ff_hot). Every other corner keeps A at 251 or more over the output swing and the input offsets, with its lowest figure at `inp` high (M1C, the worst device at ss_cold and ss_hot).
 
 ## Testbench
 
 The `ota` bench (`benches/ota.sp`) runs both OTAs in one deck. Each OTA copy has its own bias_dac, fed 5 µA from vdd with 20 MΩ across it, as in the macro's fixture, and its fine pins driven through 1 kΩ from sources at 0 or vdd. Inputs are fed from vref (0.60 V) through 100 Ω. Each OTA has four copies:
 
 - held: output held at vref by a 0 V source, whose current is the output current. Gm (1 kHz), the excess phase and input capacitance (300 kHz), HD3, the noise factor and the supply current come from this copy.
-- open: output tied through 1 GH to a source at vref, 0.55 V or 0.65 V, so it is held at DC and open above. The gain at 1 Hz is the DC gain A = Gm Rout. This copy gets the AC drive but not the 10 kHz tone.
+- open: output tied through 1 GH to a source at vref, 0.55 V or 0.65 V, so it is held at DC and open above. The gain at 1 Hz is the DC gain A = Gm Rout. This copy gets the AC drive but not the 10 kHz tone, and its `inn` has its own source, so either input can be set 50 mV off vref while the inductor holds the output at vref and takes the output's offset current.
 - driven: output driven by its own AC source, for the output capacitance at 300 kHz.
 - swing: inputs and output held by sources, for the saturation margins.
 
-Every figure except the margins and the fine span is taken at fine code 4. HD3 is taken with 50 mV peak at 10 kHz on `inp` alone while `inn` stays at vref, the way every OTA is driven in the filter. The noise factor is the input-referred density at 300 kHz times Gm over 4kT, and it now includes the noise of each copy's own DAC. S comes from Gm with the DAC reference scaled by 1.05 and 0.95, against the OTA's own supply current, which is its tail current. The fine span `gm_span` is Gm at code 7 over code 0, and `gm_step_max_pct` is the largest step between neighbouring codes.
+The open copy gives A at the output at vref and 50 mV either side (`a_dc`, `a_dc_lo`, `a_dc_hi`), and with the output at vref and `inp` or `inn` at 0.65 or 0.55 V (`a_inp_high`, `a_inp_low`, `a_inn_high`, `a_inn_low`). Every figure except the margins and the fine span is taken at fine code 4. HD3 is taken with 50 mV peak at 10 kHz on `inp` alone while `inn` stays at vref, the way every OTA is driven in the filter. The noise factor is the input-referred density at 300 kHz times Gm over 4kT, and it now includes the noise of each copy's own DAC. S comes from Gm with the DAC reference scaled by 1.05 and 0.95, against the OTA's own supply current, which is its tail current. The fine span `gm_span` is Gm at code 7 over code 0, and `gm_step_max_pct` is the largest step between neighbouring codes.
 
 The margins come from the swing copy at fine codes 0 and 7 and 15 points each: inp or inn at 0.55 or 0.65 V with the other at vref, or both at vref, each with the output at 0.55, 0.60 and 0.65 V. At each point the bench reads [vds] and [vdss] of every device that must be saturated (@n.xswing_int.xm1_1.nsg13_lv_nmos and so on) and prints the worst as `margin_mv_int` and `margin_mv_qtr`, with the device and the point in an echo line. M3 and M4 are left out.
 
@@ -91,6 +91,10 @@ From the `ota` bench, `signoff sim`, schematic with wire estimates, biased by bi
 | a_dc_int | 374 | 390 | 278 | 202 | 428 |
 | a_dc_lo_int (out 0.55 V) | 367 | 396 | 256 | 89 | 418 |
 | a_dc_hi_int (out 0.65 V) | 377 | 379 | 272 | 251 | 436 |
+| a_inp_high_int (inp 0.65 V) | 351 | 346 | 251 | 176 | 407 |
+| a_inp_low_int (inp 0.55 V) | 393 | 430 | 296 | 222 | 444 |
+| a_inn_high_int (inn 0.65 V) | 371 | 406 | 267 | 109 | 421 |
+| a_inn_low_int (inn 0.55 V) | 370 | 365 | 271 | 246 | 427 |
 | phi_mrad_int | 0.69 | −2.41 | 1.22 | 4.84 | 1.73 |
 | phi_mrad_qtr | 0.80 | −2.28 | 1.38 | 4.96 | 1.83 |
 | s_sens_int | 0.417 | 0.399 | 0.413 | 0.440 | 0.416 |
@@ -108,7 +112,9 @@ From the `ota` bench, `signoff sim`, schematic with wire estimates, biased by bi
 | margin_mv_int | −5.7 | −48.4 | −98.4 | −92.0 | −10.8 |
 | worst device | M2C | M1C | M1C | M2C | M2C |
 
-The worst device is M2C at code 0 with inn at 0.65 V and out at 0.55 V, or M1C at code 7 with inp at 0.65 V and out at 0.55 V.
+The worst device is M2C at code 0 with inn at 0.65 V and out at 0.55 V, or M1C at code 7 with inp at 0.65 V and out at 0.55 V, in both OTAs.
+
+The four input-offset gains were added later and come from `signoff sim signoff/wesbiq.toml ota --corner CORNER --samples 0 -j 1`, run once at each of the five corners. The same runs repeated every other figure above to the digits shown.
 
 The macro's rows were run once on these OTAs and the bias DAC with a base of 15, the trim bench without mismatch (`--samples 0`). Other corners of these benches and the mismatch samples were not run.
 
@@ -133,7 +139,7 @@ Note that the 300 kHz trim at ss_cold lands on state 3 and code 5, where the hig
 | Item | Budget | Result | |
 |---|---|---|---|
 | Gm at tt, code 4 | 70 µS and 17.5 µS | 69.94 µS and 17.49 µS | met |
-| DC gain A | ≥ 200 over ±50 mV, every corner | 202 at vref and 89 at out = 0.55 V (ff_hot), 256 or more elsewhere | unmet at ff_hot |
+| DC gain A | ≥ 200 over ±50 mV, every corner | 202 at vref, 89 at out = 0.55 V, 109 at inn = 0.65 V and 176 at inp = 0.65 V (ff_hot), 251 or more elsewhere | unmet at ff_hot |
 | excess phase at 300 kHz | ≤ 6 mrad, every corner | −2.4 to 5.0 mrad at code 4, 6.63 mrad at code 0 (ff_hot) | met at code 4, unmet at code 0 |
 | input capacitance | ≤ 0.6 pF per input | 0.30 pF (integrator), 0.076 pF (quarter) | met |
 | fine Gm span, codes 0 to 7 | ≥ 1.16, every corner | 1.163 to 1.171 | met |
