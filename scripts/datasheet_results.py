@@ -19,7 +19,7 @@ VIEWS = {
     "function": MACRO,
     "testbus": MACRO,
     "idle": MACRO,
-    "stability": "follower schematic",
+    "stability": "follower schematic on the bias DAC, codes 0 and 7",
     "model": "Verilog-A model against the macro in transistors",
     "logic": "RTL and gate-level netlist in Icarus",
     "flow": "routed block in OpenROAD",

@@ -14,6 +14,10 @@ Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.b
 
 The session's code map and reading are tested through `tests/cases/rlc_macro.sp`, an RLC stand-in for the macro placed in the benches' own fixture. Its coarse pins add 140 pF a state to 330 pF and its fine pins add 1/16, 1/8 and 1/4 of 1/mH to 1/(1 mH), so every bit moves f0 and Q by a known amount and a record read as its conjugate gives a negative Q. The trim, thd, noise and function benches also run on it whole. Its noise is checked against the 3.6 kΩ drive resistor, the fixture's 10 kΩ source and the 50 Ω of vref, integrated over the tank's response.
 
+The AC runs see only the code at the start of the fixture's step, so the step itself is tested apart from them, in a transient of the fixture around a stand-in `wesbiq` that loads each pin with 1 GΩ and needs no kit. The stand-in takes its pins from the fixture's own `xdut` line, so a pin added there is loaded too. In each case one code pin is the only one high before `tcode` and the only one low after it, or the other way round, and every code pin must sit within 1 mV of 0 or vdd on both sides of the step. A swap of any two pins, or of a pin's levels before and after the step, therefore fails some case. For example, bits 0 and 4 of the coarse code swapped after the step pass every AC run on the RLC stand-in but fail this test.
+
+A refused analysis whose kind matches the previous plot (`ac` with an unknown sweep type, or `tran` without a stop time, after a run of the same kind) must fail on the plot check alone, with ngspice's error lines not read. That is the case where the name of the current plot still starts with the right kind.
+
 ## Records and datasheet plots
 
 Three benches leave their records in the run folder as CSV files, with every number written in full.

@@ -52,14 +52,12 @@ The input gate draws nothing from `in` when off. The tail floats up to about 0.6
 
 ## Results
 
-From the follower and stability benches, with `vbn` from a bench diode of two units at 3.5 µA (the DAC's code 4). The follower bench drives `in` from 10 kΩ and loads `out` with 20 pF. `ugb_mhz` is the loop gain's unity-gain frequency and `ron_ohm` the switch resistance at 0.6 V. `idd_on_ua` and `idd_off_na` come from a transient (on, then off with a 200 ps edge). `bus_leak_off_na` is the current that flows from a 10 kΩ bus driver at vref into `out` when off. `iso_in_to_out_db` has `out` loaded by 20 pF and the 10 kΩ bus driver, and `iso_out_to_in_db` has `in` held by a 10 kΩ source. Both are at 300 kHz with the follower off, and the bench prints both under `iso_db`.
+The follower bench takes `vbn` from a bench diode of two units at 3.5 µA (the DAC's code 4). It drives `in` from 10 kΩ and loads `out` with 20 pF. `ugb_mhz` is the loop gain's unity-gain frequency and `ron_ohm` the switch resistance at 0.6 V. `idd_on_ua` and `idd_off_na` come from a transient (on, then off with a 200 ps edge). `bus_leak_off_na` is the current that flows from a 10 kΩ bus driver at vref into `out` when off. `iso_in_to_out_db` has `out` loaded by 20 pF and the 10 kΩ bus driver, and `iso_out_to_in_db` has `in` held by a 10 kΩ source. Both are at 300 kHz with the follower off, and the bench prints both under `iso_db`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Target |
 |---|---|---|---|---|---|---|
 | gain_db_300k | -0.027 | -0.024 | -0.033 | -0.034 | -0.024 | ≥ -0.2 |
 | ugb_mhz | 8.57 | 7.59 | 6.08 | 7.61 | 10.81 | ≥ 5 |
-| phase_margin_deg | 64.2 | 63.0 | 63.2 | 57.3 | 61.3 | ≥ 45 |
-| gain_margin_db | 28.1 | 29.8 | 31.6 | 30.8 | 26.4 | |
 | ron_ohm | 120 | 325 | 297 | 166 | 66 | ≤ 400 at ss_cold |
 | idd_on_ua | 133.7 | 122.1 | 125.8 | 129.6 | 140.5 | ≤ 200 at ss_hot |
 | idd_off_na | 0.17 | 0.02 | 0.63 | 6.55 | 0.37 | < 10 at ff_hot |
@@ -68,13 +66,31 @@ From the follower and stability benches, with `vbn` from a bench diode of two un
 | iso_in_to_out_db | 100.4 | 101.1 | 101.3 | 97.8 | 99.6 | > 40 |
 | iso_out_to_in_db | 99.9 | 100.5 | 100.7 | 97.3 | 99.0 | > 40 |
 
-`phase_margin_deg` and `gain_margin_db` are from the stability bench, the rest from the follower bench. The DC loop gain is 51 to 56 dB (scratch runs).
+The DC loop gain is 51 to 56 dB (scratch runs). With the bench diode at 4.06 µA, the DAC's code 7, the follower bench gave idd_on_ua = 143.4 at ss_hot and 160.1 at ff_cold (scratch runs).
 
-The bias follows the DAC's fine code. Scratch runs of the stability bench with the bench diode at 2.73 µA and 4.06 µA (code 0 and code 7 relative to code 4) gave a UGB of 5.19 MHz at ss_hot for code 0 and phase margins of 56.9 to 64.7 degrees at tt, ss_hot, ff_hot and ff_cold for both. At code 7 the follower bench gave idd_on_ua = 143.4 at ss_hot and 160.1 at ff_cold. Over the input range of 0.55 to 0.65 V the phase margin stayed between 56.5 and 65.8 degrees at ss_cold, ss_hot and ff_hot (scratch runs of the stability bench).
+### Stability
+
+The stability bench biases the follower the way the macro does. A bias_dac takes 5 µA from vdd with 20 MΩ across it, as in the macro's fixture, and its fine pins are driven from 0 or vdd through 1 kΩ. Its `vbn` carries the top level's 40 fF wire estimate and the filter's four OTAs, two ota_quarter and two ota_integrator, so the follower sees the DAC's output loaded by every tail sink's gate. Each OTA is wired like the damping OTA (`inp` at vref, `inn` and `out` joined), so its output settles at vref and its tails sit at their own operating point. The bench runs fine codes 0 and 7, where the follower's bias is lowest and highest, and prints the lower of the two as `phase_margin_deg`, `ugb_mhz` and `gain_margin_db`, and each code's own figures with `_code0` or `_code7`.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| phase_margin_deg | 63.4 | 62.6 | 62.8 | 56.9 | 60.5 | ≥ 45 |
+| phase_margin_deg_code0 | 63.4 | 62.6 | 62.8 | 56.9 | 60.5 | |
+| phase_margin_deg_code7 | 64.7 | 63.4 | 63.5 | 57.6 | 61.9 | |
+| ugb_mhz | 7.42 | 6.58 | 5.28 | 6.64 | 9.39 | ≥ 5 |
+| ugb_mhz_code0 | 7.42 | 6.58 | 5.28 | 6.64 | 9.39 | |
+| ugb_mhz_code7 | 9.58 | 8.41 | 6.74 | 8.43 | 12.11 | |
+| gain_margin_db | 27.1 | 29.0 | 30.7 | 29.9 | 25.3 | |
+| gain_margin_db_code0 | 29.4 | 31.1 | 33.0 | 32.0 | 27.7 | |
+| gain_margin_db_code7 | 27.1 | 29.0 | 30.7 | 29.9 | 25.3 | |
+
+These come from `signoff sim signoff/wesbiq.toml stability --corner CORNER --samples 0 -j 1`, run once at each corner. Code 0 has the lower phase margin and UGB at every corner, and code 7 the lower gain margin. The worst phase margin, 56.9 degrees at ff_hot, is 0.4 degrees below what the bench gave with its earlier bias of a 3.5 µA source and two diode units (57.3 degrees), and the lowest UGB, 5.28 MHz at ss_hot, is the code-0 figure that the bench's diode at 2.73 µA had approximated in scratch runs (5.19 MHz). Over the input range of 0.55 to 0.65 V the phase margin stayed between 56.5 and 65.8 degrees at ss_cold, ss_hot and ff_hot (scratch runs of the earlier, diode-biased stability bench).
+
+ngspice warns of a singular matrix at `xdut.comp` in the operating point at code 0 at tt and recovers by gmin stepping (stability bench, tt).
 
 ## How the loop gain is measured
 
-MNFB's gate is wired to `out` inside the cell, so the bench cannot open the loop with an inductor and capacitor or insert a Middlebrook probe. For a unity-feedback loop the closed-loop response H from `in` to `out` gives the loop gain as T = H / (1 − H), and the stability bench uses that. It is exact only if both inputs reach `n1` with the same transconductance. The path from MNIN crosses one mirror more than the path from MNFB, so we checked it against a scratch copy of the cell with MNFB's gate brought out to a pin and the loop broken with 1 GH and 1 F. That copy gave phase margins of 63.8, 62.7, 62.9, 57.0 and 60.9 degrees at tt, ss_cold, ss_hot, ff_hot and ff_cold, which is 0.3 to 0.5 degrees below the stability bench. The UGB agreed within 0.1%.
+MNFB's gate is wired to `out` inside the cell, so the bench cannot open the loop with an inductor and capacitor or insert a Middlebrook probe. For a unity-feedback loop the closed-loop response H from `in` to `out` gives the loop gain as T = H / (1 − H), and the stability bench uses that. It is exact only if both inputs reach `n1` with the same transconductance. The path from MNIN crosses one mirror more than the path from MNFB, so we checked it against a scratch copy of the cell with MNFB's gate brought out to a pin and the loop broken with 1 GH and 1 F. That copy gave phase margins of 63.8, 62.7, 62.9, 57.0 and 60.9 degrees at tt, ss_cold, ss_hot, ff_hot and ff_cold, which is 0.3 to 0.5 degrees below the stability bench, both biased then from the diode at 3.5 µA. The UGB agreed within 0.1%.
 
 ## Design notes
 
