@@ -82,7 +82,7 @@ def test_code_pins_before_and_after_the_step(tmp_path, coarse_start, coarse, fin
 
 def test_stand_in_follows_a_pin_added_to_the_fixture(tmp_path):
     fixture = tmp_path / "fixture.sp"
-    fixture.write_text(FIXTURE.read_text().replace(" wesbiq\n", " precharge wesbiq\n") + "rprecharge precharge 0 1k\n")
-    assert dut_pins(fixture.read_text())[-1] == "precharge"
+    fixture.write_text(FIXTURE.read_text().replace(" wesbiq\n", " spare wesbiq\n") + "rspare spare 0 1k\n")
+    assert dut_pins(fixture.read_text())[-1] == "spare"
     before, after = pin_levels(stand_in(tmp_path, fixture), tmp_path, 1, 30, 0, 7)
     assert after["coarse0"] == pytest.approx(0, abs=1e-3) and after["fine2"] == pytest.approx(VDD, abs=1e-3)
