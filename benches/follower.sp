@@ -1,5 +1,6 @@
 Wesbiq follower bench: gain, loop bandwidth, supply current, switch resistance and isolation
 .include ../build/netlist/follower.spice
+.include ../build/netlist/bias_dac.spice
 
 .param vdd=1.2
 .param loop_ac=1 switch_ac=0 forward_ac=0 reverse_ac=0
@@ -8,13 +9,17 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference vref 0 0.6
 
-* bias: each copy gets its own diode of two DAC units at 3.5 uA, so no
-* signal couples between copies through vbn
-.subckt bias_diode vbn vdd vss
-ibias vdd vbn 3.5u
-rbias vdd vbn 100meg
-xunit1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xunit2 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias: each copy gets its own bias_dac at fine code 4 from the chip's 5 uA,
+* so no signal couples between copies through vbn
+.subckt dac_bias vbn vdd vss
+ireference vdd iref 5u
+rreference vdd iref 20meg
+vfine_low low_drive vss 0
+vfine_high high_drive vss {vdd}
+rfine0 low_drive fine0 1k
+rfine1 low_drive fine1 1k
+rfine2 high_drive fine2 1k
+xdac iref fine0 fine1 fine2 vbn vdd vss bias_dac
 .ends
 
 * enables from logic gates, 1 kOhm output
@@ -26,21 +31,21 @@ ron_low off_drive on_low 1k
 * test mode: the filter node drives in through 10 kOhm, out drives the 20 pF bus
 vloop_source loop_source 0 dc 0.6 ac {loop_ac}
 rloop_source loop_source in_loop 10k
-xbias_loop vbn_loop vdd vss bias_diode
+xbias_loop vbn_loop vdd vss dac_bias
 xloop in_loop out_loop on_high on_low vbn_loop vdd vss follower
 cloop_bus out_loop 0 20p
 
 * switch resistance: 1 uA at 1 kHz into out, in held at vref
 rswitch_source vref in_switch 10k
 iswitch 0 out_switch dc 0 ac {switch_ac}
-xbias_switch vbn_switch vdd vss bias_diode
+xbias_switch vbn_switch vdd vss dac_bias
 xswitch in_switch out_switch on_high on_low vbn_switch vdd vss follower
 cswitch_bus out_switch 0 20p
 
 * off, filter to bus: in driven from 10 kOhm, out on the bus with a 10 kOhm driver at vref
 vforward_source forward_source 0 dc 0.6 ac {forward_ac}
 rforward_source forward_source in_forward 10k
-xbias_forward vbn_forward vdd vss bias_diode
+xbias_forward vbn_forward vdd vss dac_bias
 xforward in_forward out_forward on_low on_high vbn_forward vdd vss follower
 rforward_bus vref out_forward 10k
 cforward_bus out_forward 0 20p
@@ -49,7 +54,7 @@ cforward_bus out_forward 0 20p
 rreverse_source vref in_reverse 10k
 vreverse_bus reverse_bus 0 dc 0.6 ac {reverse_ac}
 rreverse_bus reverse_bus out_reverse 10k
-xbias_reverse vbn_reverse vdd vss bias_diode
+xbias_reverse vbn_reverse vdd vss dac_bias
 xreverse in_reverse out_reverse on_low on_high vbn_reverse vdd vss follower
 creverse_bus out_reverse 0 20p
 
@@ -60,7 +65,7 @@ vmeter_off meter_off_drive 0 pwl(0 0 20u 0 20.0002u {vdd})
 rmeter_on meter_on_drive meter_on 1k
 rmeter_off meter_off_drive meter_off 1k
 rmeter_source vref in_meter 10k
-xbias_meter vbn_meter vdd vss bias_diode
+xbias_meter vbn_meter vdd vss dac_bias
 xmeter in_meter out_meter meter_on meter_off vbn_meter vdd_meter vss follower
 rmeter_bus vref meter_bus 10k
 vmeter_bus meter_bus out_meter 0

@@ -52,7 +52,7 @@ The input gate draws nothing from `in` when off. The tail floats up to about 0.6
 
 ## Results
 
-The follower bench takes `vbn` from a bench diode of two units at 3.5 µA (the DAC's code 4). It drives `in` from 10 kΩ and loads `out` with 20 pF. `ugb_mhz` is the loop gain's unity-gain frequency and `ron_ohm` the switch resistance at 0.6 V. `idd_on_ua` and `idd_off_na` come from a transient (on, then off with a 200 ps edge). `bus_leak_off_na` is the current that flows from a 10 kΩ bus driver at vref into `out` when off. `iso_in_to_out_db` has `out` loaded by 20 pF and the 10 kΩ bus driver, and `iso_out_to_in_db` has `in` held by a 10 kΩ source. Both are at 300 kHz with the follower off, and the bench prints both under `iso_db`.
+The follower bench takes `vbn` from a bias_dac of its own for each copy, at fine code 4 with the chip's 5 µA, as in the macro (the DAC then gives the follower 3.5 µA on its two diode units). At tt this bench gave ugb_mhz = 8.68, ron_ohm = 120 and idd_on_ua = 136.0 (follower bench, tt, after the change from the earlier bench diode). It drives `in` from 10 kΩ and loads `out` with 20 pF. `ugb_mhz` is the loop gain's unity-gain frequency and `ron_ohm` the switch resistance at 0.6 V. `idd_on_ua` and `idd_off_na` come from a transient (on, then off with a 200 ps edge). `bus_leak_off_na` is the current that flows from a 10 kΩ bus driver at vref into `out` when off. `iso_in_to_out_db` has `out` loaded by 20 pF and the 10 kΩ bus driver, and `iso_out_to_in_db` has `in` held by a 10 kΩ source. Both are at 300 kHz with the follower off, and the bench prints both under `iso_db`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Target |
 |---|---|---|---|---|---|---|
