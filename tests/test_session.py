@@ -149,30 +149,26 @@ def test_transient_steps_the_code_through_the_pins(stand_in):
     assert measure.amplitude_pp(*records["vin"], f0) == pytest.approx(0.1, rel=1e-3)
 
 
-def test_powerup_ramps_the_supply_writes_the_code_and_releases_precharge(stand_in):
+def test_code_write_holds_precharge_and_steps_the_pins(stand_in):
     f0 = values(6, 3)[0]
-    records = stand_in.powerup(6, 3, 0.05, f0, 40e-6, 5e-6, 25e-6, (19, 0),
-                               nodes=("vdd", "precharge", "coarse0", "coarse1", "coarse2", "fine1"))
+    records = stand_in.code_write(6, 3, 0.05, f0, 40e-6, 5e-6, 25e-6, (19, 0),
+                                  nodes=("precharge", "coarse0", "coarse1", "coarse2", "fine1"))
 
     def level(node, time):
         return float(np.interp(time, *records[node]))
 
-    assert level("vdd", 0) == pytest.approx(0, abs=1e-6)
-    assert level("vdd", 0.5e-6) == pytest.approx(0.6, rel=1e-3)
-    assert level("vdd", 2e-6) == pytest.approx(1.2, rel=1e-3)
-    assert level("precharge", 0) == pytest.approx(0, abs=1e-3)
-    assert level("precharge", 20e-6) == pytest.approx(1.2, rel=1e-3)
-    assert level("precharge", 30e-6) == pytest.approx(0, abs=1e-3)
-    # from 19 (10011) to 6 (00110) and fine 0 to 3, the pins rising with the supply
+    assert level("precharge", 0) == pytest.approx(1.2, rel=1e-3)
+    assert level("precharge", 24e-6) == pytest.approx(1.2, rel=1e-3)
+    assert level("precharge", 26e-6) == pytest.approx(0, abs=1e-3)
+    # from 19 (10011) to 6 (00110), and fine 0 to 3
     for node, before, after in (("coarse0", 1, 0), ("coarse1", 1, 1), ("coarse2", 0, 1), ("fine1", 0, 1)):
-        assert level(node, 0) == pytest.approx(0, abs=1e-3)
+        assert level(node, 0) == pytest.approx(1.2 * before, abs=1e-3)
         assert level(node, 4.9e-6) == pytest.approx(1.2 * before, abs=1e-3)
         assert level(node, 6e-6) == pytest.approx(1.2 * after, abs=1e-3)
 
 
-def test_powerup_leaves_the_supply_up_for_the_next_run(stand_in):
-    f0, q = values(6, 3)[:2]
-    stand_in.powerup(6, 3, 0.05, f0, 20e-6, 5e-6, 10e-6, (0, 0))
-    result = stand_in.response(6, 3)
-    assert result.f0 == pytest.approx(f0, rel=1e-4)
-    assert result.q == pytest.approx(q, rel=1e-3)
+def test_code_write_leaves_precharge_low_for_the_next_run(stand_in):
+    f0 = values(6, 3)[0]
+    stand_in.code_write(6, 3, 0.05, f0, 20e-6, 5e-6, 10e-6, (0, 0))
+    records = stand_in.transient(6, 3, 0.05, f0, 10, nodes=("precharge",))
+    assert np.max(np.abs(records["precharge"][1])) < 1e-3

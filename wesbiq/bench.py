@@ -28,9 +28,8 @@ THD_CYCLES = 10
 # fine code of the responses bench, where the integrators are 70 uS at tt
 RESPONSE_CODE = 4
 
-# function bench from power-up: the supply ramps up in 1 us in state 19, the
-# code is written 1 us later, and precharge stays high for 20 us after it
-POWERUP_RAMP = 1e-6
+# function bench: the code is written 2 us into the run, and precharge stays
+# high for 20 us after it
 CODE_AT = 2e-6
 PRECHARGE_HOLD = 20e-6
 SETTLE_BUDGET = 100e-6
@@ -144,16 +143,16 @@ def run_responses(macro, folder, fine=RESPONSE_CODE):
 
 
 def run_function(macro, search):
-    """A tone at the trimmed f0 from power-up: the supply comes up in state
-    19, where every plate is held at 0 V, then the pins write the code with
-    precharge held high. The settling time counts from the code write, and
-    the gain is taken over the last cycles, which start after the settling
-    budget."""
+    """A tone at the trimmed f0, from the power-up state in state 19: the
+    supply is up, the nodes sit at vref and every plate is held at 0 V. The
+    pins then write the code with precharge held high. The settling time
+    counts from the code write, and the gain is taken over the last cycles,
+    which start after the settling budget."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
     stop = CODE_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
-    records = macro.powerup(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
-                            CODE_AT + PRECHARGE_HOLD, (STATES - 1, 0), POWERUP_RAMP)
+    records = macro.code_write(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
+                               CODE_AT + PRECHARGE_HOLD, (STATES - 1, 0))
     time, output = records["vout"]
     source = np.interp(time, *records["signal"])
     ends, gains = measure.cycle_gains_db(time, output, source, frequency, CODE_AT)

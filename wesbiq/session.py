@@ -291,19 +291,17 @@ class Macro:
         data = self.session.noise(f"noise v(vout) vsignal dec 50 {low / 1.05:g} {high * 1.05:g}")
         return measure.integrated_noise(data[:, 0], data[:, 1], low, high), data
 
-    def powerup(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, start, ramp=1e-6,
-                nodes=("vout", "signal")):
-        """Time and value columns of each node from power-up: the supply,
-        reference, iref and the code pins ramp up from 0 V in ramp, the pins
-        to the start code, the code is written at code_at, and precharge is
-        high until precharge_until."""
-        self.session.set(amp=amplitude, ftone=frequency, tcode=code_at, powerup=1, tramp=ramp,
-                         tprecharge=precharge_until)
+    def code_write(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, start,
+                   nodes=("vout", "signal")):
+        """Time and value columns of each node, from the operating point at
+        the start code to the code written at code_at, with precharge high
+        from the start until precharge_until."""
+        self.session.set(amp=amplitude, ftone=frequency, tcode=code_at, precharge=1, tprecharge=precharge_until)
         self.codes(coarse, fine, start)
         try:
             return self.run_transient(frequency, stop, nodes)
         finally:
-            self.session.set(powerup=0)
+            self.session.set(precharge=0)
 
     def run_transient(self, frequency, stop, nodes):
         self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")

@@ -3,37 +3,34 @@
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 .param coarse=4 fine=4 coarse_start=4 fine_start=4 tcode=1u
-.param powerup=0 tramp=1u tprecharge=2u
-.param tpins={1n + powerup * tramp}
+.param precharge=0 tprecharge=1u
 .param in_en=0 out_en=0
 .param amp=0 ftone=300k
 .param bus_select=1 bus_ac=0 bus_ohms=1meg in_ac=1
 
-* supplies and reference; with powerup set they ramp up from 0 V in tramp,
-* so the transient starts with every node, plates too, at 0 V
-vsupply vdd 0 pwl(0 {vdd * (1 - powerup)} {tramp} {vdd})
+* supplies and reference
+vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref_source 0 pwl(0 {0.6 * (1 - powerup)} {tramp} 0.6)
+vreference vref_source 0 0.6
 rreference vref_source vref 50
 
 * the chip's reference current, sunk by the macro
-ireference vdd iref pwl(0 {5u * (1 - powerup)} {tramp} 5u)
+ireference vdd iref 5u
 rreference_out vdd iref 20meg
 
 * input from a 10 kOhm source
 vsignal signal 0 dc 0.6 ac {in_ac} sin(0.6 {amp} {ftone})
 rsignal signal vin 10k
 
-* code pins, driven from logic through 1 kOhm with 2 ns edges; at power-up they
-* come up with the supply at the start code
-vcoarse0 coarse0_drive 0 pwl(0 {vdd*bit(coarse_start, 0)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 0)} {tcode} {vdd*bit(coarse_start, 0)} {tcode+2n} {vdd*bit(coarse, 0)})
-vcoarse1 coarse1_drive 0 pwl(0 {vdd*bit(coarse_start, 1)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 1)} {tcode} {vdd*bit(coarse_start, 1)} {tcode+2n} {vdd*bit(coarse, 1)})
-vcoarse2 coarse2_drive 0 pwl(0 {vdd*bit(coarse_start, 2)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 2)} {tcode} {vdd*bit(coarse_start, 2)} {tcode+2n} {vdd*bit(coarse, 2)})
-vcoarse3 coarse3_drive 0 pwl(0 {vdd*bit(coarse_start, 3)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 3)} {tcode} {vdd*bit(coarse_start, 3)} {tcode+2n} {vdd*bit(coarse, 3)})
-vcoarse4 coarse4_drive 0 pwl(0 {vdd*bit(coarse_start, 4)*(1 - powerup)} {tpins} {vdd*bit(coarse_start, 4)} {tcode} {vdd*bit(coarse_start, 4)} {tcode+2n} {vdd*bit(coarse, 4)})
-vfine0 fine0_drive 0 pwl(0 {vdd*bit(fine_start, 0)*(1 - powerup)} {tpins} {vdd*bit(fine_start, 0)} {tcode} {vdd*bit(fine_start, 0)} {tcode+2n} {vdd*bit(fine, 0)})
-vfine1 fine1_drive 0 pwl(0 {vdd*bit(fine_start, 1)*(1 - powerup)} {tpins} {vdd*bit(fine_start, 1)} {tcode} {vdd*bit(fine_start, 1)} {tcode+2n} {vdd*bit(fine, 1)})
-vfine2 fine2_drive 0 pwl(0 {vdd*bit(fine_start, 2)*(1 - powerup)} {tpins} {vdd*bit(fine_start, 2)} {tcode} {vdd*bit(fine_start, 2)} {tcode+2n} {vdd*bit(fine, 2)})
+* code pins, driven from logic through 1 kOhm with 2 ns edges
+vcoarse0 coarse0_drive 0 pwl(0 {vdd*bit(coarse_start, 0)} {tcode} {vdd*bit(coarse_start, 0)} {tcode+2n} {vdd*bit(coarse, 0)})
+vcoarse1 coarse1_drive 0 pwl(0 {vdd*bit(coarse_start, 1)} {tcode} {vdd*bit(coarse_start, 1)} {tcode+2n} {vdd*bit(coarse, 1)})
+vcoarse2 coarse2_drive 0 pwl(0 {vdd*bit(coarse_start, 2)} {tcode} {vdd*bit(coarse_start, 2)} {tcode+2n} {vdd*bit(coarse, 2)})
+vcoarse3 coarse3_drive 0 pwl(0 {vdd*bit(coarse_start, 3)} {tcode} {vdd*bit(coarse_start, 3)} {tcode+2n} {vdd*bit(coarse, 3)})
+vcoarse4 coarse4_drive 0 pwl(0 {vdd*bit(coarse_start, 4)} {tcode} {vdd*bit(coarse_start, 4)} {tcode+2n} {vdd*bit(coarse, 4)})
+vfine0 fine0_drive 0 pwl(0 {vdd*bit(fine_start, 0)} {tcode} {vdd*bit(fine_start, 0)} {tcode+2n} {vdd*bit(fine, 0)})
+vfine1 fine1_drive 0 pwl(0 {vdd*bit(fine_start, 1)} {tcode} {vdd*bit(fine_start, 1)} {tcode+2n} {vdd*bit(fine, 1)})
+vfine2 fine2_drive 0 pwl(0 {vdd*bit(fine_start, 2)} {tcode} {vdd*bit(fine_start, 2)} {tcode+2n} {vdd*bit(fine, 2)})
 vin_en in_en_drive 0 {vdd*in_en}
 vout_en out_en_drive 0 {vdd*out_en}
 rcoarse0 coarse0_drive coarse0 1k
@@ -47,8 +44,8 @@ rfine2 fine2_drive fine2 1k
 rin_en in_en_drive atb_in_en 1k
 rout_en out_en_drive atb_out_en 1k
 
-* precharge from logic: at power-up, high with the supply until tprecharge
-vprecharge precharge_drive 0 pwl(0 0 {tramp} {vdd * powerup} {tprecharge} {vdd * powerup} {tprecharge + 2n} 0)
+* precharge from logic: with precharge set, high from the start until tprecharge
+vprecharge precharge_drive 0 pwl(0 {vdd * precharge} {tprecharge} {vdd * precharge} {tprecharge + 2n} 0)
 rprecharge precharge_drive precharge 1k
 
 * loads: the next stage on vout, and 20 pF bus lines held by the bus keeper

@@ -39,15 +39,15 @@ The code, mode and precharge pins are CMOS logic levels on vdd. They come from t
 
 ## Power-up and code changes
 
-An increment that a code turns off keeps its capacitor on the filter node through a bottom plate that floats. Left to itself, that plate starts at 0 V and creeps up through the off switch's leakage, and until it has risen the node sees a loss of about C/t, which at ff_hot keeps the gain at f0 low for about a millisecond. The `precharge` pin lifts every off plate to about one threshold below vdd while it is high, after which the plates stay there. Drive it like this:
+An increment that a code turns off keeps its capacitor on the filter node through a bottom plate that floats. If that plate sits at 0 V when the increment turns off (it does after any time in a state that had the increment on), it can only creep up through the off switch's leakage, and until it has risen the node sees a loss of about C/t. At ff_hot that keeps the gain at f0 low for about a millisecond. The `precharge` pin lifts every off plate to about one threshold below vdd while it is high, and the plates stay there once it is low. Drive it like this:
 
 1. Power up with `precharge` high (it may rise with the supply).
 2. Write the code. Keep `precharge` high for at least 20 µs after the write, then take it low.
-3. The gain at f0 is within 0.2 dB of its final value within 100 µs of the write.
+3. The gain at f0 settles to within 0.2 dB of its final value within 100 µs of the write.
 
 Do the same for every later code write, in particular one that lowers the coarse state, because that turns increments off. While `precharge` is high the filter is not in its normal state (every increment's capacitance is on the node), and `precharge` must be low in operation. Changing only the fine code needs no precharge.
 
-The function bench checks this from power-up at every corner. It ramps the supply from 0 V in 1 µs with every node at 0 V, writes the trimmed code through the decode 1 µs later with `precharge` held for 20 µs, and prints the time after which the gain at f0 stays within 0.2 dB of its final value, counted from the write (row settle_after_powerup, 100 µs at most). The results table below gives the worst figure.
+The function bench checks the worst case at every corner. It starts from the state that power-up in state 19 settles to, with the supply up, both nodes at vref and every plate held at 0 V, writes the trimmed code through the decode with `precharge` held for 20 µs, and prints the time after which the gain at f0 stays within 0.2 dB of its final value, counted from the write (row settle_after_powerup, 100 µs at most). The results table below gives the worst figure.
 
 ## Operating conditions
 

@@ -1,6 +1,6 @@
 # Macro benches and the trim search
 
-The trimmed benches (trim, noise, thd and function) run the tester's search first, in the same ngspice session as the figure they print, so a mismatch sample holds through the search and the run after it.
+The trimmed benches (trim, noise, thd, function and model) run the tester's search first, in the same ngspice session as the figure they print, so a mismatch sample holds through the search and the run after it.
 
 ## Search
 
@@ -9,6 +9,12 @@ The coarse pass bisects the state at fine code 0 and finds the state M with f0(M
 Over 3,000 targets on each of three test models (even steps, a step that falls from code 3 to 4 with overlapping ranges, and the same with ratio errors between states), every trim gets the closest code of all, with 9.7 to 9.8 measurements on average and 14 at most. A fine bit that lowers f0 is seen only where the search measures both codes, and 97 of 1,000 targets on such a model miss the closest code. The tests keep that case as an expected failure.
 
 Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.bench trim --targets 150k 220k`. The bench prints the same figures under a label made from the target, for example `f0_150k_err_pct`, or `f0_167p74k_err_pct` for 167.74 kHz. The specified targets keep their labels `100k` and `300k`.
+
+## Function bench and settling
+
+The function bench trims to 300 kHz and then runs one transient with a tone of 100 mVpp at the trimmed f0. The run starts from the operating point in state 19, fine code 0, where every increment is on, so every bottom plate is held at 0 V while the supply is up and both nodes sit at vref. This is the state that power-up in state 19 settles to, and the worst case for a code write, because every plate that the write turns off starts at 0 V. At 2 µs the pins write the trimmed code through the decode with 2 ns edges, and `precharge`, high from the start, falls 20 µs after the write. The run ends 100 µs after the write plus eleven cycles.
+
+`measure.cycle_gains_db` takes the gain from the source to vout at the tone over every whole cycle from the write onwards, by a one-bin DFT of each cycle on a uniform grid of 64 points. `measure.settling_time` takes the final gain as the mean of the last ten cycles and returns the end of the last cycle whose gain lies more than 0.2 dB from it, counted from the write. The bench prints that as `settle_us`, held at 100 µs by the project's row settle_after_powerup, and `gain_f0_db` over the last ten cycles, which start after the 100 µs. A run that has not settled within the budget therefore fails the settling row, and its gain is taken where it stands. The tests check both functions on a tone whose envelope settles exponentially, where the time to 0.2 dB is known (3.1 τ for a step of −50%), in both directions, and on garbled, short and misspaced records.
 
 ## Tests
 

@@ -156,7 +156,9 @@ Each increment therefore has a small precharge NMOS, MN{k}P (1 µm / 0.13 µm), 
 
 The plates cannot be pulled up in a few nanoseconds and released, because their charge goes through `top`. Lifting 170 pF of plates by 0.8 V lifts `top` by several hundred millivolts, and once the OTAs have brought `top` back to vref, the released plates come down with it by the same amount. `pre` must therefore stay high until the loop has pulled `top` back, which takes a few tens of microseconds with every increment's capacitance still on the node. MN{k}A would do the same job if its gate fell late, but that needs a delay of tens of microseconds on every switch line, so a common line that the host holds is used instead.
 
-In a scratch transient of the macro at ff_hot (schematic arrays, 300 kHz trim, precharge held for 18 µs after the code), the plates settled at 0.78 to 0.90 V and the gain at f0 was within 0.1 dB of its final value 38 µs after the code was written. The function bench now starts every corner from power-up in this way and prints the settling time (see `doc/notes/benches.md`).
+In a scratch transient of the macro at ff_hot (schematic arrays, 300 kHz trim, precharge held for 18 µs after the code), the plates settled at 0.78 to 0.90 V and the gain at f0 was within 0.1 dB of its final value 38 µs after the code was written. The function bench checks this at every corner from the worst starting point, state 19 at its operating point, where every plate is held at 0 V while the nodes sit at vref (see `doc/notes/benches.md`).
+
+Power-up itself is milder than a code change. In scratch transients at ff_hot with the supply ramped from 0 V in 1 µs and the code written 1 µs later, without precharge, the off plates rose with the nodes as the loop pulled them up to vref, and ended at 0.52 to 0.62 V, both from state 0 and from state 19, with the gain settled from the first cycles. A plate is left at 0 V with its node at vref only when its increment turns off after the node has settled, and that is the case the function bench runs. The loop takes about 200 µs to settle in state 19 at ss_hot after a supply ramp (scratch transient), so the bench starts from the operating point instead of simulating the ramp.
 
 ## What the extraction adds
 
