@@ -46,7 +46,7 @@ The switch row runs along the bottom edge, under the column that carries each in
 
 ## Unit counts
 
-C0 is 40 units and the whole array is 468 units (0.152 mm² of cmim per array, 0.303 mm² for the pair). The switch NMOS width is 1 µm per unit of the increment, at L = 0.13 µm, with fingers of at most 4 µm. The lift PMOS is 1 µm / 0.13 µm everywhere. The drawn finger widths are rounded to the 5 nm grid, which keeps every width within 0.05% of the schematic.
+C0 is 38 units and the whole array is 468 units (0.152 mm² of cmim per array, 0.303 mm² for the pair). The switch NMOS width is 1 µm per unit of the increment, at L = 0.13 µm, with fingers of at most 4 µm. The lift PMOS is 1 µm / 0.13 µm everywhere. The drawn finger widths are rounded to the 5 nm grid, which keeps every width within 0.05% of the schematic.
 
 | Increment | Units | W of each NMOS (µm) | Fingers |
 |---|---|---|---|
@@ -68,11 +68,11 @@ C0 is 40 units and the whole array is 468 units (0.152 mm² of cmim per array, 0
 | 16 | 37 | 37 | 10 |
 | 17 | 43 | 43 | 11 |
 | 18 | 49 | 49 | 13 |
-| 19 | 56 | 56 | 14 |
+| 19 | 58 | 58 | 15 |
 
 An off increment is not quite gone. Its bottom plate, the junction and gate overlap of the switch next to it and its drop wiring still reach `top` through the floating capacitor. The array bench prints this off share for every increment as 1 − Re v(plateK) in state 0, with 1 V of AC on `top`. On the extracted array it is 0.85% to 1.9% at tt and 0.93% to 2.1% at ff_hot. The small increments and those next to C0 or the dummy rows read highest.
 
-The counts are solved at ff_hot, because the wiring does not follow the bcs cap corner and the span is smallest there. The script holds the extracted state 0 and state 19 capacitance and the off shares of one array bench run at ff_hot. From them it fits the unit value (0.4427 pF), a fixed capacitance on `top` (0.41 pF) and the off capacitance of an increment as 16.5 fF plus 4.08 fF a unit. Most of the 4.08 fF is the plate itself (2.63 fF of Metal5 to substrate) and the switch junction. For each C0 the script then searches the cumulative totals within two units of the geometric curve between state 0 and state 19 for the smallest worst step error, and keeps the largest C0 that gives a span of at least 10.2. Whole units cannot follow 1.13 exactly in the low states (6 to 8 units over about 45), which is why the totals are searched rather than each state rounded. C0 = 41 gives about 10.07, and C0 = 40 is predicted at 10.290 and measured at 10.291.
+The counts are solved at ff_hot, because the wiring does not follow the bcs cap corner and the span is smallest there. The script holds the extracted state 0 and state 19 capacitance and the off shares of one array bench run at ff_hot. From them it fits the unit value (0.4427 pF), a fixed capacitance on `top` (0.41 pF) and the off capacitance of an increment as 16.5 fF plus 4.08 fF a unit. Most of the 4.08 fF is the plate itself (2.63 fF of Metal5 to substrate) and the switch junction. For each C0 the script then searches the cumulative totals within two units of the geometric curve between state 0 and state 19 for the smallest worst step error, and keeps the largest C0 that gives a span of at least 10.2. Whole units cannot follow 1.13 exactly in the low states (6 to 8 units over about 45), which is why the totals are searched rather than each state rounded. C0 = 41 gives about 10.07, and C0 = 40 is predicted at 10.290 and measured at 10.291. The f0 of the filter spans less than the array, because each node carries fixed capacitance of its own: on `bp` the next stage's 1 pF, the OTA ports, the follower input and the wiring (estimated at 1.75 pF), on `lp` the OTA ports and the wiring (0.5 pF). With C0 = 40 the f0 span over the coarse states was 9.98 at tt (responses bench, sign-off run of ec1767e). The script now also asks for an f0 span of at least 10.2 at ff_hot with those estimates, which gives C0 = 38, an array span of 10.76 predicted at ff_hot and an f0 span of 10.24 measured there (trim bench, ff_hot, `f0_span`).
 
 ## Switches
 
@@ -86,63 +86,47 @@ The off pair still leaks from vdd to vss through its lower NMOS. With every line
 
 ## Results
 
-Array bench on the extracted array (`signoff sim signoff/wesbiq.toml array --corner CORNER`, one run per corner). Capacitance comes from the imaginary admittance at `top` at 300 kHz. Ron·C is taken per increment from the admittance step between neighbouring states at 3 MHz, read as a series RC. The leakage figures are the worst real part of the admittance over states 3 to 8 at 300 kHz and over states 12 to 17 at 100 kHz. The locked row array_span is held at tt, ss_cold and ff_hot in the array's own configuration (`signoff run signoff/cap_array.toml`), which gave the same values at those corners.
+Array bench on the extracted array with C0 = 38 and the precharge devices (`signoff sim signoff/wesbiq.toml array --corner CORNER --samples 0 -j 1`, one run per corner). Capacitance comes from the imaginary admittance at `top` at 300 kHz. Ron·C is taken per increment from the admittance step between neighbouring states at 3 MHz, read as a series RC. The leakage figures are the worst real part of the admittance over states 3 to 8 at 300 kHz and over states 12 to 17 at 100 kHz. The locked row array_span is held at tt, ss_cold and ff_hot in the array's own configuration (`signoff run signoff/cap_array.toml`), which gave the same values at those corners.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| c_pf_s0 (pF) | 22.12 | 24.08 | 24.08 | 20.17 | 20.17 | about 22 |
-| c_pf_s19 (pF) | 230.3 | 253.0 | 253.1 | 207.6 | 207.6 | about 225 |
-| span | 10.410 | 10.510 | 10.511 | 10.291 | 10.289 | ≥ 10 (row), 10.2 solved |
-| step_min | 1.1268 | 1.1271 | 1.1271 | 1.1264 | 1.1263 | |
-| step_max | 1.1384 | 1.1395 | 1.1395 | 1.1372 | 1.1371 | |
-| rc_ns_max (ns) | 0.658 | 0.874 | 1.002 | 0.750 | 0.511 | ≤ 2 at ss_hot, ss_cold |
-| g_leak_us_100k (µS) | 0.039 | 0.057 | 0.066 | 0.040 | 0.027 | ≤ 0.2 at ff_hot |
-| g_leak_us_300k (µS) | 0.087 | 0.127 | 0.146 | 0.091 | 0.061 | ≤ 0.2 at ff_hot |
+| c_pf_s0 (pF) | 21.17 | 23.02 | 23.03 | 19.31 | 19.31 | about 22 |
+| c_pf_s19 (pF) | 230.3 | 253.0 | 253.1 | 207.6 | 207.5 | about 225 |
+| span | 10.881 | 10.991 | 10.992 | 10.750 | 10.747 | ≥ 10 (row), 10.2 solved |
+| step_min | 1.1277 | 1.1282 | 1.1282 | 1.1271 | 1.1271 |  |
+| step_max | 1.1443 | 1.1454 | 1.1454 | 1.1429 | 1.1429 |  |
+| rc_ns_max (ns) | 0.651 | 0.865 | 0.992 | 0.741 | 0.505 | ≤ 2 at ss_hot, ss_cold |
+| g_leak_us_100k (µS) | 0.039 | 0.057 | 0.066 | 0.041 | 0.027 | ≤ 0.2 at ff_hot |
+| g_leak_us_300k (µS) | 0.088 | 0.127 | 0.146 | 0.091 | 0.061 | ≤ 0.2 at ff_hot |
 
 Capacitance per state (pF), the same runs:
 
 | State | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 0 | 22.12 | 24.08 | 24.08 | 20.17 | 20.17 |
-| 1 | 25.09 | 27.34 | 27.34 | 22.85 | 22.85 |
-| 2 | 28.57 | 31.15 | 31.16 | 25.99 | 25.98 |
-| 3 | 32.48 | 35.45 | 35.46 | 29.51 | 29.51 |
-| 4 | 36.92 | 40.33 | 40.34 | 33.52 | 33.51 |
-| 5 | 41.85 | 45.75 | 45.76 | 37.96 | 37.96 |
-| 6 | 47.21 | 51.64 | 51.65 | 42.79 | 42.78 |
-| 7 | 53.55 | 58.61 | 58.62 | 48.49 | 48.48 |
-| 8 | 60.46 | 66.19 | 66.21 | 54.72 | 54.71 |
-| 9 | 68.26 | 74.77 | 74.79 | 61.75 | 61.74 |
-| 10 | 77.00 | 84.39 | 84.41 | 69.62 | 69.60 |
-| 11 | 86.78 | 95.14 | 95.17 | 78.43 | 78.41 |
-| 12 | 97.98 | 107.45 | 107.48 | 88.51 | 88.49 |
-| 13 | 110.59 | 121.33 | 121.36 | 99.87 | 99.84 |
-| 14 | 124.72 | 136.87 | 136.91 | 112.59 | 112.56 |
-| 15 | 140.79 | 154.54 | 154.58 | 127.06 | 127.02 |
-| 16 | 158.64 | 174.18 | 174.23 | 143.12 | 143.07 |
-| 17 | 179.52 | 197.15 | 197.21 | 161.91 | 161.86 |
-| 18 | 203.26 | 223.26 | 223.33 | 183.28 | 183.22 |
-| 19 | 230.32 | 253.05 | 253.12 | 207.62 | 207.56 |
+| 0 | 21.17 | 23.02 | 23.03 | 19.31 | 19.31 |
+| 1 | 24.12 | 26.27 | 26.28 | 21.98 | 21.98 |
+| 2 | 27.61 | 30.09 | 30.10 | 25.12 | 25.12 |
+| 3 | 31.56 | 34.44 | 34.44 | 28.69 | 28.68 |
+| 4 | 35.97 | 39.28 | 39.29 | 32.66 | 32.66 |
+| 5 | 40.92 | 44.72 | 44.73 | 37.13 | 37.12 |
+| 6 | 46.33 | 50.66 | 50.68 | 42.01 | 42.00 |
+| 7 | 52.73 | 57.70 | 57.71 | 47.78 | 47.77 |
+| 8 | 59.57 | 65.21 | 65.23 | 53.94 | 53.92 |
+| 9 | 67.36 | 73.78 | 73.80 | 60.95 | 60.93 |
+| 10 | 76.12 | 83.41 | 83.43 | 68.84 | 68.82 |
+| 11 | 85.84 | 94.10 | 94.13 | 77.59 | 77.57 |
+| 12 | 97.04 | 106.42 | 106.45 | 87.67 | 87.65 |
+| 13 | 109.66 | 120.30 | 120.34 | 99.03 | 99.01 |
+| 14 | 123.70 | 135.75 | 135.79 | 111.67 | 111.64 |
+| 15 | 139.86 | 153.51 | 153.56 | 126.23 | 126.19 |
+| 16 | 157.76 | 173.20 | 173.26 | 142.33 | 142.29 |
+| 17 | 178.57 | 196.10 | 196.16 | 161.06 | 161.01 |
+| 18 | 202.26 | 222.17 | 222.23 | 182.37 | 182.31 |
+| 19 | 230.30 | 253.02 | 253.10 | 207.60 | 207.54 |
 
-The configuration `signoff/cap_array.toml` ends SIGNOFF PASS: DRC zero, LVS match, the span row at its three corners and the planted layout fault caught. It reports cap_array.area_um2 = 225,975 µm² and 4,733 fF of extracted wiring.
+The configuration `signoff/cap_array.toml` ends SIGNOFF PASS: DRC zero, LVS match, the span row at its three corners and the planted layout fault caught (`signoff run signoff/cap_array.toml`, run while designing, C0 = 38 with the precharge devices). It reports cap_array.area_um2 = 226,530 µm².
 
-The macro with both arrays extracted and the rest as schematics, trim bench without mismatch (`signoff sim signoff/wesbiq.toml trim --corner CORNER --samples 0`):
-
-| Figure | tt | ff_hot | Limit |
-|---|---|---|---|
-| 100 kHz trim: state, code | 13, 4 | 13, 1 | |
-| f0 error, 100 kHz | +0.42% | −0.81% | ±2% |
-| Q, 100 kHz | 3.90 | 3.87 | 3.2 to 4.8 |
-| gain, 100 kHz | −0.26 dB | −0.34 dB | ±1 dB |
-| 300 kHz trim: state, code | 3, 0 | 4, 2 | |
-| f0 error, 300 kHz | +0.43% | −0.80% | ±2% |
-| Q, 300 kHz | 4.02 | 4.00 | 3.2 to 4.8 |
-| gain, 300 kHz | −0.12 dB | −0.15 dB | ±1 dB |
-| f0 at state 0, code 7 | 513.3 kHz | 540.9 kHz | ≥ 300 kHz |
-| f0 at state 19, code 0 | 43.7 kHz | 46.6 kHz | ≤ 100 kHz |
-| fine range over one step | 1.32 | 1.36 | ≥ 1.0 |
-
-The noise bench at ss_hot on the same netlists (`--samples 0`) trims to state 2, code 5, where the array holds 31.2 pF, and gives 85.2 µVrms against 100. The other corners of the macro, the mismatch samples and the other macro benches were not run on the extracted array.
+With C0 = 38 the trim bench at ff_hot (`signoff sim signoff/wesbiq.toml trim --corner ff_hot --samples 0 -j 1`, both arrays extracted, the OTAs still schematics) trimmed 100 kHz to state 13, code 1 (−0.40%, Q 3.87, −0.34 dB) and 300 kHz to state 5, code 7 (−0.89%, Q 3.93, −0.29 dB), with f0 from 557.2 kHz (state 0, code 7) down to 46.5 kHz (state 19, code 0), an f0 span of 10.24 over the coarse states at code 0 and a fine range of 1.27 steps. The datasheet's results table has every corner from the sign-off run.
 
 ## Planted fault
 
@@ -172,3 +156,5 @@ Against the schematic with its estimated wire loads, extraction adds about 1 pF 
 - The first drawing failed DRC with 52 MIM.e errors (TopMetal1 space to MIM, 0.6 µm). TopMetal1 tracks that ended at a pickup in a row gap left an end 0.1 to 0.3 µm outside a MIM edge. Track ends in a row gap are now carried on 1 µm into the next unit.
 - The next run showed 2 TM1.b errors at a strap that had already been moved. Magic's `load` had picked up the previous drawing from `build/layout/`, so the old shapes stayed. The script now starts from an empty folder.
 - The first extracted drawing, with C0 = 42 solved from the schematic's off share of 0.74%, gave a span of 9.86 at ff_hot (array bench on the extracted array, ff_hot), against 10 locked and 10.2 wanted. The extracted off share was about 1.0% at ff_hot, and `top` carried 0.49 pF to vss. The counts were solved again from that extraction. C0 went to 40 and the span to 10.291 at ff_hot.
+- Solving the counts again with the nodes' fixed capacitance (C0 from 40 to 38 units, increment 19 from 56 to 58) moved the switches under other columns, and the kit's DRC found two M2.b notches of 0.03 and 0.06 µm. The Metal2 pad of the drop's via stack was centred 0.15 µm above the plate bar and hung 0.1 µm below it, next to a plate strip. The pads now sit on the bar and rise above it, never below.
+- The first function bench from power-up ramped the supply and wrote the code 1 µs later. Without precharge it settled at once (scratch run at ff_hot), because the loop had not yet pulled the nodes up to vref and the off plates rose with them. It did not show the case that precharge is for, so the bench now starts from state 19 at its operating point, where the nodes are at vref and every plate at 0 V.
