@@ -38,19 +38,31 @@ build/model/ota.osdi: model/ota.va
 
 # The drawn array: the Magic script writes build/layout/ afresh each time.
 # Magic in batch does not fail on a script error, so the GDS is checked.
-layout: build/layout/cap_array.gds
+layout: build/layout/cap_array.gds build/ota/ota_quarter.gds
 
 build/layout/cap_array.gds: layout/cap_array.tcl layout/cap_array_plan.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cap_array.tcl < /dev/null > build/layout.log 2>&1
 	@test -s $@ && test -s build/layout/cap_array.mag || { tail -20 build/layout.log; exit 1; }
 
-# picture of the drawn array for the notes
-picture: doc/img/cap_array.png
+# The drawn OTA slice, in its own folder because the array's script empties
+# build/layout. Magic writes rppd without EXTBlock, which is added after.
+build/ota/ota_quarter.gds: layout/ota_quarter.tcl scripts/add_extblock.py
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_quarter.tcl < /dev/null > build/ota.log 2>&1
+	@test -s $@ && test -s build/ota/ota_quarter.mag && ! grep -q '^Error' build/ota.log || { tail -20 build/ota.log; rm -f $@; exit 1; }
+	$(PYTHON_KLAYOUT) scripts/add_extblock.py $@
+
+# pictures of the drawn cells for the notes
+picture: doc/img/cap_array.png doc/img/ota_quarter.png
 
 doc/img/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
 	@mkdir -p $(@D)
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< $@
+
+doc/img/ota_quarter.png: build/ota/ota_quarter.gds scripts/plot_layout.py
+	@mkdir -p $(@D)
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py --layers slice --size 560x900 $< $@
 
 # area of the undrawn blocks, estimated from their schematics; the arrays'
 # own area is cap_array.area_um2 of the array's sign-off run

@@ -103,36 +103,13 @@ C {lab_pin.sym} 820 590 0 0 {name=l46 sig_type=std_logic lab=vss}
 N 780 560 740 560 {lab=vbn}
 C {lab_pin.sym} 740 560 0 0 {name=l47 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 560 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l49 sig_type=std_logic lab=src1n}
-C {lab_pin.sym} 0 730 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 130 700 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 130 670 0 0 {name=l51 sig_type=std_logic lab=src2n}
-C {lab_pin.sym} 130 730 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 700 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 260 670 0 0 {name=l53 sig_type=std_logic lab=mid1}
-C {lab_pin.sym} 260 730 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 390 700 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 390 670 0 0 {name=l55 sig_type=std_logic lab=mid2}
-C {lab_pin.sym} 390 730 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=CW5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 520 670 0 0 {name=l57 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 520 730 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 650 700 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 650 670 0 0 {name=l59 sig_type=std_logic lab=mid3}
-C {lab_pin.sym} 650 730 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 700 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 780 670 0 0 {name=l61 sig_type=std_logic lab=mid4}
-C {lab_pin.sym} 780 730 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 910 700 0 0 {name=CW8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 910 670 0 0 {name=l63 sig_type=std_logic lab=src1}
-C {lab_pin.sym} 910 730 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 700 0 0 {name=CW9 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1040 670 0 0 {name=l65 sig_type=std_logic lab=src2}
-C {lab_pin.sym} 1040 730 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1170 700 0 0 {name=CW10 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1170 670 0 0 {name=l67 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1170 730 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/dantenna.sym} 0 700 0 0 {name=D1 model=dantenna l=0.78u w=0.78u spiceprefix=X}
+C {lab_pin.sym} 0 730 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 670 0 0 {name=l50 sig_type=std_logic lab=inp}
+C {sg13g2_pr/dantenna.sym} 800 700 0 0 {name=D2 model=dantenna l=0.78u w=0.78u spiceprefix=X}
+C {lab_pin.sym} 800 730 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 670 0 0 {name=l52 sig_type=std_logic lab=inn}
+T {D1/D2 antenna diodes on the inputs, for the filter nodes' TopMetal1} 1500 690 0 0 0.3 0.3 {}
 T {ota_quarter, the integrator OTA scaled by 4 in impedance} -400 -460 0 0 0.3 0.3 {}
 T {RP one 34.4k unit a side} 1500 -310 0 0 0.3 0.3 {}
 T {M3/M4 2.85/1.0, the lower half of the mirror stack, linear region by design} 1500 -190 0 0 0.3 0.3 {}
@@ -142,4 +119,3 @@ T {M1/M2 1.9/1.5, one slice of the integrator pair} 1500 170 0 0 0.3 0.3 {}
 T {RD one 41k unit, four times the integrator value} 1500 310 0 0 0.3 0.3 {}
 T {CL 390 fF, so RD x CL matches the integrator} 1500 410 0 0 0.3 0.3 {}
 T {MT one bias DAC unit a side for 1.75 uA} 1500 550 0 0 0.3 0.3 {}
-T {CW wire load estimates} 1500 690 0 0 0.3 0.3 {}
