@@ -15,7 +15,8 @@ proc grid {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -54,8 +55,8 @@ proc via45 {x y} {
 # and right diffusion and its gate. A finger whose nets are all the rail is
 # a dummy: its gate goes to the guard ring and its diffusions to the rail.
 set rows {
-    tail   n 1.0   2.0 {
-        {vss vss vss} {vss src1n vbn} {vss src2n vbn} {src2n vss vbn} {src1n vss vbn} {vss vss vss}
+    tail   n 2.0   2.0 {
+        {vss vss vss} {vss src1n vbn} {src2n vss vbn} {vss vss vss}
     }
     input  n 0.95  1.5 {
         {vss vss vss} {src1n mid1 inp} {src2n mid2 inn} {mid2 src2n inn} {mid1 src1n inp} {vss vss vss}
@@ -298,25 +299,37 @@ foreach net $trunk_nets {
     rect metal4 [expr {$trunk_x($net) - 0.25}] [expr {[lindex $ys 0] - 0.25}] \
         [expr {$trunk_x($net) + 0.25}] [expr {[lindex $ys end] + 0.25}]
 }
-set trunk_right [expr {$trunk_x0 + ([llength $trunk_nets] - 1) * $trunk_pitch + 0.25}]
 
-# CL right of the trunks: src2n on its Metal5 plate, src1n on its top plate
-# through TopVia1 and a TopMetal1 strap
-set top_pad_x [expr {$trunk_right + 2.0}]
-set cap_x [expr {$top_pad_x + 2.0 + 8.66}]
+# CL below the lines, right of the resistor bars. Metal2 drops from the two
+# lines reach src2n on its Metal5 plate and src1n on its top plate, through
+# TopVia1 and a TopMetal1 strap.
 set src1n_y [dict get $line_y_of src1n]
 set src2n_y [dict get $line_y_of src2n]
-set cap_y [expr {$src1n_y - 4.0}]
+set cap_left [expr {[bar_x [expr {[llength $bars] - 1}]] + 1.21 + 2.0}]
+set cap_x [expr {$cap_left + 8.66}]
+set cap_top [expr {$line_top - ([llength $line_nets] - 1) * $bus_pitch - 3.5}]
+set cap_y [expr {$cap_top - 8.66}]
 place $cap $cap_x $cap_y
-rect metal3 $trunk_x(src1n) [expr {$src1n_y - 0.25}] [expr {$top_pad_x + 0.25}] [expr {$src1n_y + 0.25}]
-via34 $top_pad_x $src1n_y
-via45 $top_pad_x $src1n_y
-square via5 $top_pad_x $src1n_y 0.31
-rect metal6 [expr {$top_pad_x - 1.0}] [expr {$src1n_y - 1.0}] $cap_x [expr {$src1n_y + 1.0}]
-set plate_x [expr {$cap_x - 8.66 + 1.0}]
-rect metal3 $trunk_x(src2n) [expr {$src2n_y - 0.25}] [expr {$plate_x + 0.25}] [expr {$src2n_y + 0.25}]
-via34 $plate_x $src2n_y
-via45 $plate_x $src2n_y
+
+set drop_x [expr {$cap_x - 4.0}]
+set drop_y [expr {$cap_top - 1.0}]
+rect metal3 $drop_x [expr {$src2n_y - 0.25}] $trunk_x(src2n) [expr {$src2n_y + 0.25}]
+via23 $drop_x $src2n_y
+rect metal2 [expr {$drop_x - 0.15}] $drop_y [expr {$drop_x + 0.15}] $src2n_y
+via23 $drop_x $drop_y
+via34 $drop_x $drop_y
+via45 $drop_x $drop_y
+
+set drop_x [expr {$cap_x + 4.0}]
+set drop_y [expr {$cap_top + 2.0}]
+rect metal3 $trunk_x(src1n) [expr {$src1n_y - 0.25}] [expr {$drop_x + 0.25}] [expr {$src1n_y + 0.25}]
+via23 $drop_x $src1n_y
+rect metal2 [expr {$drop_x - 0.15}] $drop_y [expr {$drop_x + 0.15}] $src1n_y
+via23 $drop_x $drop_y
+via34 $drop_x $drop_y
+via45 $drop_x $drop_y
+square via5 $drop_x $drop_y 0.31
+rect metal6 [expr {$drop_x - 1.0}] $cap_y [expr {$drop_x + 1.0}] [expr {$drop_y + 1.0}]
 
 # Antenna diodes left of the input row, on the ends of its gate buses
 set diode_x [expr {$row_left(input) - 2.5}]
