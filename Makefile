@@ -64,11 +64,14 @@ doc/img/ota_quarter.png: build/ota/ota_quarter.gds scripts/plot_layout.py
 	@mkdir -p $(@D)
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py --layers slice --size 560x900 $< $@
 
-# area of the undrawn blocks, estimated from their schematics; the arrays'
-# own area is cap_array.area_um2 of the array's sign-off run
+# area of the undrawn blocks, estimated from their schematics; the drawn
+# cells' own area is CELL.area_um2 of their sign-off runs, and an integrator
+# is four slices
+DRAWN := cap_array ota_quarter ota_integrator
+
 area: netlist
-	$(PYTHON) scripts/area_estimate.py cells/wesbiq.spice $(filter-out build/netlist/cap_array.spice,$(NETLISTS)) \
-	    --drawn cap_array --logic wesbiq_ctrl=$$(sed -n "s/.*Chip area for module '\\\\wesbiq_ctrl': //p" build/logic/synth.log)
+	$(PYTHON) scripts/area_estimate.py cells/wesbiq.spice $(filter-out $(DRAWN:%=build/netlist/%.spice),$(NETLISTS)) \
+	    --drawn $(DRAWN) --logic wesbiq_ctrl=$$(sed -n "s/.*Chip area for module '\\\\wesbiq_ctrl': //p" build/logic/synth.log)
 
 build/logic/wesbiq_ctrl.json build/logic/wesbiq_ctrl.v &: rtl/wesbiq_ctrl.sv scripts/synth.tcl
 	@mkdir -p $(@D)

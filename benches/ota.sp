@@ -6,6 +6,10 @@
 .param vdd=1.2
 .param iref=5u
 .param code=4
+* The margins read each device by its schematic name, and the extracted slice
+* has its devices renumbered, so they are taken only with --schematic and
+* --at margins=1.
+.param margins=0
 .func bit(value, k) {floor(value / pow(2, k)) - 2 * floor(value / pow(2, k + 1))}
 
 * supply, reference and input drive
@@ -97,6 +101,7 @@ vopen_level open_level 0 0.6
 vinp_level inp_level 0 0.6
 vinn_level inn_level 0 0.6
 vout_level out_level 0 0.6
+vmargins margin_flag 0 {margins}
 
 .control
 save v(temperature) sense_int sense_qtr inoise_spectrum onoise_spectrum
@@ -105,7 +110,7 @@ save v(temperature) sense_int sense_qtr inoise_spectrum onoise_spectrum
 + v(inp_held_qtr) v(inn_held_qtr) i(vhold_qtr) i(vsense_inp_qtr) i(vsupply_qtr)
 + v(inp_open_qtr) v(inn_open_qtr) v(out_open_qtr) v(out_driven_qtr) i(vdrive_qtr)
 + v(inp_swing_int) v(inn_swing_int) v(inp_swing_qtr) v(inn_swing_qtr) v(out_level)
-+ v(fine0_drive) v(vdd)
++ v(fine0_drive) v(vdd) v(margin_flag)
 set fourgridsize=1000
 
 * A failed analysis leaves the previous plot current, and its vectors would be
@@ -120,6 +125,10 @@ let twopi = 2*pi
 
 * operating point
 op
+set measure_margins = 0
+if v(margin_flag) > 0.5
+  set measure_margins = 1
+end
 if abs(v(temperature)) < 1000
   let idd = i(vsupply_int)*1e6
   set idd_int = "$&idd"
@@ -298,8 +307,8 @@ end
 * fine codes 0 and 7 with one input or the output 50 mV off vref. The lower
 * mirror devices M3 and M4 are left out, because they are meant to run in the
 * linear region under M3C and M4C. PSP names the saturation voltage vdss.
-set nmos_int = ( xm1_1 xm1_2 xm1_3 xm1_4 xm2_1 xm2_2 xm2_3 xm2_4 xm1c_1 xm1c_2 xm1c_3 xm1c_4 xm2c_1 xm2c_2 xm2c_3 xm2c_4 xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 )
-set pmos_int = ( xm3c_1 xm3c_2 xm3c_3 xm3c_4 xm4c_1 xm4c_2 xm4c_3 xm4c_4 )
+set nmos_int = ( x1.xm1 x2.xm1 x3.xm1 x4.xm1 x1.xm2 x2.xm2 x3.xm2 x4.xm2 x1.xm1c x2.xm1c x3.xm1c x4.xm1c x1.xm2c x2.xm2c x3.xm2c x4.xm2c x1.xmt1 x2.xmt1 x3.xmt1 x4.xmt1 x1.xmt2 x2.xmt2 x3.xmt2 x4.xmt2 )
+set pmos_int = ( x1.xm3c x2.xm3c x3.xm3c x4.xm3c x1.xm4c x2.xm4c x3.xm4c x4.xm4c )
 set nmos_qtr = ( xm1 xm2 xm1c xm2c xmt1 xmt2 )
 set pmos_qtr = ( xm3c xm4c )
 set margin_int = 1e30
@@ -307,6 +316,7 @@ set margin_qtr = 1e30
 set where_int = none
 set where_qtr = none
 set points_done = 0
+if $measure_margins = 1
 foreach margin_code 0 7
   alterparam code = $margin_code
   reset
@@ -357,6 +367,7 @@ foreach margin_code 0 7
       end
     end
   end
+end
 end
 
 * figures, or an error line for each one still at its sentinel
@@ -484,6 +495,9 @@ else
 end
 
 * the margins count only when every one of the 30 points was measured
+if $measure_margins = 0
+  echo "margins not measured: they need --schematic --at margins=1"
+else
 if $points_done = 30
   let margin_mv = $margin_int*1000
   echo "margin_mv_int = $&margin_mv"
@@ -493,6 +507,7 @@ if $points_done = 30
   echo "worst margin, ota_quarter: $where_qtr"
 else
   echo "ERROR: margin_mv_int and margin_mv_qtr were measured at $points_done of 30 points"
+end
 end
 .endc
 .end

@@ -1,4 +1,8 @@
 * Wesbiq top level
+
+* the integrators are four drawn slices each; the path is from this file
+.include ../build/netlist/ota_integrator.spice
+
 .subckt wesbiq vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4
 + fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out
 

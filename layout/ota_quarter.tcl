@@ -61,9 +61,8 @@ set rows {
     input  n 0.95  1.5 {
         {vss vss vss} {src1n mid1 inp} {src2n mid2 inn} {mid2 src2n inn} {mid1 src1n inp} {vss vss vss}
     }
-    stack  n 5.5   1.3 {
-        {vss vss vss} {mid1 d1 inp} {mid2 out inn} {mid2 out inn} {mid1 d1 inp}
-        {d1 mid1 inp} {out mid2 inn} {out mid2 inn} {d1 mid1 inp} {vss vss vss}
+    stack  n 11.0  1.3 {
+        {vss vss vss} {mid1 d1 inp} {mid2 out inn} {out mid2 inn} {d1 mid1 inp} {vss vss vss}
     }
     cascode p 3.625 0.5 {
         {vdd vdd vdd} {mid3 d1 d1} {mid4 out d1} {mid4 out d1} {mid3 d1 d1}

@@ -1,4 +1,5 @@
 * Wesbiq model fixture: the OTAs on their own bias DACs, and one array
+.include ../build/netlist/ota_integrator.spice
 
 .param iref=5u code=4 state=0 vinp=0.6
 .func bit(value, k) {floor(value / pow(2, k)) - 2 * floor(value / pow(2, k + 1))}
