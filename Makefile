@@ -94,6 +94,7 @@ flow:
 
 signoff: all
 	signoff run signoff/cap_array.toml
+	signoff run signoff/ota_quarter.toml
 	signoff run signoff/wesbiq.toml
 
 # trim the typical corner to 300 kHz and print the codes, f0, Q and gain

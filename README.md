@@ -2,7 +2,7 @@
 
 Wesbiq is a trimmable gm-C bandpass biquad, a hard macro for the receive channel of a wearable bio-impedance chip on IHP SG13G2 with the 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and 0 to 85 C. The tester trims its centre frequency f0 to 100 kHz or 300 kHz within 2% with a log-spaced capacitor array (coarse, 20 states at 1.13 per state) and a bias DAC (fine, 3 bits). Q = 4 and 0 dB gain at f0 are set by ratios and never trimmed.
 
-Every block is transistors, the control logic is synthesised to the kit's cells and simulated at transistor level in every macro run, and the capacitor array is drawn in Magic, extracted and simulated as extracted in every bench of the macro. The other blocks are schematics with estimated wire loads.
+Every block is transistors, the control logic is synthesised to the kit's cells and simulated at transistor level in every macro run, and the capacitor array and the OTA slice are drawn in Magic, extracted and simulated as extracted in every bench of the macro. The other blocks are schematics with estimated wire loads.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for its users: pins, operating conditions, trimming, the results of the sign-off run with their plots, the model, the area and the known limits.
 
@@ -31,7 +31,7 @@ The results table of the sign-off run is in the datasheet, each row with its wor
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the project's machines). CI runs it whole on both configurations: `signoff run signoff/cap_array.toml` (kind analog: DRC, LVS, extraction and the span row of the drawn array) and `signoff run signoff/wesbiq.toml` (kind models: every row of the macro on transistors, with both arrays extracted). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. Every budget of the plan that is not met stands in `signoff/pending` with its best figure and reason, and CI prints that list.
+The project needs the `signoff` command (installed on the project's machines). CI runs it whole on every configuration: `signoff run signoff/cap_array.toml` (kind analog: DRC, LVS, extraction and the span row of the drawn array), `signoff run signoff/ota_quarter.toml` (kind analog: the drawn slice and its ratio row) and `signoff run signoff/wesbiq.toml` (kind models: every row of the macro on transistors, with both arrays extracted). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. Every budget of the plan that is not met stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
 ## Using it
 
@@ -42,8 +42,8 @@ The project needs the `signoff` command (installed on the project's machines). C
 | `make test` | the Python tests of the trim search, the session, the measurements and the report scripts |
 | `make signoff` | the whole sign-off run of both configurations over every corner |
 | `make blocks` | every block bench once at the typical corner |
-| `make layout` | draws `cap_array` in Magic into `build/layout/` (.mag and GDS) |
-| `make picture` | the PNG of the drawn array in `doc/img/` |
+| `make layout` | draws `cap_array` into `build/layout/` and `ota_quarter` into `build/ota/` in Magic (.mag and GDS) |
+| `make picture` | the PNGs of the drawn array and slice in `doc/img/` |
 | `make area` | the estimated area of the undrawn blocks |
 | `make model` | compiles the Verilog-A OTA model with OpenVAF |
 | `make logic-bench`, `make flow` | the control logic's testbench and power-up test in Icarus, and its routed flow with timing |
@@ -129,7 +129,7 @@ The decode is combinational. Its testbench puts it between models of the arrays,
 
 ### Planted faults
 
-`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails. `tests/faults/fine_bits_reversed.patch` wires the fine bits to the DAC in reverse order in the top netlist, which no block bench can see. The model bench compares every fine code of the trimmed state, so the model row fails at every corner. `tests/faults/thermometer_off_by_one.patch` makes state M turn on only M − 1 increments in the decode, and the logic bench fails.
+`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails. `tests/faults/fine_bits_reversed.patch` wires the fine bits to the DAC in reverse order in the top netlist, which no block bench can see. The model bench compares every fine code of the trimmed state, so the model row fails at every corner. `tests/faults/thermometer_off_by_one.patch` makes state M turn on only M − 1 increments in the decode, and the logic bench fails. `tests/faults/input_gate_crossed.patch` puts the gate of one M1 finger of the drawn slice on the inn bus, and LVS of the slice fails.
 
 ### Sweeps outside CI
 
@@ -142,7 +142,7 @@ All three ran on the commit that added them to this file, with both arrays extra
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and the hand-written top level `wesbiq.spice` |
-| `layout/` | the Magic script of the capacitor array and its generated placement plan |
+| `layout/` | the Magic scripts of the capacitor array and the OTA slice, and the array's generated placement plan |
 | `rtl/` | the control decode in SystemVerilog |
 | `model/` | the Verilog-A OTA, the model filter and the fixture of the model's block runs |
 | `flow/` | the control logic's flow configuration, constraints and timing script |

@@ -34,9 +34,40 @@ One slice is listed. The integrator repeats every device four times, the quarter
 | M3C, M4C | sg13_lv_pmos 14.5/0.5 µm | 4 in parallel | upper half of the mirror stack, output resistance |
 | RP | rppd 1 × 132.8 µm, 34.4 kΩ a side | 4 in parallel, 8.6 kΩ a side | mirror degeneration |
 
-Every internal net carries an estimated wire load to vss (cap_cpara): 20 fF on the sources, `d1` and `out` of the integrator and 10 fF on the others, 8 fF and 4 fF in the quarter. These are estimates, not extractions.
+The slice is drawn (next section) and every bench of the macro simulates it as extracted, so the slice's schematic carries no wire estimates. The integrator's schematic is the four slices with 15 fF to vss on each of `inp`, `inn`, `out` and `vbn` for the wiring between them, an estimate for about 210 µm of Metal3 a net with four slices side by side. D1 and D2 are the antenna diodes on the inputs.
 
 With x = gm RD/2 = 0.58 at tt (scratch deck of the cell netlists, tt) the fine trim keeps a sensitivity S = d ln Gm/d ln I of 0.40 to 0.44 against the tail current (ota bench, the five corners).
+
+## Drawn slice
+
+![ota_quarter layout](../img/ota_quarter.png)
+
+`layout/ota_quarter.tcl` draws the slice in Magic from the kit's device generators, and `make layout` writes it to `build/ota/` with EXTBlock added over the rppd bodies (`scripts/add_extblock.py`), because Magic leaves that layer out. The integrator is four instances of this cell, so each OTA of the filter is one, two or four copies of one layout.
+
+The devices sit in five rows, one device pair to a row, stacked from the tail sinks at the bottom to the lower mirror devices at the top. Each finger is its own generated device with its gate contact on top. Its source and drain come down on Metal2 to horizontal Metal3 buses under the row, and its gate goes up on Metal2 to a Metal3 bus over the row. Every bus runs right to a vertical Metal4 trunk of its net, one trunk per net, and the six ports are labelled on their trunks. Under the rows are the Metal3 lines of the resistors and the twelve rppd bars, with CL beside the bars and its two plates dropped from the src1n and src2n lines.
+
+| Row | Fingers, left to right | W per finger / L (µm) |
+|---|---|---|
+| tail sinks | dummy, MT1, MT2, dummy | 2.0 / 2.0 |
+| input pair | dummy, M1, M2, M2, M1, dummy | 0.95 / 1.5 |
+| upper input devices | dummy, M1C, M2C, M2C, M1C, dummy | 11.0 / 1.3 |
+| upper mirror devices | dummy, M3C, M4C, M4C, M3C, M3C, M4C, M4C, M3C, dummy | 3.625 / 0.5 |
+| lower mirror devices | dummy, M3, M4, M4, M3, dummy | 1.425 / 1.0 |
+| resistor bars | RP1, RP1, RP2, RP2, RD × 4, RP2, RP2, RP1, RP1 | 1 × 33.2 (RP), 1 × 39.6 (RD) |
+
+The input pair, its upper devices and both mirror rows are interdigitated about the centre of the row, so each pair has a common centroid and a linear gradient along the row moves both sides alike. The tail sinks are single 2/2 µm fingers side by side, the same device as the DAC's unit. Each resistor is four straight bars in series, joined on Metal2 at their ends. RP1 and RP2 have two bars on each side of RD, so all three resistors share the centre of the block. LVS merges the fingers and the bars, and every size agrees with the schematic.
+
+Every row ends in a dummy finger of its own size whose gate, source and drain sit on the row's rail, so LVS drops it. Each NMOS row is inside a ring of substrate taps on vss and each PMOS row inside an nwell with a ring of well taps on vdd, each ring tied down to its rail bus. Each rppd bar has the generator's own guard ring. Bars of one length overlap their rings, and the RD group stands 0.6 µm clear of the RP groups, because the contact rows of two lengths do not line up.
+
+### Antenna diodes
+
+Each input has a dantenna of 0.78 × 0.78 µm on vss, left of the input row (D1 and D2 in the schematic). In the macro the array's TopMetal1 on `top`, about 69,000 µm², joins the input gates of the OTAs on lp (126 µm² of gate) and on bp (161 µm²). That is a ratio of 550 and 430, against 200 without a diode (Ant.b in the kit's antenna deck). With a diode on the net the deck applies Ant.e, 20,000 for the cumulative metal, and Ant.f, 500 for the cumulative via area, and it counts as a diode any diffusion of more than 0.16 µm² on the net (Ant.g). The 0.61 µm² diode therefore allows about 2.5 mm² of metal on lp and 3.2 mm² on bp, and 63,000 and 80,000 µm² of via. Note that the deck also counts source and drain diffusion as a diode, so the OTA outputs on bp and lp would count once the macro is joined. The diode in the slice protects the inputs whatever the metal above is. We did not run the antenna deck, because it judges only a layout that holds both the gates and the array.
+
+### Size and sign-off
+
+The slice measures 49.0 × 128.4 µm, and the sign-off run gives ota_quarter.area_um2 = AREA_UM2 µm². `signoff run signoff/ota_quarter.toml` runs DRC, LVS and the row slice_ratio, the integrator's Gm over four times one slice's with both extracted and both on one bias_dac at fine code 4 (`benches/ratio.sp`). The planted fault `tests/faults/input_gate_crossed.patch` puts the gate of one M1 finger on the inn bus, as a crossed interdigitation would, and LVS fails.
+
+RESULTS_TABLE
 
 ## Headroom
 
@@ -74,7 +105,9 @@ The `ota` bench (`benches/ota.sp`) runs both OTAs in one deck. Each OTA copy has
 
 Every figure except the margins and the fine span is taken at fine code 4. HD3 is taken with 50 mV peak at 10 kHz on `inp` alone while `inn` stays at vref, the way every OTA is driven in the filter. The noise factor is the input-referred density at 300 kHz times Gm over 4kT, and it now includes the noise of each copy's own DAC. S comes from Gm with the DAC reference scaled by 1.05 and 0.95, against the OTA's own supply current, which is its tail current. The fine span `gm_span` is Gm at code 7 over code 0, and `gm_step_max_pct` is the largest step between neighbouring codes.
 
-The margins come from the swing copy at fine codes 0 and 7 and 15 points each: inp or inn at 0.55 or 0.65 V with the other at vref, or both at vref, each with the output at 0.55, 0.60 and 0.65 V. At each point the bench reads [vds] and [vdss] of every device that must be saturated (@n.xswing_int.xm1_1.nsg13_lv_nmos and so on) and prints the worst as `margin_mv_int` and `margin_mv_qtr`, with the device and the point in an echo line. M3 and M4 are left out.
+The margins come from the swing copy at fine codes 0 and 7 and 15 points each: inp or inn at 0.55 or 0.65 V with the other at vref, or both at vref, each with the output at 0.55, 0.60 and 0.65 V. At each point the bench reads [vds] and [vdss] of every device that must be saturated (@n.xswing_int.x1.xm1.nsg13_lv_nmos and so on) and prints the worst as `margin_mv_int` and `margin_mv_qtr`, with the device and the point in an echo line. M3 and M4 are left out.
+
+The extracted slice has its devices renumbered, so these names exist only in the schematic. The margins are therefore taken only when the bench runs with `--schematic --at margins=1`, and otherwise the bench prints a line saying that they were not measured.
 
 The deck uses no `meas`. A figure is set only when the plot just read is the analysis just run (each AC run has its own frequency, and each margin point checks its own levels), and every figure left at its sentinel prints an `ERROR:` line instead of a value. The margins are printed only when all 30 points were measured.
 
@@ -82,7 +115,7 @@ rppd makes noise in `.noise` at tt. In the noise summary of the integrator at 30
 
 ## Results
 
-From the `ota` bench, `signoff sim`, schematic with wire estimates, biased by bias_dac. `_int` is ota_integrator and `_qtr` is ota_quarter. The quarter's A, S, fine span, step, HD3 and margin equal the integrator's to the digits shown.
+From the `ota` bench, `signoff sim`, schematic with its former wire estimates and the integrator built from ng = 1 devices, before the slice was drawn, biased by bias_dac. The drawn slice's figures are in the section above. `_int` is ota_integrator and `_qtr` is ota_quarter. The quarter's A, S, fine span, step, HD3 and margin equal the integrator's to the digits shown.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -172,3 +205,8 @@ Each note gives the symptom, the cause, the fix and the run that showed it. Scra
 - Saturation margin, attempt 1: M1C and M2C narrowed from 22 to 12 µm. The worst margin went from −91.9 to −64.1 mV at ff_hot and from −48.7 to −22.1 mV at ss_cold, but A at vref fell from 203 to 141 at ff_hot, below its budget, because M2 left saturation (ota bench, ff_hot and ss_cold, RD 154.4 µm). Not kept.
 - Saturation margin, attempt 2: M1 and M2 shortened to 1.27/1.0 µm to raise their Vgs and spend tail margin. The worst margin stayed at −92.1 mV at ff_hot and −47.2 mV at ss_cold, and A at ff_hot went from 203 to 208 at vref and from 89 to 94 at 0.55 V (ota bench, ff_hot and ss_cold). The shorter channel raises Vgs by about 10 mV at ff_hot and by about 18 mV at ss_cold, where the tail has the least room (scratch device run at 1.75 µA). Not kept.
 - Saturation margin, attempt 3: M3 and M4 widened to 5.7 µm to lift `d1` at ss_cold. The worst margin at ss_cold went from −48.7 to −11.5 mV, ff_hot stayed at −92.0 mV, A at ff_hot fell to 186 at vref and φ at ff_hot rose to 5.86 mrad (ota bench, ff_hot and ss_cold). Not kept. The committed sizes are the first cut's, with RD and CL as above.
+- The first drawing failed the kit's DRC deck with 408 Cnt.b errors and 20 M1.b errors (`signoff run signoff/ota_quarter.toml --only drc,lvs`). The rppd bars of 33.2 and 39.6 µm had their guard rings laid on top of each other, and the two lengths place their ring contacts at different heights. The tap rings' Metal1 sides stopped short of the corners and left notches. The RD group now stands 0.6 µm clear of the RP groups, and the ring sides run to the outer corners.
+- With each tail sink drawn as two 1/2 µm fingers about the centre, Gm at tt and fine code 4 read 67.35 µS against 69.94 µS on the schematic (ratio bench, tt, without mismatch). The narrow fingers no longer copy the DAC's 2/2 µm unit. Each tail sink is now one 2/2 µm finger, which gave 69.12 µS.
+- With M1C and M2C drawn as four 5.5 µm fingers each, A at tt fell from 374 to 248 (ota bench, extracted against `--schematic`, tt). In scratch copies of the schematic deck, splitting only M1C and M2C into four fingers gave 228 and into two fingers 304, while splitting only M1 and M2 gave 390 and only the mirror devices 379. The stack sits within a few mV of saturation at tt, so the narrow fingers' own threshold moves M1C and M2C out of it. M1C and M2C are now two 11 µm fingers each in the common-centroid order, which gives A = 327 on the extracted slice at tt.
+- xschem wrote a copy of the ota_quarter subcircuit into the integrator's netlist, which would have shadowed the extracted slice in every deck that includes it. The project's xschemrc now lists ota_quarter.sym in `xschem_libs`, so no netlist carries the slice's subcircuit except its own.
+- The ota bench probes its margins by the schematic's device names, and on the extracted slice the first name is unknown to ngspice, which voids the run. The margins are now taken only with `--schematic --at margins=1`.
