@@ -65,9 +65,32 @@ Each input has a dantenna of 0.78 × 0.78 µm on vss, left of the input row (D1 
 
 ### Size and sign-off
 
-The slice measures 49.0 × 128.4 µm, and the sign-off run gives ota_quarter.area_um2 = AREA_UM2 µm². `signoff run signoff/ota_quarter.toml` runs DRC, LVS and the row slice_ratio, the integrator's Gm over four times one slice's with both extracted and both on one bias_dac at fine code 4 (`benches/ratio.sp`). The planted fault `tests/faults/input_gate_crossed.patch` puts the gate of one M1 finger on the inn bus, as a crossed interdigitation would, and LVS fails.
+The slice measures 49.0 × 128.4 µm, and the sign-off run gives ota_quarter.area_um2 = 6,249 µm². `signoff run signoff/ota_quarter.toml` runs DRC, LVS and the row slice_ratio, the integrator's Gm over four times one slice's with both extracted and both on one bias_dac at fine code 4 (`benches/ratio.sp`). The planted fault `tests/faults/input_gate_crossed.patch` puts the gate of one M1 finger on the inn bus, as a crossed interdigitation would, and LVS fails.
 
-RESULTS_TABLE
+The sign-off run ends SIGNOFF PASS with DRC clean, LVS matched and the fault caught. signoff runs a row with mismatch samples at the typical corner only, so the ten samples of slice_ratio there are joined by ten at each extreme corner from `signoff sim signoff/ota_quarter.toml ratio --corner C --samples 10`.
+
+| Corner | Ratio over ten samples | Run |
+|---|---|---|
+| tt | 0.9929 to 1.0187 | sign-off run |
+| ss_cold | 0.9924 to 1.0196 | signoff sim |
+| ff_hot | 0.9940 to 1.0167 | signoff sim |
+
+The limit is 0.8 to 1.2. The spread comes from the mismatch between the slices, since one integrator of four slices averages what a single slice does not.
+
+### On the extracted slice
+
+The ota bench on the extracted slice and on the schematic, `signoff sim signoff/wesbiq.toml ota --corner C --at code=0,4,7` and the same with `--schematic`, at tt, ss_cold and ff_hot, without mismatch. The schematic here is the one of this commit, with no wire estimates in the slice and 15 fF a net between the integrator's slices. Gm, A and the input capacitance are at fine code 4.
+
+| Figure | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
+|---|---|---|---|---|---|---|
+| Gm, integrator / quarter (µS), code 4 | 69.35 / 17.34 | 69.94 / 17.49 | 67.78 / 16.95 | 68.46 / 17.11 | 66.83 / 16.71 | 67.32 / 16.83 |
+| A at vref, code 4 | 327 | 374 | 373 | 390 | 187 | 202 |
+| A, out at vref − 50 mV / + 50 mV | 316 / 337 | 367 / 377 | 372 / 368 | 396 / 379 | 96 / 210 | 89 / 251 |
+| excess phase at 300 kHz, code 0 (mrad), int / qtr | 3.43 / 3.43 | 2.52 / 2.52 | 0.62 / 0.62 | -0.36 / -0.36 | 7.31 / 7.31 | 6.41 / 6.41 |
+| excess phase at 300 kHz, code 7 (mrad), int / qtr | -0.03 / -0.03 | -0.69 / -0.69 | -3.22 / -3.22 | -3.92 / -3.92 | 4.22 / 4.22 | 3.75 / 3.75 |
+| input capacitance (fF), int / qtr | 355 / 85.1 | 301 / 71.6 | 356 / 84.9 | 302 / 71.4 | 368 / 88.6 | 317 / 76.0 |
+
+The integrator and the quarter agree to the digits shown in A and in the excess phase, and their Gm ratio is 1.00. Extraction adds about 14 fF to each slice's input (the gate buses, the diode and the coupling to inn) and 10 fF to its output. The excess phase rises by 0.5 to 1.0 mrad at every corner and code, and A falls by 4% to 13%. A at vref is 187 at ff_hot against 202 on the schematic, and the excess phase at code 0 and ff_hot is 7.31 mrad against 6.41, so both open items of the OTA get worse by the layout (`signoff/pending`). The lower gain comes from the fingering of M1C and M2C (design notes). The macro still trims at tt on the extracted slices: the trim300 bench (`signoff sim signoff/wesbiq.toml trim300 --corner tt --samples 0`) lands on state 4 and code 6 at 301.13 kHz (+0.38%), with Q = 3.89 and −0.38 dB at f0. Its deck holds the extracted ota_quarter (devices X0 onwards with 164 coupling capacitors) under both ota_integrator instances and both quarter OTAs. The other macro benches and corners were not run on the extracted slice.
 
 ## Headroom
 
