@@ -99,7 +99,7 @@ OTA bench (`signoff sim signoff/wesbiq.toml ota --corner CORNER`), biased by the
 | supply current (µA) | 13.9 / 3.46 | 12.9 / 3.24 | 13.6 / 3.40 | 14.8 / 3.69 | 14.4 / 3.59 | ≤ 18 / 4.5 at tt |
 | worst saturation margin (mV) | −5.7 | −48.4 | −98.4 | −92.0 | −10.8 | ≥ 50 at ff_hot and ss_cold |
 
-The saturation margin is taken over inputs and output at ±50 mV about vref and fine codes 0 and 7, and it is unmet. At ff_hot the input pair's Vgs leaves M2 and M2C 0.294 V between the tail node and the output, against 0.301 V of Vdsat, so a resize only moves margin from one device to the other. The gain with the output 50 mV low falls to 89 there for the same reason. Three attempts are recorded in the OTA note, and the items are listed in `signoff/pending`. The gain, Q and THD rows hold, because the loop forgives a gain that swings. The excess phase also reaches 6.63 mrad at ff_hot at code 0 (6.77 in the quarter, ota bench with `--at code=0,7`), which is listed as well.
+These are the schematic's figures from before the slice was drawn. On the extracted slice A falls by 4% to 13% (187 at vref at ff_hot) and the excess phase rises by 0.5 to 1.0 mrad, as the OTA note tabulates at tt, ss_cold and ff_hot. The saturation margin is taken over inputs and output at ±50 mV about vref and fine codes 0 and 7, and it is unmet. At ff_hot the input pair's Vgs leaves M2 and M2C 0.294 V between the tail node and the output, against 0.301 V of Vdsat, so a resize only moves margin from one device to the other. The gain with the output 50 mV low falls to 89 there for the same reason. Three attempts are recorded in the OTA note, and the items are listed in `signoff/pending`. The gain, Q and THD rows hold, because the loop forgives a gain that swings. The excess phase also reaches 6.63 mrad at ff_hot at code 0 (6.77 in the quarter, ota bench with `--at code=0,7`), which is listed as well.
 
 ### Capacitor array
 
