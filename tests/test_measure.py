@@ -296,21 +296,30 @@ def test_settling_time_known_answer(step):
     tau = 10e-6
     time, output, source = settling_record(tau, step)
     ends, gains = measure.cycle_gains_db(time, output, source, 300e3, 2e-6)
-    settle = measure.settling_time(ends, gains, 0.2, 10)
+    settle = measure.settling_time(ends, gains, 0.0, 0.2)
     bound = 1 - 10 ** (-0.01) if step < 0 else 10 ** 0.01 - 1
     expected = tau * math.log(abs(step) / bound)
     assert expected - 1 / 300e3 < settle <= expected + 2 / 300e3
 
 
+def settle_of(tau, step=-0.5, final_db=0.0):
+    return measure.settling_time(*measure.cycle_gains_db(*settling_record(tau, step), 300e3, 2e-6), final_db, 0.2)
+
+
 def test_settling_time_scales_with_the_time_constant():
-    fast = measure.settling_time(*measure.cycle_gains_db(*settling_record(5e-6, -0.5), 300e3, 2e-6), 0.2, 10)
-    slow = measure.settling_time(*measure.cycle_gains_db(*settling_record(10e-6, -0.5), 300e3, 2e-6), 0.2, 10)
-    assert slow / fast == pytest.approx(2.0, rel=0.15)
+    assert settle_of(10e-6) / settle_of(5e-6) == pytest.approx(2.0, rel=0.15)
 
 
 def test_settled_from_the_first_cycle_reads_zero():
-    time, output, source = settling_record(10e-6, 0.0)
-    assert measure.settling_time(*measure.cycle_gains_db(time, output, source, 300e3, 2e-6), 0.2, 10) == 0.0
+    assert settle_of(10e-6, step=0.0) == 0.0
+
+
+@pytest.mark.parametrize("final_db", [0.5, -0.5])
+def test_a_gain_short_of_the_final_value_reads_the_whole_record(final_db):
+    # the record ends 0.5 dB from the final gain, as a creep from plates left at 0 V would
+    time, output, source = settling_record(10e-6, -0.5)
+    ends, gains = measure.cycle_gains_db(time, output, source, 300e3, 2e-6)
+    assert measure.settling_time(ends, gains, final_db, 0.2) == pytest.approx(ends[-1] - 2e-6)
 
 
 def test_a_late_excursion_sets_the_settling_time():
@@ -318,9 +327,9 @@ def test_a_late_excursion_sets_the_settling_time():
     gains = np.zeros(40)
     gains[5] = -1.0
     gains[20] = 0.3
-    assert measure.settling_time(ends, gains, 0.2, 10) == pytest.approx(21 / 300e3)
+    assert measure.settling_time(ends, gains, 0.0, 0.2) == pytest.approx(21 / 300e3)
     gains[20] = 0.1
-    assert measure.settling_time(ends, gains, 0.2, 10) == pytest.approx(6 / 300e3)
+    assert measure.settling_time(ends, gains, 0.0, 0.2) == pytest.approx(6 / 300e3)
 
 
 def test_settling_refuses_bad_records():
@@ -329,11 +338,11 @@ def test_settling_refuses_bad_records():
     garbled = gains.copy()
     garbled[3] = np.nan
     with pytest.raises(measure.MeasurementError):
-        measure.settling_time(ends, garbled, 0.2, 10)
+        measure.settling_time(ends, garbled, 0.0, 0.2)
     with pytest.raises(measure.MeasurementError):
-        measure.settling_time(ends[:10], gains[:10], 0.2, 10)
+        measure.settling_time(ends, gains, float("nan"), 0.2)
     with pytest.raises(measure.MeasurementError):
-        measure.settling_time(ends[np.r_[0:5, 6:ends.size]], gains[np.r_[0:5, 6:ends.size]], 0.2, 10)
+        measure.settling_time(ends[np.r_[0:5, 6:ends.size]], gains[np.r_[0:5, 6:ends.size]], 0.0, 0.2)
     with pytest.raises(measure.MeasurementError):
         measure.cycle_gains_db(time, output, source, 300e3, time[-1] + 1e-6)
     with pytest.raises(measure.MeasurementError):

@@ -146,8 +146,9 @@ def run_function(macro, search):
     """A tone at the trimmed f0, from the power-up state in state 19: the
     supply is up, the nodes sit at vref and every plate is held at 0 V. The
     pins then write the code with precharge held high. The settling time
-    counts from the code write, and the gain is taken over the last cycles,
-    which start after the settling budget."""
+    counts from the code write to where the gain of every cycle stays near
+    the AC gain at f0, and the gain is taken over the last cycles, which
+    start after the settling budget."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
     stop = CODE_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
@@ -156,7 +157,8 @@ def run_function(macro, search):
     time, output = records["vout"]
     source = np.interp(time, *records["signal"])
     ends, gains = measure.cycle_gains_db(time, output, source, frequency, CODE_AT)
-    figure("settle_us", 1e6 * measure.settling_time(ends, gains, SETTLE_TOLERANCE_DB, FINAL_CYCLES))
+    # the final gain is the AC run's at this code, whose operating point has every off plate at rest
+    figure("settle_us", 1e6 * measure.settling_time(ends, gains, result.response.gain_db, SETTLE_TOLERANCE_DB))
     figure("gain_f0_db", measure.tone_gain_db(time, output, source, frequency, cycles=FINAL_CYCLES))
 
 

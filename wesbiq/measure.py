@@ -266,20 +266,17 @@ def cycle_gains_db(time, output, source, frequency, start, per_period=16):
     return np.array(ends), np.array(gains)
 
 
-def settling_time(ends, gains_db, tolerance_db, final_cycles):
+def settling_time(ends, gains_db, final_db, tolerance_db):
     """Time after which the gain of every cycle stays within tolerance_db of
-    the final gain, the mean of the last final_cycles cycles, counted from the
-    start of the first cycle. Zero if the first cycle is already within it."""
+    final_db, counted from the start of the first cycle. Zero if the first
+    cycle is already within it, and the end of the record if the last is not."""
     ends = _clean("cycle ends", ends)
     gains_db = _clean("cycle gains", gains_db, ends.size)
-    if tolerance_db <= 0 or final_cycles < 1:
-        raise MeasurementError("settling needs a positive tolerance and at least one final cycle")
-    if ends.size <= final_cycles:
-        raise MeasurementError(f"{ends.size} cycles leave none before the final {final_cycles}")
+    if not np.isfinite(final_db) or tolerance_db <= 0:
+        raise MeasurementError("settling needs a finite final gain and a positive tolerance")
     period = ends[1] - ends[0]
-    if np.any(np.abs(np.diff(ends) - period) > 1e-6 * period):
+    if period <= 0 or np.any(np.abs(np.diff(ends) - period) > 1e-6 * period):
         raise MeasurementError("the cycles are not one period apart")
-    final = np.mean(gains_db[-final_cycles:])
-    outside = np.nonzero(np.abs(gains_db - final) > tolerance_db)[0]
+    outside = np.nonzero(np.abs(gains_db - final_db) > tolerance_db)[0]
     first_start = ends[0] - period
     return 0.0 if outside.size == 0 else float(ends[outside[-1]] - first_start)

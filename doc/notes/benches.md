@@ -14,7 +14,7 @@ Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.b
 
 The function bench trims to 300 kHz and then runs one transient with a tone of 100 mVpp at the trimmed f0. The run starts from the operating point in state 19, fine code 0, where every increment is on, so every bottom plate is held at 0 V while the supply is up and both nodes sit at vref. This is the state that power-up in state 19 settles to, and the worst case for a code write, because every plate that the write turns off starts at 0 V. At 2 µs the pins write the trimmed code through the decode with 2 ns edges, and `precharge`, high from the start, falls 20 µs after the write. The run ends 100 µs after the write plus eleven cycles.
 
-`measure.cycle_gains_db` takes the gain from the source to vout at the tone over every whole cycle from the write onwards, by a one-bin DFT of each cycle on a uniform grid of 64 points. `measure.settling_time` takes the final gain as the mean of the last ten cycles and returns the end of the last cycle whose gain lies more than 0.2 dB from it, counted from the write. The bench prints that as `settle_us`, held at 100 µs by the project's row settle_after_powerup, and `gain_f0_db` over the last ten cycles, which start after the 100 µs. A run that has not settled within the budget therefore fails the settling row, and its gain is taken where it stands. The tests check both functions on a tone whose envelope settles exponentially, where the time to 0.2 dB is known (3.1 τ for a step of −50%), in both directions, and on garbled, short and misspaced records.
+`measure.cycle_gains_db` takes the gain from the source to vout at the tone over every whole cycle from the write onwards, by a one-bin DFT of each cycle on a uniform grid of 64 points. `measure.settling_time` returns the end of the last cycle whose gain lies more than 0.2 dB from the final gain, counted from the write. The final gain is the AC run's gain at f0 for the same code, taken by the search just before, because its operating point has every off plate at rest. A mean over the last cycles would not do: without precharge the gain still creeps up through the whole record (−0.89 dB at its end at ff_hot against −0.29 dB in AC, scratch run), so it would look settled against its own tail. On the transistors the transient's settled gain lay 0.01 to 0.08 dB from the AC gain (function bench at tt, ss_cold, ss_hot and ff_hot, schematic OTAs). The bench prints that as `settle_us`, held at 100 µs by the project's row settle_after_powerup, and `gain_f0_db` over the last ten cycles, which start after the 100 µs. A run that has not settled within the budget therefore fails the settling row, and its gain is taken where it stands. The tests check both functions on a tone whose envelope settles exponentially, where the time to 0.2 dB is known (3.1 τ for a step of −50%), in both directions, on a record that ends short of the final gain on either side, and on garbled, short and misspaced records.
 
 ## Tests
 
