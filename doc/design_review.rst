@@ -5,7 +5,9 @@ The plan was reviewed before design work by calculation only, and a second
 reading of the plan added three cases (R1 to R3 below). The first cut was
 then reviewed as netlists and benches (cases 10 to 16), and the plan's new
 parts for the drawn array and the model by calculation and with the kit's DRC
-deck (cases 17 to 19). Each case is stated as
+deck (cases 17 to 19). The macro with its drawn array, model, logic and
+datasheet was then run whole in a clean clone, read, simulated in scratch
+decks and its product code mutation-tested (cases 20 to 26). Each case is stated as
 it failed on paper, with its severity, the change that answers it, and the
 test or run that covers it. Figures quoted as measured name their bench and
 corner; the sign-off run's figures are in the datasheet's table of results.
@@ -243,3 +245,87 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        the fault it was +6.95% to +7.38% at all five corners.
      - [[fault]] fine_bits_reversed against model_f0, which the sign-off
        runs at every corner; test_agreement_sees_a_fault_at_codes_other_than_the_trimmed_one
+   * - 20
+     - After a code change that turns increments off, their bottom plates
+       start at 0 V and float up through the upper switch's leakage, which
+       hangs about C_off/t on bp and lp. At ff_hot the gain at f0 stayed
+       1.6 dB low 100 us after a step from state 19. The function bench
+       only ever turned increments on, so it never saw this.
+     - serious
+     - Every increment has a precharge NMOS from its plate to the lifted
+       midpoint, on one line driven by the new pin ``precharge``. Held high
+       for 20 us after a code write, it lifts every off plate to about vdd
+       - Vt, after which both plate-side devices are cut off. The unit
+       counts were solved again at the same time (case 24). The datasheet
+       and the tester's flow give the sequence and the settling time.
+     - Function bench from state 19 at its operating point (every plate at
+       0 V, nodes at vref) at every corner, printing ``settle_us``, held at
+       100 us by the project's row settle_after_powerup. With precharge the
+       settling time was 30 to 34 us (function bench at tt, ss_cold, ss_hot
+       and ff_hot, schematic OTAs); without it, at ff_hot, the gain was
+       still 0.59 dB short of the AC gain at the end of the record (scratch
+       run).
+   * - 21
+     - The open item for the OTA's saturation margin named two corners of
+       five, and the gain with an input 50 mV off vref was never measured.
+     - serious
+     - The open item gives every corner. The ota bench prints A with inp
+       or inn 50 mV above and below vref: 109 at ff_hot with inn high,
+       351 to 430 elsewhere at tt and the slow corners (ota bench, five
+       corners). The drawn slice did not close the margin; the fourth
+       attempt was not made.
+     - ota bench at every corner; ``signoff/pending``
+   * - 22
+     - The array's TopMetal1 on bp and lp is an antenna on the OTA input
+       gates (ratios of about 430 and 550 against 200 without a diode), and
+       signoff does not check antennas.
+     - serious
+     - The drawn slice has a dantenna diode on each input, in its
+       schematic too, which the kit's rules allow 20,000 times its gate
+       area of metal. The item stays open with a 'tool:' reason until the
+       macro is assembled.
+     - LVS of ota_quarter (the diodes are in both views); the kit's
+       antenna deck on the assembled macro, not yet run
+   * - 23
+     - The stability bench biased the follower from an ideal source and
+       two diodes at one fine code.
+     - moderate
+     - The stability bench takes vbn from bias_dac, loaded by the four
+       OTAs, at fine codes 0 and 7 and prints the worst phase margin and
+       UGB. The follower's block bench now takes its bias from bias_dac
+       too.
+     - Row follower_phase_margin (stability bench): 56.9 degrees and
+       5.28 MHz at worst (ff_hot and ss_hot, code 0)
+   * - 24
+     - The datasheet quoted a dynamic range from the model alone, the f0
+       span over the coarse states was 9.98 at tt, and the crossings lacked
+       ff at 1.32 V and 85 C.
+     - moderate
+     - The dynamic range is stated as the model's bound with the
+       transistors' THD at that level beside it. The counts are solved
+       with the nodes' fixed capacitance for an f0 span of 10.2 at ff_hot
+       (C0 from 40 to 38 units), and the trim bench prints ``f0_span``.
+       The crossing ff_hv_hot is added.
+     - The project's row coarse_f0_span at every corner (10.24 at ff_hot,
+       trim bench); ``make crossings``
+   * - 25
+     - Six mutations of the product code survived every test: a refused
+       command leaving the previous plot of its kind, coarse bits 0 and 4
+       swapped in the fixture's step, fine_over_step taken to the wrong
+       neighbour, the datasheet quoting the least value, and the logic
+       runner's two guards disabled.
+     - moderate
+     - A test for each.
+     - test_refused_analysis_of_the_same_kind_fails, tests/test_fixture.py,
+       test_fine_over_step_takes_the_step_to_the_state_above,
+       test_one_sided_rows_quote_the_worst,
+       test_reset_test_that_checked_no_output_fails and
+       test_bench_that_made_no_check_fails, each shown to fail on its
+       mutation
+   * - 26
+     - CI took 29 minutes in a clean clone before the OTA slices were
+       drawn, against an aim of 25.
+     - serious
+     - The search sweeps a narrow band about each code's estimate and the
+       full band only on the codes that rows read.
+     - CI's own run time, recorded in the README

@@ -144,7 +144,17 @@ The THD spectrum at 100 mVpp and 300 kHz is from the thd bench's own transient a
 
 ![THD spectrum at 100 mVpp](img/thd_spectrum.png)
 
-THD against input swing comes from the model, swept at the transistors' own 300 kHz trim at each corner until it passes 1%. The model reaches 1% at 440 to 524 mVpp at vin, a dynamic range of 61.7 to 63.5 dB over the transistors' output noise from 10 kHz to 3 MHz (model_thd, `make model-records`). The model's tanh makes only odd harmonics and has no output swing limit, so it reads better than the transistors at large swings. One transient of the transistors at the model's 1% level gave 1.1 to 3.0 dB more THD at four corners and 8.3 dB more at ss_hot (−31.7 dB at 505 mVpp). Take the curve as the OTAs' input limit, and expect the transistors to reach 1% at ss_hot below 500 mVpp.
+THD against input swing comes from the model, swept at the transistors' own 300 kHz trim at each corner until it passes 1%. The dynamic range below is the model's bound: the swing at vin where the model reaches 1% THD, over the transistors' output noise from 10 kHz to 3 MHz. Beside it stands one transient of the transistors at that same swing. They distort more than the model, most at ss_hot, because the model's tanh makes only odd harmonics and has no output swing limit. Take the model's curve as the OTAs' input limit, and expect the transistors to reach 1% below these swings.
+
+| Corner | Model reaches 1% at vin (mVpp) | Dynamic range, model's bound (dB) | Transistors' THD at that swing (dB) |
+|---|---|---|---|
+| tt | 524 | 63.5 | −38.9 |
+| ss_cold | 456 | 62.3 | −37.4 |
+| ss_hot | 505 | 61.7 | −31.7 |
+| ff_hot | 514 | 62.5 | −37.0 |
+| ff_cold | 440 | 62.7 | −38.9 |
+
+(model_thd bench, `make model-records`, recorded in `doc/runs/model-records.md`, on the design before the OTA slice was drawn and the unit counts were solved again)
 
 ![THD against input swing, model](img/thd_amplitude.png)
 
