@@ -89,16 +89,21 @@ def test_thd_bench_refuses_a_wrong_swing_at_vin(vin_gain):
 
 @pytest.fixture
 def stand_in_bench(stand_in):
-    return stand_in, Search(stand_in.response)
+    return stand_in, Search(stand_in.response, narrow=True)
 
 
 def test_trim_bench_on_the_stand_in(capsys, stand_in_bench):
-    _, search = stand_in_bench
+    macro, search = stand_in_bench
     bench.run_trim(search, SPECIFIED)
     figures = printed(capsys)
+
+    # the stand-in's states step by less than the estimate's 1.13, so some narrow records miss their peak
+    assert macro.narrow_runs > 0 and search.refused
+    assert set(search.refused) <= search.whole
     for label, target in SPECIFIED.items():
         best = min(itertools.product(range(STATES), range(CODES)), key=lambda code: abs(math.log(values(*code)[0] / target)))
         assert (figures[f"coarse_{label}"], figures[f"fine_{label}"]) == best
+        assert best in search.whole
         assert figures[f"f0_{label}_khz"] == pytest.approx(values(*best)[0] / 1e3, rel=1e-4)
         assert figures[f"q_{label}"] > 0 and abs(figures[f"gain_{label}_db"]) < 0.01
     assert figures["f0_top_khz"] == pytest.approx(values(0, CODES - 1)[0] / 1e3, rel=1e-4)

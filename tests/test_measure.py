@@ -163,6 +163,43 @@ def test_sweep_that_stops_within_one_step_passes():
     assert result.f0 == pytest.approx(300e3, rel=1e-4)
 
 
+# ngspice's full sweep, whose 991 points end on 3 MHz, and a narrow one about
+# 300 kHz at 400 points a decade, as ngspice steps a band under a decade
+FULL_GRID = 10e3 * 300 ** (np.arange(991) / 990)
+NARROW_GRID = 200e3 * 10 ** (np.arange(141) / 400)
+NARROW_BAND = (200e3, 450e3)
+
+
+@pytest.mark.parametrize("f0", [150e3, 600e3])
+def test_narrow_record_with_the_peak_outside_is_refused(f0):
+    with pytest.raises(measure.OutsideBand, match="edge"):
+        measure.bandpass(NARROW_GRID, biquad(NARROW_GRID, f0, 4.0), band=NARROW_BAND)
+
+
+@pytest.mark.parametrize("f0", [210e3, 420e3])
+def test_narrow_record_with_a_3db_point_outside_is_refused(f0):
+    with pytest.raises(measure.OutsideBand, match="-3 dB"):
+        measure.bandpass(NARROW_GRID, biquad(NARROW_GRID, f0, 4.0), band=NARROW_BAND)
+
+
+@pytest.mark.parametrize("keep", [slice(0, -40), slice(40, None)])
+def test_narrow_record_short_of_its_band_is_no_refusal_for_a_wider_sweep(keep):
+    # a cut record stops the search, where a peak outside only asks for the full band
+    frequency = NARROW_GRID[keep]
+    with pytest.raises(measure.MeasurementError, match="short of the sweep") as error:
+        measure.bandpass(frequency, biquad(frequency, 300e3, 4.0), band=NARROW_BAND)
+    assert not isinstance(error.value, measure.OutsideBand)
+
+
+@pytest.mark.parametrize("f0, q", [(300e3, 4.0), (265e3, 3.2), (340e3, 4.8)])
+def test_narrow_record_gives_the_full_figures(f0, q):
+    full = measure.bandpass(FULL_GRID, biquad(FULL_GRID, f0, q), band=(10e3, 3e6))
+    narrow = measure.bandpass(NARROW_GRID, biquad(NARROW_GRID, f0, q), band=NARROW_BAND)
+    assert narrow.f0 == pytest.approx(full.f0, rel=1e-5)
+    assert narrow.q == pytest.approx(full.q, rel=2e-5)
+    assert narrow.gain_db == pytest.approx(full.gain_db, abs=1e-4)
+
+
 @pytest.mark.parametrize("per_decade, q", [(60, 4.0), (400, 12.0)])
 def test_grid_too_coarse_for_the_q_fails(per_decade, q):
     frequency = np.geomspace(10e3, 3e6, int(per_decade * np.log10(300)) + 1)

@@ -135,3 +135,28 @@ def test_transient_steps_the_code_through_the_pins(stand_in):
     source = np.interp(time, *records["signal"])
     assert measure.tone_gain_db(time, output, source, f0) == pytest.approx(0.0, abs=0.05)
     assert measure.amplitude_pp(*records["vin"], f0) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_narrow_record_gives_the_full_figures(stand_in):
+    f0 = values(6, 3)[0]
+    frequency, _ = stand_in.record(6, 3, (f0 / 1.5, f0 * 1.5))
+    assert frequency[0] == pytest.approx(f0 / 1.5, rel=1e-7)
+    assert frequency[1:] / frequency[:-1] == pytest.approx(10 ** (1 / 400), rel=1e-7)
+    full = stand_in.response(6, 3)
+    narrow = stand_in.response(6, 3, band=(f0 / 1.5, f0 * 1.5))
+    assert narrow.f0 == pytest.approx(full.f0, rel=1e-5)
+    assert narrow.q == pytest.approx(full.q, rel=2e-5)
+    assert narrow.gain_db == pytest.approx(full.gain_db, abs=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.45, 1.6])
+def test_narrow_record_that_misses_the_peak_is_refused(stand_in, scale):
+    f0 = values(6, 3)[0] * scale
+    with pytest.raises(measure.OutsideBand):
+        stand_in.response(6, 3, band=(f0 / 1.5, f0 * 1.5))
+
+
+def test_band_about_an_estimate_outside_the_sweep_is_refused(stand_in):
+    with pytest.raises(measure.OutsideBand):
+        stand_in.response(6, 3, band=(4e6, 9e6))
+    assert stand_in.runs == 0

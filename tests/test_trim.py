@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from wesbiq.measure import MeasurementError, Response
-from wesbiq.trim import CODES, STATES, Search
+from wesbiq.measure import MeasurementError, OutsideBand, Response
+from wesbiq.trim import CODES, NARROW, STATES, Search
 
 # targets log-spaced over the whole range of each model
 TARGET_COUNT = 3000
@@ -197,3 +197,105 @@ def test_fine_over_step_known_answer():
     search = Search(counted(plain(step=1.13, span=1.18))[0])
     assert search.fine_over_step(5) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
     assert search.fine_over_step(0) == pytest.approx(math.log(1.18) / math.log(1.13), rel=1e-9)
+
+
+# narrow sweeps about the estimate
+
+def banded(f0, q=4.0):
+    """measure(coarse, fine, band) from a function f0(coarse, fine), which
+    refuses a band that misses the peak or a -3 dB point as a cut record
+    would, with the list of its calls and bands."""
+    calls = []
+
+    def measure(coarse, fine, band=None):
+        calls.append((coarse, fine, band))
+        centre = f0(coarse, fine)
+        half = math.sqrt(1 + 1 / (4 * q * q))
+        if band is not None and not band[0] < centre * (half - 1 / (2 * q)) < centre * (half + 1 / (2 * q)) < band[1]:
+            raise OutsideBand(f"{centre:.4g} Hz outside {band}")
+        return Response(centre, q, 0.0)
+
+    return measure, calls
+
+
+@pytest.mark.parametrize("name", MODELS)
+def test_narrow_search_gets_the_closest_code_from_the_whole_band(name):
+    f0 = MODELS[name]
+    counts = []
+    for target in np.geomspace(f0(STATES - 1, 0), f0(0, CODES - 1), 300):
+        measure, calls = banded(f0)
+        search = Search(measure, narrow=True)
+        result = search.trim(target)
+        assert distance(result.response.f0, target) <= closest(f0, target) * (1 + 1e-12)
+        assert (result.coarse, result.fine, None) in calls
+        counts.append(sum(band is None for *_, band in calls))
+    # the first code and the trimmed one, and one more where the trimmed code was the first
+    assert max(counts) <= 3
+
+
+def test_narrow_band_is_centred_on_the_estimate():
+    f0 = plain()
+    measure, calls = banded(f0)
+    Search(measure, narrow=True).trim(300e3)
+    assert calls[0][2] is None
+    narrow = [(coarse, fine, band) for coarse, fine, band in calls if band is not None]
+    assert narrow
+    for coarse, fine, (low, high) in narrow:
+        # the plain model steps exactly as designed, so every estimate is exact
+        assert math.sqrt(low * high) == pytest.approx(f0(coarse, fine), rel=1e-9)
+        assert high / low == pytest.approx(NARROW ** 2, rel=1e-9)
+
+
+def test_peak_outside_the_narrow_band_is_measured_in_full():
+    # a step of 1.25 a state puts state 4 1.66 times above its estimate from state 9
+    f0 = plain(step=1.25)
+    measure, calls = banded(f0)
+    search = Search(measure, narrow=True)
+    search.f0(9, 0)
+    assert search.f0(4, 0) == f0(4, 0)
+    assert search.refused == [(4, 0)]
+    assert calls[-2][:2] == calls[-1][:2] == (4, 0)
+    assert calls[-2][2] is not None and calls[-1][2] is None
+    assert (4, 0) in search.whole
+
+
+def test_other_errors_of_a_narrow_record_stop_the_search():
+    f0 = plain()
+
+    def measure(coarse, fine, band=None):
+        if band is not None:
+            raise MeasurementError("the response has a second peak")
+        return Response(f0(coarse, fine), 4.0, 0.0)
+
+    with pytest.raises(MeasurementError, match="second peak"):
+        Search(measure, narrow=True).trim(300e3)
+
+
+def test_full_measures_a_narrow_code_again():
+    measure, calls = banded(plain())
+    search = Search(measure, narrow=True)
+    search.f0(9, 0)
+    search.f0(5, 2)
+    assert (5, 2) not in search.whole
+    search.full(5, 2)
+    search.full(5, 2)
+    assert [band is None for coarse, fine, band in calls if (coarse, fine) == (5, 2)] == [False, True]
+    assert (5, 2) in search.whole
+
+
+@pytest.mark.parametrize("shift", [1 + 3e-4, 1 - 3e-4])
+def test_narrow_and_full_f0_that_disagree_stop_the_search(shift):
+    f0 = plain()
+
+    def measure(coarse, fine, band=None):
+        return Response(f0(coarse, fine) * (shift if band is not None else 1.0), 4.0, 0.0)
+
+    search = Search(measure, narrow=True)
+    with pytest.raises(MeasurementError, match="narrow sweep"):
+        search.trim(300e3)
+
+
+def test_search_without_narrow_never_asks_for_a_band():
+    measure, calls = banded(plain())
+    Search(measure).trim(300e3)
+    assert all(band is None for *_, band in calls)

@@ -166,7 +166,7 @@ def main(argv=None):
     try:
         session = Session(deck, folder, folder / f"{arguments.bench}.ngspice.log")
         macro = Macro(session)
-        search = Search(macro.response)
+        search = Search(macro.response, narrow=True)
         if arguments.bench == "trim":
             run_trim(search, targets)
         elif arguments.bench == "responses":
@@ -176,6 +176,8 @@ def main(argv=None):
         else:
             {"noise": run_noise, "thd": run_thd}[arguments.bench](macro, search, folder)
         figure("ac_runs", macro.runs)
+        figure("ac_narrow_runs", macro.narrow_runs)
+        figure("ac_refused", len(search.refused))
     except (measure.MeasurementError, SimulationError) as error:
         print(f"wesbiq bench {arguments.bench} stopped: {error}", file=sys.stderr)
         return 1

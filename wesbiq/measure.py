@@ -6,8 +6,16 @@ from dataclasses import dataclass
 import numpy as np
 
 
+# points inside the -3 dB width; 400 points a decade put 36 there at Q = 4.8
+LEAST_POINTS = 20
+
+
 class MeasurementError(ValueError):
     """A response that is missing, garbled or outside the swept band."""
+
+
+class OutsideBand(MeasurementError):
+    """The peak or a -3 dB point of a response lies outside the swept band."""
 
 
 @dataclass(frozen=True)
@@ -38,10 +46,10 @@ def _crossing(x, y, level, start, step):
             fraction = (y[index] - level) / (y[index] - y[index + step])
             return x[index] + fraction * (x[index + step] - x[index])
         index += step
-    raise MeasurementError("the -3 dB point lies outside the swept band")
+    raise OutsideBand("the -3 dB point lies outside the swept band")
 
 
-def bandpass(frequency, response, band=None, least_points=20, floor_db=-100.0, second_peak_db=20.0):
+def bandpass(frequency, response, band=None, least_points=LEAST_POINTS, floor_db=-100.0, second_peak_db=20.0):
     """f0 at the peak of |H|, Q from the -3 dB width with the sign of the phase
     slope at f0 (a falling phase is a stable pole pair, so Q is positive), and
     the gain at f0 in dB.
@@ -66,7 +74,7 @@ def bandpass(frequency, response, band=None, least_points=20, floor_db=-100.0, s
     if decibels[peak] < floor_db:
         raise MeasurementError(f"the output is dead: its peak is {decibels[peak]:.4g} dB, below {floor_db:g} dB")
     if peak in (0, frequency.size - 1):
-        raise MeasurementError(f"the peak lies at the edge of the swept band ({frequency[peak]:.4g} Hz)")
+        raise OutsideBand(f"the peak lies at the edge of the swept band ({frequency[peak]:.4g} Hz)")
     _single_peak(frequency, decibels, peak, second_peak_db)
 
     # parabola through the three points at the peak, in log frequency and dB

@@ -393,7 +393,7 @@ def main(argv=None):
             macro = Macro(Session(macro_deck, folder, folder / "macro.ngspice.log"))
             sessions.append(macro.session)
             if arguments.bench == "agreement":
-                run_agreement(Search(macro.response), model)
+                run_agreement(Search(macro.response, narrow=True), model)
             else:
                 run_thd(macro, model, corner, folder / "thd_amplitude.csv")
             figure("ac_runs", macro.runs)

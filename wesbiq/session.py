@@ -4,6 +4,7 @@ runs after it keep one mismatch sample."""
 import array
 import codecs
 import fcntl
+import math
 import os
 import platform
 import re
@@ -263,25 +264,38 @@ class Macro:
     def __init__(self, session, low=10e3, high=3e6, points=400):
         self.session = session
         self.band = (low, high)
-        self.sweep = f"ac dec {points} {low:g} {high:g}"
+        self.points = points
         self.runs = 0
+        self.narrow_runs = 0
 
     def codes(self, coarse, fine, start=None):
         start = (coarse, fine) if start is None else start
         self.session.set(coarse=coarse, fine=fine, coarse_start=start[0], fine_start=start[1])
 
-    def record(self, coarse, fine):
-        """Frequency and complex vout of one AC sweep at a code."""
+    def record(self, coarse, fine, band=None):
+        """Frequency and complex vout of one AC sweep at a code, over the full
+        band or over a part of it."""
+        low, high = self.band if band is None else band
         self.codes(coarse, fine)
-        self.session.analysis(self.sweep)
+        self.session.analysis(f"ac dec {self.points} {low:.9g} {high:.9g}")
         self.runs += 1
+        self.narrow_runs += band is not None
         data = self.session.table("v(vout)")
         if data.shape[1] != 3:
             raise measure.MeasurementError(f"the AC record has {data.shape[1]} columns, not frequency, real and imaginary")
         return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
-    def response(self, coarse, fine):
-        return measure.bandpass(*self.record(coarse, fine), band=self.band)
+    def response(self, coarse, fine, band=None):
+        """f0, Q and gain at a code from the full band, or from the part of it
+        that band covers."""
+        if band is None:
+            return measure.bandpass(*self.record(coarse, fine), band=self.band)
+        part = (max(band[0], self.band[0]), min(band[1], self.band[1]))
+        # a part too short to hold the -3 dB width would only be refused later, as a grid too coarse
+        if part[1] < part[0] * 10 ** (measure.LEAST_POINTS / self.points):
+            raise measure.OutsideBand(f"the band about the estimate lies outside the sweep from "
+                                      f"{self.band[0]:g} to {self.band[1]:g} Hz")
+        return measure.bandpass(*self.record(coarse, fine, part), band=part)
 
     def noise(self, coarse, fine, low, high):
         """The RMS output noise from low to high, and the spectrum it came from

@@ -6,7 +6,7 @@ import math
 import numbers
 from dataclasses import dataclass, field
 
-from .measure import MeasurementError, Response
+from .measure import MeasurementError, OutsideBand, Response
 
 STATES = 20
 CODES = 8
@@ -14,6 +14,16 @@ CODES = 8
 # log f0 of one coarse state and of the whole fine range, as designed
 NOMINAL_STEP = math.log(1.13)
 NOMINAL_SPAN = math.log(1.18)
+
+# A narrow sweep runs from the estimate over NARROW to the estimate times
+# NARROW. The -3 dB points lie at 0.855 and 1.170 f0 at Q = 3.2, so 1.5 leaves
+# about 28% either side for the estimate's error.
+NARROW = 1.5
+
+# f0 of a code from a narrow record and from a full one must agree to this
+# fraction. Their points lie up to half a step apart, which moved f0 by at most
+# 3.3e-6 on biquads of Q = 3.2 to 4.8 from 45 to 520 kHz.
+AGREEMENT = 1e-4
 
 
 @dataclass
@@ -42,7 +52,11 @@ def subset(inner, outer):
 
 @dataclass
 class Search:
-    """Runs measure(coarse, fine) -> Response at most once for each code.
+    """Runs measure(coarse, fine) -> Response once for each code. With
+    narrow set, a code with an estimate is measured by measure(coarse, fine,
+    band) over a band about it. A narrow record refused because its peak or a
+    -3 dB point lies outside it is measured again over the whole band, and so
+    is the code that a trim returns.
 
     f0 must fall as the state rises at every fine code, or the search stops.
     Setting a fine bit is taken to raise f0 (or leave it), because each bit
@@ -54,24 +68,64 @@ class Search:
 
     measure: object
     band: tuple = (1e3, 1e8)
+    narrow: bool = False
     seen: dict = field(default_factory=dict)
+    whole: set = field(default_factory=set)
+    refused: list = field(default_factory=list)
     bit_order: bool = field(default=True, init=False)
 
     def __call__(self, coarse, fine):
         key = (coarse, fine)
         if key not in self.seen:
-            if not (0 <= coarse < STATES and 0 <= fine < CODES):
-                raise ValueError(f"code {key} is outside the array and the DAC")
-            response = self.measure(coarse, fine)
-            if not isinstance(response, Response):
-                raise MeasurementError(f"code {key} gave {response!r}, not a response")
-            if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in (response.f0, response.q, response.gain_db)):
-                raise MeasurementError(f"code {key} gave a value that is not a finite number: {response}")
-            if not self.band[0] <= response.f0 <= self.band[1]:
-                raise MeasurementError(f"code {key} gave f0 = {response.f0:.4g} Hz, outside {self.band[0]:g} to {self.band[1]:g} Hz")
-            self.seen[key] = response
-            self.check_order(key)
+            self.take(key, self.estimate(key) if self.narrow else None)
         return self.seen[key]
+
+    def full(self, coarse, fine):
+        """The response of a code from a sweep of the whole band. A code held
+        from a narrow sweep is measured again, and its f0 must not move."""
+        key = (coarse, fine)
+        if key not in self.seen:
+            self.take(key, None)
+        elif key not in self.whole:
+            response = self.checked(key, self.measure(coarse, fine))
+            if abs(response.f0 / self.seen[key].f0 - 1) > AGREEMENT:
+                raise MeasurementError(f"code {key} gave f0 = {self.seen[key].f0:.7g} Hz from a narrow sweep "
+                                       f"and {response.f0:.7g} Hz from the whole band")
+            self.seen[key] = response
+            self.whole.add(key)
+        return self.seen[key]
+
+    def take(self, key, estimate):
+        """Measure a code over a narrow band about its estimate, or over the
+        whole band where there is no estimate or the narrow record is refused."""
+        if not (0 <= key[0] < STATES and 0 <= key[1] < CODES):
+            raise ValueError(f"code {key} is outside the array and the DAC")
+        response = None
+        if estimate is not None:
+            try:
+                response = self.checked(key, self.measure(*key, (estimate / NARROW, estimate * NARROW)))
+            except OutsideBand:
+                self.refused.append(key)
+        if response is None:
+            response = self.checked(key, self.measure(*key))
+            self.whole.add(key)
+        self.seen[key] = response
+        self.check_order(key)
+
+    def checked(self, key, response):
+        if not isinstance(response, Response):
+            raise MeasurementError(f"code {key} gave {response!r}, not a response")
+        if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in (response.f0, response.q, response.gain_db)):
+            raise MeasurementError(f"code {key} gave a value that is not a finite number: {response}")
+        if not self.band[0] <= response.f0 <= self.band[1]:
+            raise MeasurementError(f"code {key} gave f0 = {response.f0:.4g} Hz, outside {self.band[0]:g} to {self.band[1]:g} Hz")
+        return response
+
+    def estimate(self, code):
+        """f0 of a code from the codes measured so far, or None before the first at fine code 0."""
+        if not any(fine == 0 for _, fine in self.seen):
+            return None
+        return math.exp(self.guesses()[code])
 
     def f0(self, coarse, fine):
         return self(coarse, fine).f0
@@ -116,8 +170,9 @@ class Search:
 
     def guesses(self):
         """log f0 of every code from the measured ones, taking f0 as a
-        function of the state times one of the fine code. They only order the
-        measurements, so a poor guess costs runs and never the result."""
+        function of the state times one of the fine code. They order the
+        measurements and centre the narrow sweeps, so a poor guess costs runs
+        and never the result."""
         column = {state: math.log(response.f0) for (state, fine), response in self.seen.items() if fine == 0}
         offsets = {}
         for (state, fine), response in self.seen.items():
@@ -150,7 +205,7 @@ class Search:
         best = min(self.seen, key=lambda code: (abs(math.log(self.seen[code].f0 / target)), code))
         if all(response.f0 < target for response in self.seen.values()):
             raise MeasurementError(f"{target:g} Hz lies above the trim range ({self.seen[best].f0:.4g} Hz at state {best[0]}, code {best[1]})")
-        return Trim(best[0], best[1], self.seen[best], target)
+        return Trim(best[0], best[1], self.full(*best), target)
 
     def fine_over_step(self, state):
         """Fine range at a state over its coarse step, both as ratios of f0 in log."""
