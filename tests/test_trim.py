@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from wesbiq.measure import MeasurementError, OutsideBand, Response
-from wesbiq.trim import CODES, NARROW, STATES, Search
+from wesbiq.trim import CODES, NARROW, NEAR, STATES, Search
 
 # targets log-spaced over the whole range of each model
 TARGET_COUNT = 3000
@@ -221,16 +221,19 @@ def banded(f0, q=4.0):
 @pytest.mark.parametrize("name", MODELS)
 def test_narrow_search_gets_the_closest_code_from_the_whole_band(name):
     f0 = MODELS[name]
-    counts = []
+    counts, repeats, whole = [], [], []
     for target in np.geomspace(f0(STATES - 1, 0), f0(0, CODES - 1), 300):
         measure, calls = banded(f0)
         search = Search(measure, narrow=True)
         result = search.trim(target)
         assert distance(result.response.f0, target) <= closest(f0, target) * (1 + 1e-12)
         assert (result.coarse, result.fine, None) in calls
-        counts.append(sum(band is None for *_, band in calls))
-    # the first code and the trimmed one, and one more where the trimmed code was the first
-    assert max(counts) <= 3
+        counts.append(len(calls))
+        repeats.append(len(calls) - len({call[:2] for call in calls}))
+        whole.append(sum(band is None for *_, band in calls))
+    # codes near the target are swept whole at once, so a trimmed code is rarely swept twice
+    assert np.mean(counts) <= 11 and np.mean(repeats) <= 0.6
+    assert np.mean(whole) <= 4
 
 
 def test_narrow_band_is_centred_on_the_estimate():
@@ -291,8 +294,20 @@ def test_narrow_and_full_f0_that_disagree_stop_the_search(shift):
         return Response(f0(coarse, fine) * (shift if band is not None else 1.0), 4.0, 0.0)
 
     search = Search(measure, narrow=True)
+    search.f0(9, 0)
+    search.f0(5, 2)
     with pytest.raises(MeasurementError, match="narrow sweep"):
-        search.trim(300e3)
+        search.full(5, 2)
+
+
+def test_codes_near_the_target_are_swept_whole():
+    f0 = plain()
+    measure, calls = banded(f0)
+    target = 300e3
+    Search(measure, narrow=True).trim(target)
+    for coarse, fine, band in calls[1:]:
+        near = abs(math.log(f0(coarse, fine) / target)) < math.log(NEAR)
+        assert (band is None) == near, (coarse, fine)
 
 
 def test_search_without_narrow_never_asks_for_a_band():

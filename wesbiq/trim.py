@@ -20,6 +20,12 @@ NOMINAL_SPAN = math.log(1.18)
 # about 28% either side for the estimate's error.
 NARROW = 1.5
 
+# During a trim, a code whose estimate lies within this ratio of the target is
+# swept over the whole band at once. It may well be the trimmed code, and a
+# second sweep of it costs a whole operating point, where the longer band
+# costs about a fifth of one.
+NEAR = 1.015
+
 # f0 of a code from a narrow record and from a full one must agree to this
 # fraction. Their points lie up to half a step apart, which moved f0 by at most
 # 3.3e-6 on biquads of Q = 3.2 to 4.8 from 45 to 520 kHz.
@@ -73,11 +79,15 @@ class Search:
     whole: set = field(default_factory=set)
     refused: list = field(default_factory=list)
     bit_order: bool = field(default=True, init=False)
+    target: float = field(default=None, init=False)
 
     def __call__(self, coarse, fine):
         key = (coarse, fine)
         if key not in self.seen:
-            self.take(key, self.estimate(key) if self.narrow else None)
+            estimate = self.estimate(key) if self.narrow else None
+            if estimate is not None and self.target is not None and abs(math.log(estimate / self.target)) < math.log(NEAR):
+                estimate = None
+            self.take(key, estimate)
         return self.seen[key]
 
     def full(self, coarse, fine):
@@ -190,7 +200,13 @@ class Search:
 
     def trim(self, target):
         """The closest code of all to target, in log f0."""
-        target = check_target(target)
+        self.target = check_target(target)
+        try:
+            return self.closest(self.target)
+        finally:
+            self.target = None
+
+    def closest(self, target):
         self.coarse(target)
 
         # measure the undecided code that looks closest until none is left
