@@ -63,9 +63,11 @@ class ToneMacro:
     def __init__(self, vin_gain):
         self.vin_gain = vin_gain
         self.drives = []
+        self.cycles = []
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None):
         self.drives.append(amplitude)
+        self.cycles.append(cycles)
         time = np.linspace(0, cycles / frequency, 200 * cycles + 1)
         tone = amplitude * np.sin(2 * np.pi * frequency * time)
         return {"vout": (time, 0.6 + tone), "vin": (time, 0.6 + self.vin_gain * tone), "signal": (time, 0.6 + tone)}
@@ -77,6 +79,7 @@ def test_thd_bench_prints_the_swing_at_vin(capsys):
     figures = printed(capsys)
     assert figures["vin_mvpp"] == pytest.approx(100.0, rel=1e-3)
     assert macro.drives == [pytest.approx(0.05)]
+    assert macro.cycles == [20]
 
 
 @pytest.mark.parametrize("vin_gain", [0.9, 2.0])

@@ -25,6 +25,9 @@ DRIVE_PP = 0.1
 DRIVE_TOLERANCE = 0.02
 THD_CYCLES = 10
 
+# cycles run ahead of the THD window; the filter settles with 2Q/w0, 1.3 cycles at Q = 4
+THD_SETTLE = 10
+
 # fine code of the responses bench, where the integrators are 70 uS at tt
 RESPONSE_CODE = 4
 
@@ -105,7 +108,7 @@ def run_thd(macro, search, folder=None):
     """With a folder, vout and vin over the window that the THD is taken from go to thd.csv."""
     frequency = TARGETS["300k"]
     result = trim_figures(search, "300k", frequency)
-    records = macro.transient(result.coarse, result.fine, DRIVE, frequency, 40)
+    records = macro.transient(result.coarse, result.fine, DRIVE, frequency, THD_SETTLE + THD_CYCLES)
     swing = measure.amplitude_pp(*records["vin"], frequency)
     figure("vin_mvpp", swing * 1e3)
     if abs(swing / DRIVE_PP - 1) > DRIVE_TOLERANCE:
