@@ -4,7 +4,6 @@ runs after it keep one mismatch sample."""
 import array
 import codecs
 import fcntl
-import math
 import os
 import platform
 import re

@@ -76,7 +76,7 @@ The SPICE subcircuit `wesbiq` (in `cells/wesbiq.spice`) takes the buses bit by b
 
 The search is Python (`wesbiq/trim.py`). The coarse pass holds fine code 0 and bisects for the state M with f0(M, 0) ≤ target < f0(M − 1, 0), because f0 falls with M. The fine pass then keeps the closest code of all, in state M and in the neighbouring states whose fine ranges overlap it. It measures the codes that are still open, the one whose estimate lies nearest the target first, and rules a code out only where a measured code must be at least as close by the two orders that the macro keeps: f0 falls as the state rises at every fine code, and setting a fine bit never lowers f0. The step from one code to the next may fall, and nothing relies on it. A trim takes about 10 AC sweeps.
 
-Each measurement is an AC sweep of the whole macro (10 kHz to 3 MHz, 400 points a decade). f0 is the peak of |H| (a parabola through the three points around it, in log frequency), Q comes from the −3 dB width with the sign of the phase slope at f0, so an unstable pole pair reads negative, and the gain is |H| at f0. A response with two peaks, a record cut short, a −3 dB width of fewer than 20 points, a dead output or a target that is no frequency stops the search with an error and never becomes a code. All the sweeps of a search run in one ngspice session, so a mismatch sample holds through the search and the runs after it. The session fails at once when ngspice refuses a command, makes no new plot, or waits for input that will never come. Details are in `doc/notes/benches.md`.
+The first measurement of a search, every code whose estimate lies within 1.5% of the target and the code that a trim returns are AC sweeps of the whole macro (10 kHz to 3 MHz, 400 points a decade). Every other code is swept at the same density from its estimate over 1.5 to its estimate times 1.5, and a record whose peak or −3 dB point falls outside that band is swept again whole. f0 is the peak of |H| (a parabola through the three points around it, in log frequency), Q comes from the −3 dB width with the sign of the phase slope at f0, so an unstable pole pair reads negative, and the gain is |H| at f0. A response with two peaks, a record cut short, a −3 dB width of fewer than 20 points, a dead output or a target that is no frequency stops the search with an error and never becomes a code. All the sweeps of a search run in one ngspice session, so a mismatch sample holds through the search and the runs after it. The session fails at once when ngspice refuses a command, makes no new plot, or waits for input that will never come. Details are in `doc/notes/benches.md`.
 
 ### OTA
 

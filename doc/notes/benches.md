@@ -10,9 +10,50 @@ Over 3,000 targets on each of three test models (even steps, a step that falls f
 
 Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.bench trim --targets 150k 220k`. The bench prints the same figures under a label made from the target, for example `f0_150k_err_pct`, or `f0_167p74k_err_pct` for 167.74 kHz. The specified targets keep their labels `100k` and `300k`.
 
+## Sweeps and run time
+
+Most of the time of a trimmed bench goes into its AC sweeps, and most of a sweep is not the frequencies. In a scratch run at tt that set five codes from state 0 to state 19 three times each, setting a code (the `alterparam` lines and the `reset` that reloads the deck) took 1.6 s of CPU on average, the operating point 4.3 s, a sweep of the whole band 7.6 s and a narrow sweep 6.2 s, each sweep with its own reset and operating point. The operating point starts from nothing after every reset, fails its first Newton pass and needs dynamic gmin stepping. The 991 frequencies of the whole band cost about 1.7 s, so a narrow sweep costs about 0.81 of a whole one. The times of single runs differ by up to 70% on this shared machine, so the ratios come from that scratch run, where full and narrow sweeps alternated.
+
+### Narrow sweeps
+
+The search sweeps the whole band (10 kHz to 3 MHz) for the first code of a search, for every code whose estimate lies within 1.5% of the target during a trim, and for the code that a trim returns. Every other code is swept from its estimate over 1.5 to its estimate times 1.5 at the same 400 points a decade, which is about 141 points against 991. The estimate comes from the codes already measured, with the nominal step (1.13) and span (1.18) where they are too few. At Q = 3.2 the −3 dB points lie at 0.855 and 1.170 f0, so a narrow sweep holds the whole −3 dB width with about 28% to spare on either side for the estimate's error.
+
+`measure.bandpass` judges a narrow record as it judges a full one. A peak on the edge of the record or a −3 dB point outside it is refused as `OutsideBand`, and the search then sweeps that code over the whole band. A record cut short, a second peak, a dead output or a grid too coarse for the Q still stop the search. Where the code that a trim returns was swept narrow first, it is swept again over the whole band, and the two f0 must agree within 1e-4 or the search stops. Codes near the target are swept whole from the start because one of them is usually the answer, and sweeping it twice costs a second operating point. The benches print `ac_narrow_runs` and `ac_refused` beside `ac_runs`. A second peak far from a code's estimate is now seen only on the codes that are swept whole.
+
+| Figure | Record |
+|---|---|
+| f0, f0 error, Q and gain of each trimmed code | whole band |
+| f0_top_khz, f0_bottom_khz, fine_over_step | narrow, where the code had an estimate and its record was not refused |
+| the transistors' f0 at the eight codes of the model bench | narrow, except the trimmed code |
+
+The narrow figures agree with the whole band's to far less than any row's margin. ngspice steps a band of less than a decade by exactly 10^(1/400) from its start, while it spreads the 991 points of the whole band to end on 3 MHz, so the points of the two records lie up to half a step apart. On biquads of Q = 3.2 to 4.8 from 45 to 520 kHz this moves f0 by at most 3.3e-6, Q by 6e-6 and the gain by 1e-5 dB. On the macro at tt (the scratch run above, five codes) f0 moved by at most 1.6e-6, Q by 2.7e-6 and the gain by 4.2e-6 dB. Against the trim bench before the change, f0_bottom_khz moved from 43.6632 to 43.6631 at tt and f0_top_khz from 397.865 to 397.866 at ss_hot. Every other printed figure of the trim bench at tt and ss_hot was unchanged, and the 300 kHz trim of the thd, function and noise benches at tt still landed on state 4, code 5 at 299.041 kHz. The nearest margin is fine_over_step at 1.2348, 0.23 above its limit, against a change of less than 1e-5. In the model bench at tt the worst error stayed at code 7 and moved from −0.09765% to −0.09761%, and no code moved by more than 0.0002 percentage points against the row's 3%.
+
+| Run (trim bench, no mismatch samples) | AC sweeps, whole + narrow | Relative sweep cost | CPU time per run (s) |
+|---|---|---|---|
+| tt, before | 20 + 0 | 20 | 163, 111, 124, 111, 131 |
+| tt, narrow sweeps only | 3 + 19 | 18.4 | 110, 139, 117, 120 |
+| tt, narrow sweeps with whole sweeps near the target | 4 + 16 | 17.0 | 135, 87, 127 |
+| ss_hot, before | 21 + 0 | 21 | 176, 105, 163 |
+| ss_hot, narrow sweeps only | 3 + 20 | 19.2 | 121 |
+| ss_hot, narrow sweeps with whole sweeps near the target | 5 + 16 | 18.0 | 92, 148 |
+
+The relative cost counts a whole sweep as 1 and a narrow one as 0.81. It puts the saving at 14 to 15% of the sweeps of a trim run, which the single runs can neither confirm nor rule out, since two runs of the same code differed by up to 71 s. Over 300 targets on each of the three test models, a code was swept twice 0, 0.49 and 0.25 times a trim on average.
+
+### KLU
+
+KLU does not serve this macro. With `.options klu` in the deck, the operating point failed at tt in a scratch run (dynamic gmin stepping, true gmin stepping and source stepping all failed), ngspice fell back on a transient operating point with vout at 0.43 V, and the sweep at state 9, code 0 peaked at its 10 kHz edge and was refused. The `option klu` command in a running session leaves ngspice on Sparse, so KLU could only be chosen for a whole deck, and the noise bench could not have used it for its search either. Every bench stays on Sparse.
+
+### THD settling
+
+The thd bench runs 20 cycles of the tone and takes THD over the last 10, where it ran 40. The filter settles with a time constant of 2Q/ω0, 1.3 cycles at Q = 4, so the 10 cycles ahead of the window leave 4e-4 of the start. THD at tt moved from −55.171 dB to −55.223 dB and vin_mvpp stayed at 99.967 (thd bench, tt, twice each). The two pairs of runs took 99 and 107 s of CPU with 40 cycles and 77 and 91 s with 20. The function bench still runs 40 cycles.
+
+### Not tried
+
+The operating point and the reset are about 80% of every sweep, and the narrow band cannot touch them. Setting the code pins without a reset, or starting each operating point from the last one's node voltages, would go at that share. Neither was tried. Fewer points a decade was not tried either, because the −3 dB width must keep 20 points.
+
 ## Tests
 
-The session's code map and reading are tested through `tests/cases/rlc_macro.sp`, an RLC stand-in for the macro placed in the benches' own fixture. Its coarse pins add 140 pF a state to 330 pF and its fine pins add 1/16, 1/8 and 1/4 of 1/mH to 1/(1 mH), so every bit moves f0 and Q by a known amount and a record read as its conjugate gives a negative Q. The trim, thd, noise and function benches also run on it whole. Its noise is checked against the 3.6 kΩ drive resistor, the fixture's 10 kΩ source and the 50 Ω of vref, integrated over the tank's response.
+The session's code map and reading are tested through `tests/cases/rlc_macro.sp`, an RLC stand-in for the macro placed in the benches' own fixture. Its coarse pins add 140 pF a state to 330 pF and its fine pins add 1/16, 1/8 and 1/4 of 1/mH to 1/(1 mH), so every bit moves f0 and Q by a known amount and a record read as its conjugate gives a negative Q. The trim, thd, noise and function benches also run on it whole, with narrow sweeps. Its states step by less than the estimate's 1.13, so some of its narrow records miss their peak and are swept again, which the trim test requires. `tests/test_trim.py` checks the narrow bands on test models whose f0 is known: each band is centred on the estimate, a code whose peak lies outside its band is swept again whole, and the code that every trim returns comes from a whole sweep. Its noise is checked against the 3.6 kΩ drive resistor, the fixture's 10 kΩ source and the 50 Ω of vref, integrated over the tank's response.
 
 ## Records and datasheet plots
 
@@ -99,3 +140,5 @@ The first synthesis joined `tg_on` to `atb_in_en` and `fol_on` to `atb_out_en` b
 For the search, session and measurement changes, the trim bench and the thd bench each ran once at tt without mismatch samples. The noise and function benches, the other corners and the mismatch samples were not rerun on the macro. They ran on the RLC stand-in only.
 
 For the records and the plots, the responses bench (tt), the noise bench (ss_hot) and the thd bench (tt) each ran once through `make plots-transistors` without mismatch samples. The trim, function and other benches were not rerun. The records of all three benches, and the script on bad records, are also covered by tests on the RLC stand-in and on made-up files.
+
+For the narrow sweeps and the THD settling, the trim bench ran at tt and ss_hot without mismatch samples, before each change and after it, several times each (table above). The thd bench ran at tt twice with 40 cycles and twice with 20, and the function, noise and model benches ran once each at tt after the changes: function gain_f0_db −0.3414 dB, noise vn_uvrms 72.76 µV, model f0_err_pct −0.0976% at code 7. The model bench also ran once at tt before the changes (f0_err_pct −0.0977% at code 7). The other corners, the mismatch samples, the faults and a whole `signoff run` were not run.
