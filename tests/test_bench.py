@@ -63,9 +63,11 @@ class ToneMacro:
     def __init__(self, vin_gain):
         self.vin_gain = vin_gain
         self.drives = []
+        self.cycles = []
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None):
         self.drives.append(amplitude)
+        self.cycles.append(cycles)
         time = np.linspace(0, cycles / frequency, 200 * cycles + 1)
         tone = amplitude * np.sin(2 * np.pi * frequency * time)
         return {"vout": (time, 0.6 + tone), "vin": (time, 0.6 + self.vin_gain * tone), "signal": (time, 0.6 + tone)}
@@ -77,6 +79,7 @@ def test_thd_bench_prints_the_swing_at_vin(capsys):
     figures = printed(capsys)
     assert figures["vin_mvpp"] == pytest.approx(100.0, rel=1e-3)
     assert macro.drives == [pytest.approx(0.05)]
+    assert macro.cycles == [20]
 
 
 @pytest.mark.parametrize("vin_gain", [0.9, 2.0])
@@ -89,16 +92,21 @@ def test_thd_bench_refuses_a_wrong_swing_at_vin(vin_gain):
 
 @pytest.fixture
 def stand_in_bench(stand_in):
-    return stand_in, Search(stand_in.response)
+    return stand_in, Search(stand_in.response, narrow=True)
 
 
 def test_trim_bench_on_the_stand_in(capsys, stand_in_bench):
-    _, search = stand_in_bench
+    macro, search = stand_in_bench
     bench.run_trim(search, SPECIFIED)
     figures = printed(capsys)
+
+    # the stand-in's states step by less than the estimate's 1.13, so some narrow records miss their peak
+    assert macro.narrow_runs > 0 and search.refused
+    assert set(search.refused) <= search.whole
     for label, target in SPECIFIED.items():
         best = min(itertools.product(range(STATES), range(CODES)), key=lambda code: abs(math.log(values(*code)[0] / target)))
         assert (figures[f"coarse_{label}"], figures[f"fine_{label}"]) == best
+        assert best in search.whole
         assert figures[f"f0_{label}_khz"] == pytest.approx(values(*best)[0] / 1e3, rel=1e-4)
         assert figures[f"q_{label}"] > 0 and abs(figures[f"gain_{label}_db"]) < 0.01
     assert figures["f0_top_khz"] == pytest.approx(values(0, CODES - 1)[0] / 1e3, rel=1e-4)

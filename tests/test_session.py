@@ -172,3 +172,27 @@ def test_code_write_leaves_precharge_low_for_the_next_run(stand_in):
     stand_in.code_write(6, 3, 0.05, f0, 20e-6, 5e-6, 10e-6, (0, 0))
     records = stand_in.transient(6, 3, 0.05, f0, 10, nodes=("precharge",))
     assert np.max(np.abs(records["precharge"][1])) < 1e-3
+
+def test_narrow_record_gives_the_full_figures(stand_in):
+    f0 = values(6, 3)[0]
+    frequency, _ = stand_in.record(6, 3, (f0 / 1.5, f0 * 1.5))
+    assert frequency[0] == pytest.approx(f0 / 1.5, rel=1e-7)
+    assert frequency[1:] / frequency[:-1] == pytest.approx(10 ** (1 / 400), rel=1e-7)
+    full = stand_in.response(6, 3)
+    narrow = stand_in.response(6, 3, band=(f0 / 1.5, f0 * 1.5))
+    assert narrow.f0 == pytest.approx(full.f0, rel=1e-5)
+    assert narrow.q == pytest.approx(full.q, rel=2e-5)
+    assert narrow.gain_db == pytest.approx(full.gain_db, abs=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.45, 1.6])
+def test_narrow_record_that_misses_the_peak_is_refused(stand_in, scale):
+    f0 = values(6, 3)[0] * scale
+    with pytest.raises(measure.OutsideBand):
+        stand_in.response(6, 3, band=(f0 / 1.5, f0 * 1.5))
+
+
+def test_band_about_an_estimate_outside_the_sweep_is_refused(stand_in):
+    with pytest.raises(measure.OutsideBand):
+        stand_in.response(6, 3, band=(4e6, 9e6))
+    assert stand_in.runs == 0

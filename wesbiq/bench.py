@@ -25,6 +25,9 @@ DRIVE_PP = 0.1
 DRIVE_TOLERANCE = 0.02
 THD_CYCLES = 10
 
+# cycles run ahead of the THD window; the filter settles with 2Q/w0, 1.3 cycles at Q = 4
+THD_SETTLE = 10
+
 # fine code of the responses bench, where the integrators are 70 uS at tt
 RESPONSE_CODE = 4
 
@@ -114,7 +117,7 @@ def run_thd(macro, search, folder=None):
     """With a folder, vout and vin over the window that the THD is taken from go to thd.csv."""
     frequency = TARGETS["300k"]
     result = trim_figures(search, "300k", frequency)
-    records = macro.transient(result.coarse, result.fine, DRIVE, frequency, 40)
+    records = macro.transient(result.coarse, result.fine, DRIVE, frequency, THD_SETTLE + THD_CYCLES)
     swing = measure.amplitude_pp(*records["vin"], frequency)
     figure("vin_mvpp", swing * 1e3)
     if abs(swing / DRIVE_PP - 1) > DRIVE_TOLERANCE:
@@ -184,7 +187,7 @@ def main(argv=None):
     try:
         session = Session(deck, folder, folder / f"{arguments.bench}.ngspice.log")
         macro = Macro(session)
-        search = Search(macro.response)
+        search = Search(macro.response, narrow=True)
         if arguments.bench == "trim":
             run_trim(search, targets)
         elif arguments.bench == "responses":
@@ -194,6 +197,8 @@ def main(argv=None):
         else:
             {"noise": run_noise, "thd": run_thd}[arguments.bench](macro, search, folder)
         figure("ac_runs", macro.runs)
+        figure("ac_narrow_runs", macro.narrow_runs)
+        figure("ac_refused", len(search.refused))
     except (measure.MeasurementError, SimulationError) as error:
         print(f"wesbiq bench {arguments.bench} stopped: {error}", file=sys.stderr)
         return 1
