@@ -183,12 +183,13 @@ plots-model:
 	$(PYTHON) scripts/plot_datasheet.py --out doc/img --model $(PLOTS)/model
 
 # The datasheet's results table, from the spec tables of the last sign-off run
-# of both configurations; RUN names that run in words
+# of the three configurations; RUN names that run in words
 results:
 	@test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff, in words"; exit 1; }
 	$(PYTHON) scripts/datasheet_results.py doc/datasheet.md --run "$(RUN)" \
-	    --part signoff/wesbiq.limits.toml build/signoff/wesbiq/spec/table.md \
-	    --part signoff/cap_array.limits.toml build/signoff/cap_array/spec/table.md
+	    --part signoff/wesbiq.toml build/signoff/wesbiq/spec/table.md \
+	    --part signoff/cap_array.toml build/signoff/cap_array/spec/table.md \
+	    --part signoff/ota_quarter.toml build/signoff/ota_quarter/spec/table.md
 
 clean:
 	rm -rf build

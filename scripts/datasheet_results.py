@@ -11,7 +11,7 @@ from pathlib import Path
 BEGIN = "<!-- results: written by scripts/datasheet_results.py -->"
 END = "<!-- end of results -->"
 
-MACRO = "macro in transistors, both arrays extracted"
+MACRO = "macro in transistors, arrays and OTA slices extracted"
 VIEWS = {
     "trim": MACRO,
     "noise": MACRO,
@@ -24,6 +24,7 @@ VIEWS = {
     "logic": "RTL and gate-level netlist in Icarus",
     "flow": "routed block in OpenROAD",
     "array": "drawn array, extracted",
+    "ratio": "integrator of four drawn slices against one, extracted",
 }
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
@@ -32,13 +33,20 @@ class TableError(ValueError):
     """A table or limits file that is missing, garbled or does not match."""
 
 
-def read_limits(path):
-    """Each row's description and bench, in the file's order."""
+def read_limits(path, seen=()):
+    """Each row's description and bench, in the file's order, after the rows
+    of the files it includes (paths from the project's root, as signoff takes
+    them), so a configuration gives its locked rows and its own."""
+    if Path(path).resolve() in seen:
+        raise TableError(f"{path}: includes itself")
     try:
         limits = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}") from None
+    included = limits.get("include", [])
     rows = {}
+    for other in [included] if isinstance(included, str) else included:
+        rows.update(read_limits(other, (*seen, Path(path).resolve())))
     for spec in limits.get("spec", []):
         try:
             about, figure = spec["about"], spec["figure"]
@@ -104,7 +112,7 @@ def main(argv=None):
     parser.add_argument("datasheet")
     parser.add_argument("--run", required=True, help="the run that made the tables, in words")
     parser.add_argument("--part", nargs=2, action="append", required=True, metavar=("LIMITS", "TABLE"),
-                        help="a locked limits file and the spec/table.md of its configuration's run")
+                        help="a configuration or limits file and the spec/table.md of its run")
     arguments = parser.parse_args(argv)
     try:
         fill(arguments.datasheet, results(arguments.part), arguments.run)

@@ -24,7 +24,7 @@ def test_rows_in_the_limits_order_with_bench_and_view(datasheet):
     assert "old table" not in text and text.startswith("# Datasheet case") and text.rstrip().endswith("Text after.")
     rows = [line for line in text.splitlines() if line.startswith("| ")]
     assert rows[1] == ("| gain at f0, 300 kHz trim | at least -1, at most 1 dB | -0.511 dB | ss_cold | trim "
-                       "| macro in transistors, both arrays extracted | met on the schematic |")
+                       "| macro in transistors, arrays and OTA slices extracted | met on the schematic |")
     assert rows[2].startswith("| control logic bench errors | at most 0 | 0 | tt | logic | RTL and gate-level")
     assert rows[3].startswith("| model against transistors, f0 at the same code | at least -3, at most 3 % | | | model")
     assert rows[3].endswith("| not measured |")
@@ -83,3 +83,26 @@ def test_datasheet_without_markers_fails(tmp_path):
     path = tmp_path / "datasheet.md"
     path.write_text("# no markers\n")
     assert datasheet_results.main([str(path), "--run", "x", "--part", str(CASES / "limits.toml"), str(CASES / "table.md")]) == 1
+
+
+def test_a_configuration_gives_its_included_rows_then_its_own(tmp_path, datasheet):
+    table = tmp_path / "table.md"
+    table.write_text((CASES / "table.md").read_text()
+                     + "| settling from a code write | at most 100 | 33.3 | us | ff_hot | 29.9 | 33.3 | met on the schematic |\n")
+    assert datasheet_results.main([str(datasheet), "--run", "x", "--part", str(CASES / "configuration.toml"), str(table)]) == 0
+    rows = [line for line in datasheet.read_text().splitlines() if line.startswith("| ")]
+    assert [row.split(" | ")[0] for row in rows[1:]] == ["| gain at f0, 300 kHz trim", "| control logic bench errors",
+                                                          "| model against transistors, f0 at the same code",
+                                                          "| settling from a code write"]
+    assert rows[4].startswith("| settling from a code write | at most 100 us | 33.3 us | ff_hot | function |")
+    # the locked rows alone leave the configuration's own row over
+    assert datasheet_results.main([str(datasheet), "--run", "x", "--part", str(CASES / "limits.toml"), str(table)]) == 1
+
+
+def test_an_include_that_is_missing_or_loops_fails(tmp_path, datasheet):
+    missing = tmp_path / "missing.toml"
+    missing.write_text('include = "tests/cases/datasheet/no_such.toml"\n')
+    looped = tmp_path / "looped.toml"
+    looped.write_text(f'include = "{looped}"\n')
+    for path in (missing, looped):
+        assert datasheet_results.main([str(datasheet), "--run", "x", "--part", str(path), str(CASES / "table.md")]) == 1

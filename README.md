@@ -33,14 +33,26 @@ The results table of the sign-off run is in the datasheet, each row with its wor
 
 The project needs the `signoff` command (installed on the project's machines). CI runs it whole on every configuration: `signoff run signoff/cap_array.toml` (kind analog: DRC, LVS, extraction and the span row of the drawn array), `signoff run signoff/ota_quarter.toml` (kind analog: the drawn slice and its ratio row) and `signoff run signoff/wesbiq.toml` (kind models: every row of the macro on transistors, with both arrays extracted). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. Every budget of the plan that is not met stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
+## Set-up
+
+The EDA tools and the kit come with the project's machines (list below). From a clone, with the kit under `PDK_ROOT` (default `/opt/pdk`):
+
+```
+python3 -m pip install -r requirements.txt   # the Python packages that the project imports
+make                                        # netlists, logic, model and both layouts, under build/
+make test                                   # the Python tests
+make trim                                   # trims the macro at tt to 300 kHz
+bash .ci/run                                # what CI runs: the above, then signoff run on every configuration
+```
+
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells, synthesises the control logic to sg13g2 cells and a SPICE netlist, and draws the capacitor array, all under `build/` |
+| `make` | netlists the xschem cells, synthesises the control logic to sg13g2 cells and a SPICE netlist, compiles the Verilog-A OTA model and draws the capacitor array and the OTA slice, all under `build/` |
 | `make trim` | the main job: trims the macro at the typical corner to 300 kHz and prints the codes, f0, Q and gain |
 | `make test` | the Python tests of the trim search, the session, the measurements and the report scripts |
-| `make signoff` | the whole sign-off run of both configurations over every corner |
+| `make signoff` | the whole sign-off run of the three configurations over every corner |
 | `make blocks` | every block bench once at the typical corner |
 | `make layout` | draws `cap_array` into `build/layout/` and `ota_quarter` into `build/ota/` in Magic (.mag and GDS) |
 | `make picture` | the PNGs of the drawn array and slice in `doc/img/` |
