@@ -89,7 +89,7 @@ The trim map shows f0 of every state and fine code at each corner, taken from th
 
 ## Results
 
-Each row of the macro is held at all five corners, except the supply current and the typical function row, which the specification states at tt, and the mismatch rows, which take 10 fixed-seed samples at tt. The array's span row is held at its own configuration's corners (tt, ss_cold and ff_hot). "Macro in transistors, both arrays extracted" means the whole macro on transistors, with every block a schematic with estimated wire loads except the two capacitor arrays, which are the netlist extracted from the drawn array. The sign-off calls those rows "met on the schematic", because the other blocks are schematics. The logic and flow rows run once, with no transistor corner (the table says tt), and the flow times the kit's own slow and fast Liberty corners.
+Each row of the macro is held at all five corners, except the supply current and the typical function row, which the specification states at tt, and the mismatch rows, which take 10 fixed-seed samples at tt. The array's span row is held at its own configuration's corners (tt, ss_cold and ff_hot). "Macro in transistors, arrays and OTA slices extracted" means the whole macro on transistors, with the two capacitor arrays and the ten OTA slices as the netlists extracted from their drawn cells, and the bias DAC, the test switch, the follower and the decode as schematics (the decode as its synthesised netlist) with estimated wire loads. The sign-off calls those rows "met on the schematic", because some blocks are schematics. The slice's ratio row is held in its own configuration at tt with ten mismatch samples. The logic and flow rows run once, with no transistor corner (the table says tt), and the flow times the kit's own slow and fast Liberty corners.
 
 The same run planted the three faults of the macro's configuration in copies and each failed its row: the damping OTA's inputs swapped gave −4.15 dB on the transient function row at tt, the fine bits reversed in the top netlist gave a model error of +6.95% to +7.38% at all five corners, and an off-by-one thermometer decode gave 320 logic bench errors. The array's own configuration caught its layout fault (the lift PMOS gate cut from its switch line) by LVS.
 
@@ -172,16 +172,21 @@ The stock OpenROAD flow routes it at the kit's slow and fast Liberty corners wit
 
 ## Layout and area
 
-Only the capacitor array is drawn. One cell serves both arrays: C0 of 40 units plus 19 increments of 6 to 56 units of one 18 × 18 µm cmim, 468 units in an 18 × 26 grid inside a ring of 92 dummy plates. Each increment is placed point-symmetric about the centre, so a linear gradient moves every state alike. The switches sit in a row along the bottom edge.
+Two cells are drawn, and the macro's benches simulate both as extracted: the capacitor array (used twice) and the OTA slice (used ten times, once in each quarter OTA and four times in each integrator). The array is C0 of 38 units plus 19 increments of 6 to 58 units of one 18 × 18 µm cmim, 468 units in an 18 × 26 grid inside a ring of 92 dummy plates. Each increment is placed point-symmetric about the centre, so a linear gradient moves every state alike. The switches, with their precharge devices, sit in a row along the bottom edge.
 
 ![Drawn capacitor array](img/cap_array.png)
 
+The slice has its input pair and its mirror interdigitated about a common centroid with dummies at the row ends, RD and RP as straight rppd bars in series split about the centre, matched tail sinks, tap rings, CL as a cmim beside the bars and an antenna diode on each input. The integrator is four of these slices side by side, so its Gm is four times one slice's by construction (ratio bench, 0.99 to 1.02 over ten mismatch samples at tt, ss_cold and ff_hot).
+
+![Drawn OTA slice](img/ota_quarter.png)
+
 | Part | Area (µm²) | Source |
 |---|---|---|
-| capacitor array, each of two | 225,975 (553.9 × 408.0 µm) | the drawn cell, `signoff run signoff/cap_array.toml` |
-| OTAs, DAC, test switch and follower | 34,586 | estimate from the schematics' device footprints, `make area` |
+| capacitor array, each of two | 226,530 | the drawn cell, `signoff run signoff/cap_array.toml` |
+| OTA slice, each of ten | 6,249 (49.0 × 128.4 µm) | the drawn cell, `signoff run signoff/ota_quarter.toml` |
+| DAC, test switch and follower | 12,270 | estimate from the schematics' device footprints, `make area` |
 | control logic | 3,629 | the routed block's core, flow bench |
-| macro | about 490,000 | the sum |
+| macro | about 531,000 | the sum, before the blocks are placed and joined |
 
 The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors another 2,600 µm². The kit recommends at most 174,800 µm² of MIM on a whole chip (rule MIM.gR), so the macro alone holds 1.75 times that. One array passes the rule in its own DRC. A host chip with both arrays must accept the excess at its own level or waive the rule there.
 
