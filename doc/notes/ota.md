@@ -209,7 +209,7 @@ Note that the excess phase turns into a small lead at ss_cold (−2.4 mrad), whe
 
 ## Open points
 
-- The saturation margin and the gain over the swing are unmet at ff_hot and ss_cold for the reasons in the headroom section, after three recorded attempts (design notes). The filter rows still hold at ff_hot and ss_cold (trim bench, both corners), because the loop forgives a gain that swings.
+- The saturation margin and the gain over the swing are unmet at ff_hot and ss_cold for the reasons in the headroom section, after four recorded attempts (design notes). The filter rows still hold at ff_hot and ss_cold (trim bench, both corners), because the loop forgives a gain that swings.
 - The largest fine Gm step is 2.84% at ff_hot and 2.79% at ss_hot. The DAC's base of 15 units trades this against the fine span, which is 1.163 at ss_cold (`doc/notes/bias_dac.md`).
 - The excess phase at ff_hot reaches 6.63 mrad (6.77 mrad in the quarter) at code 0, where the tail current is lowest and the mirror pole slowest. More CL pulls it down but deepens the lead at ss_cold, which costs gain there, and the gain at ff_hot does not need it, because the lag partly cancels the 10/A loss (gain_300k −0.15 dB at ff_hot, trim bench). Three attempts are recorded: CL at 16.12 µm a side, as drawn in the cells, gives 6.63 and 6.77 mrad; 17.0 µm gives 5.78 and 5.91 mrad at ff_hot, code 0, but −5.47 mrad at ss_cold, code 7, and the 300 kHz trim at ss_cold then reads −0.62 dB and Q = 3.79 against −0.55 dB and 3.82; 17.4 µm gives 5.38 and 5.51 mrad but −6.30 mrad at ss_cold, code 7 (ota bench with `--at code=0,4,7`, ff_hot and ss_cold, and trim bench at ss_cold without mismatch samples, on scratch copies of the cells). CL stays at 16.12 µm, which keeps the most gain margin at ss_cold, and the budget at code 0 is listed as unmet.
 - F is 4.75 to 4.98 against the budget of about 4.5. A further cut needs a larger mirror (more lag to cancel) or more RP drop (less headroom at ss_hot).
@@ -234,6 +234,7 @@ Each note gives the symptom, the cause, the fix and the run that showed it. Scra
 - Saturation margin, attempt 1: M1C and M2C narrowed from 22 to 12 µm. The worst margin went from −91.9 to −64.1 mV at ff_hot and from −48.7 to −22.1 mV at ss_cold, but A at vref fell from 203 to 141 at ff_hot, below its budget, because M2 left saturation (ota bench, ff_hot and ss_cold, RD 154.4 µm). Not kept.
 - Saturation margin, attempt 2: M1 and M2 shortened to 1.27/1.0 µm to raise their Vgs and spend tail margin. The worst margin stayed at −92.1 mV at ff_hot and −47.2 mV at ss_cold, and A at ff_hot went from 203 to 208 at vref and from 89 to 94 at 0.55 V (ota bench, ff_hot and ss_cold). The shorter channel raises Vgs by about 10 mV at ff_hot and by about 18 mV at ss_cold, where the tail has the least room (scratch device run at 1.75 µA). Not kept.
 - Saturation margin, attempt 3: M3 and M4 widened to 5.7 µm to lift `d1` at ss_cold. The worst margin at ss_cold went from −48.7 to −11.5 mV, ff_hot stayed at −92.0 mV, A at ff_hot fell to 186 at vref and φ at ff_hot rose to 5.86 mrad (ota bench, ff_hot and ss_cold). Not kept. The committed sizes are the first cut's, with RD and CL as above.
+- Saturation margin, attempt 4: M1 and M2 lengthened to 1.9/3.0 µm, which raises their Vgs and lowers the tail node, and M1C and M2C narrowed to 15 µm to take the room this gives M1 and M2, with RD shortened to 98.4 µm (25.5 kΩ) and CL widened to 26.15 µm a side (1.03 pF) to hold Gm and the lead ω RD CL x/(1+x) at the lower x of about 0.3. M1C and M2C had to move as well, because their margins depend only on their own Vgs and on `d1` or `out`, not on the pair. The worst margin went from −92.0 to −75.6 mV at ff_hot and from −48.4 to −29.5 mV at ss_cold, A at vref went from 202 to 201 at ff_hot (89 to 108 with the output low), and the excess phase at code 0 and ff_hot rose from 6.41 to 6.78 mrad (ota bench, ff_hot and ss_cold, schematic). Not kept, because both margins stay well short of 50 mV while the excess phase at code 0 rises, Gm at ff_hot falls by 5% and the largest fine step grows from 2.84% to 3.13%.
 - The first drawing failed the kit's DRC deck with 408 Cnt.b errors and 20 M1.b errors (`signoff run signoff/ota_quarter.toml --only drc,lvs`). The rppd bars of 33.2 and 39.6 µm had their guard rings laid on top of each other, and the two lengths place their ring contacts at different heights. The tap rings' Metal1 sides stopped short of the corners and left notches. The RD group now stands 0.6 µm clear of the RP groups, and the ring sides run to the outer corners.
 - With each tail sink drawn as two 1/2 µm fingers about the centre, Gm at tt and fine code 4 read 67.35 µS against 69.94 µS on the schematic (ratio bench, tt, without mismatch). The narrow fingers no longer copy the DAC's 2/2 µm unit. Each tail sink is now one 2/2 µm finger, which gave 69.12 µS.
 - With M1C and M2C drawn as four 5.5 µm fingers each, A at tt fell from 374 to 248 (ota bench, extracted against `--schematic`, tt). In scratch copies of the schematic deck, splitting only M1C and M2C into four fingers gave 228 and into two fingers 304, while splitting only M1 and M2 gave 390 and only the mirror devices 379. The stack sits within a few mV of saturation at tt, so the narrow fingers' own threshold moves M1C and M2C out of it. M1C and M2C are now two 11 µm fingers each in the common-centroid order, which gives A = 327 on the extracted slice at tt.
