@@ -272,8 +272,10 @@ corner; the sign-off run's figures are in the datasheet's table of results.
      - The open item gives every corner. The ota bench prints A with inp
        or inn 50 mV above and below vref: 109 at ff_hot with inn high,
        351 to 430 elsewhere at tt and the slow corners (ota bench, five
-       corners). The drawn slice did not close the margin; the fourth
-       attempt was not made.
+       corners). A fourth attempt (a longer input pair with narrower
+       cascodes, RD and CL rescaled) raised the worst margin to -75.6 mV
+       at ff_hot and -29.5 mV at ss_cold but raised the excess phase at
+       code 0, so it was not kept (OTA note).
      - ota bench at every corner; ``signoff/pending``
    * - 22
      - The array's TopMetal1 on bp and lp is an antenna on the OTA input

@@ -192,7 +192,7 @@ The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors an
 
 ## Known limits
 
-Every row of the specification is met except the stretch noise row, which gates nothing. The other items below are budgets of the plan, each missed after three recorded attempts, the model's own THD record and the antenna check, which waits for the assembled macro. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
+Every row of the specification is met except the stretch noise row, which gates nothing. The other items below are budgets of the plan, each missed after at least three recorded attempts (four for the OTA's saturation margin), the model's own THD record and the antenna check, which waits for the assembled macro. They are listed in `signoff/pending` with their best figures and cost none of the specification's rows.
 
 | Item | Budget | Best figure | Run |
 |---|---|---|---|
