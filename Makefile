@@ -117,7 +117,7 @@ define record
 	@mkdir -p $(SWEEPS) doc/runs
 	{ echo "# $(2)"; echo; echo "Written by \`make $(1)\` (scripts/sweep_table.py and the Makefile) from these runs:"; echo; \
 	  sed 's/^/    /' $(SWEEPS)/$(1).commands; echo; \
-	  $(PYTHON) scripts/sweep_table.py sweeps/$(1).toml $(SWEEPS)/$(1)/*/spec/values.csv 2>&1 \
+	  $(PYTHON) scripts/sweep_table.py sweeps/$(1).toml $$(ls $(SWEEPS)/$(1)/*/spec/values.csv | grep -v '/margins/') $(3) --commands $(SWEEPS)/$(1).commands 2>&1 \
 	    || { echo "table 1" >> $(SWEEPS)/$(1).status; echo; echo "The table above could not be made."; }; \
 	  echo; echo "Exit status of each step: $$(tr '\n' ' ' < $(SWEEPS)/$(1).status)"; echo; echo "## Printed figures"; echo; \
 	  sed 's/^/    /' $(SWEEPS)/$(1).log; } > doc/runs/$(1).md
@@ -134,7 +134,8 @@ endef
 crossings: all
 	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/crossings $(SWEEPS)/crossings.*
 	$(call sweep_run,sweeps/crossings.toml,all,$(CROSSING_BENCHES),$(CROSSINGS),--samples 0,crossings)
-	$(call record,crossings,Crossings outside the locked corners)
+	$(call sweep_run,sweeps/crossings.toml,margins,ota,$(CROSSINGS),--samples 0 --schematic --at margins=1,crossings)
+	$(call record,crossings,Crossings outside the locked corners,--pick ota_saturation_margin=$(SWEEPS)/crossings/margins/spec/values.csv)
 
 mismatch: all
 	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/mismatch $(SWEEPS)/mismatch.*

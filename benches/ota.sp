@@ -254,10 +254,7 @@ if abs(real(frequency) - 300.003k) < 0.01
   set fn_qtr = "$&f_noise"
 end
 
-* HD3 of the output current, 50 mV peak on inp at 10 kHz, from the last period.
-* At 1.32 V the first step of this transient does not converge with all the
-* copies in the deck, so every node gets 1 TOhm to ground from here on.
-option rshunt=1e12
+* HD3 of the output current, 50 mV peak on inp at 10 kHz, from the last period
 tran 0.2u 0.3m 0.1m 0.2u
 if time[length(time) - 1] > 0.2999m
   fourier 10k i(vhold_int) i(vhold_qtr)

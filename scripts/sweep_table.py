@@ -4,6 +4,7 @@
 import argparse
 import csv
 import math
+import shlex
 import sys
 import tomllib
 from pathlib import Path
@@ -50,6 +51,32 @@ def values_of(path):
     return records
 
 
+def expected_of(rows, path):
+    """(row, corner) pairs that the signoff sim lines of a commands file should have measured."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise SweepError(str(error)) from None
+    if not lines:
+        raise SweepError(f"{path}: no commands")
+    pairs = []
+    for line in lines:
+        words = shlex.split(line)
+        if words[:2] != ["signoff", "sim"] or "--corner" not in words:
+            raise SweepError(f"{path}: not a signoff sim line with --corner: {line!r}")
+        at = words.index("--corner")
+        benches = words[3:at]
+        corners = words[at + 1].split(",") if at + 1 < len(words) else []
+        if not benches or not all(corners):
+            raise SweepError(f"{path}: no benches or corners in {line!r}")
+        no_samples = "--samples" in words and words[words.index("--samples") + 1:][:1] == ["0"]
+        for name, row in rows.items():
+            if row["figure"].split(".")[0] not in benches or (no_samples and row.get("samples")):
+                continue
+            pairs += [(name, corner) for corner in corners if corner in row.get("corners", corners)]
+    return list(dict.fromkeys(pairs))
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -63,15 +90,16 @@ def missed(row, value):
     return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
 
 
-def table(rows, records):
-    """Markdown: one line a row, one column a corner, then every miss."""
+def table(rows, records, expected=()):
+    """Markdown: one line a row, one column a corner, then every miss and every pair not measured."""
     unknown = sorted({name for name, *_ in records} - set(rows))
     if unknown:
         raise SweepError(f"values for rows that the configuration does not have: {', '.join(unknown)}")
-    corners = list(dict.fromkeys(corner for _, corner, _, _ in records))
-    names = list(dict.fromkeys(name for name, *_ in records))
+    corners = list(dict.fromkeys([corner for _, corner, _, _ in records] + [corner for _, corner in expected]))
+    names = list(dict.fromkeys([name for name, *_ in records] + [name for name, _ in expected]))
     lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     misses = []
+    unmeasured = []
     for name in names:
         row = rows[name]
         cells = []
@@ -79,7 +107,11 @@ def table(rows, records):
             found = [(sample, value) for row_name, where, sample, value in records if row_name == name and where == corner]
             values = [value for _, value in found]
             if not values:
-                cells.append("")
+                if (name, corner) in expected:
+                    unmeasured.append((name, corner))
+                    cells.append("**not measured**")
+                else:
+                    cells.append("")
                 continue
             text = f"{values[0]:.4g}" if len(values) == 1 else f"{min(values):.4g} to {max(values):.4g} ({len(values)})"
             bad = [(sample, value) for sample, value in found if missed(row, value)]
@@ -93,8 +125,16 @@ def table(rows, records):
         for name, corner, sample, value, row in misses:
             where = corner if sample is None else f"{corner} sample {sample}"
             lines.append(f"- {name} at {where}: {value:.4g} against {limit_text(row)}")
-    else:
+        lines.append("")
+    if unmeasured:
+        lines.append("Not measured (no value from the run, see its log below):")
+        lines.append("")
+        lines += [f"- {name} at {corner}" for name, corner in unmeasured]
+        lines.append("")
+    if not misses and not unmeasured:
         lines.append("No row was missed.")
+    elif not misses:
+        lines.append("No measured value missed its row.")
     return "\n".join(lines) + "\n"
 
 
@@ -103,11 +143,20 @@ def main(argv=None):
     parser.add_argument("config", help="the sweep's configuration, relative to the project root")
     parser.add_argument("values", nargs="+", help="values.csv files of its runs")
     parser.add_argument("--root", default=".", help="the project root")
+    parser.add_argument("--pick", action="append", default=[], metavar="ROWS=VALUES",
+                        help="take only these rows, with commas between them, from this values.csv")
+    parser.add_argument("--commands", help="the sweep's signoff sim lines, for the rows each should have measured")
     arguments = parser.parse_args(argv)
     try:
         rows = rows_of(arguments.config, arguments.root)
         records = [record for path in arguments.values for record in values_of(path)]
-        sys.stdout.write(table(rows, records))
+        for pick in arguments.pick:
+            names, _, path = pick.partition("=")
+            if not names or not path:
+                raise SweepError(f"--pick {pick!r} is not ROWS=VALUES")
+            records += [record for record in values_of(path) if record[0] in names.split(",")]
+        expected = expected_of(rows, arguments.commands) if arguments.commands else ()
+        sys.stdout.write(table(rows, records, expected))
     except SweepError as error:
         print(f"sweep_table: {error}", file=sys.stderr)
         return 1

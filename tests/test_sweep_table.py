@@ -59,3 +59,45 @@ def test_command_fails_on_a_missing_config():
     result = subprocess.run([sys.executable, ROOT / "scripts/sweep_table.py", "tests/cases/sweep/absent.toml",
                              str(CASES / "values.csv")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1 and "absent.toml" in result.stderr
+
+
+def test_commands_give_the_pairs_each_bench_should_measure():
+    pairs = sweep_table.expected_of(rows(), CASES / "commands.txt")
+    assert pairs == [("gain", "tt"), ("gain", "hot"), ("ripple", "tt")]
+
+
+def test_pair_without_a_value_is_listed_as_not_measured():
+    expected = sweep_table.expected_of(rows(), CASES / "commands.txt")
+    text = sweep_table.table(rows(), [("gain", "tt", None, 0.5), ("ripple", "tt", None, 0.25)], expected)
+    assert "| gain | ≥ -1 and ≤ 1 dB | 0.5 | **not measured** |" in text
+    assert "- gain at hot" in text and "- ripple at tt" not in text
+    assert "No row was missed." not in text
+
+
+def test_every_pair_measured_is_clean():
+    expected = sweep_table.expected_of(rows(), CASES / "commands.txt")
+    records = [("gain", "tt", None, 0.5), ("gain", "hot", None, -0.5), ("ripple", "tt", None, 0.25)]
+    assert sweep_table.table(rows(), records, expected).endswith("No row was missed.\n")
+
+
+def test_garbled_or_missing_commands_fail():
+    with pytest.raises(sweep_table.SweepError, match="--corner"):
+        sweep_table.expected_of(rows(), CASES / "commands_garbled.txt")
+    with pytest.raises(sweep_table.SweepError):
+        sweep_table.expected_of(rows(), CASES / "absent.txt")
+
+
+def test_pick_takes_only_the_named_rows():
+    result = subprocess.run([sys.executable, ROOT / "scripts/sweep_table.py", "tests/cases/sweep/sweep.toml",
+                             str(CASES / "values.csv"), "--pick", f"gain={CASES / 'margins.csv'}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    span = [line for line in result.stdout.splitlines() if line.startswith("| span ")][0]
+    gain = [line for line in result.stdout.splitlines() if line.startswith("| gain ")][0]
+    assert "11.5" not in span and gain.endswith("| 0.75 |")
+
+
+def test_garbled_pick_fails():
+    result = subprocess.run([sys.executable, ROOT / "scripts/sweep_table.py", "tests/cases/sweep/sweep.toml",
+                             str(CASES / "values.csv"), "--pick", "gain"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and "ROWS=VALUES" in result.stderr

@@ -145,6 +145,14 @@ The first `response.png` was 162 kB, because twenty antialiased curves put thous
 
 The first synthesis joined `tg_on` to `atb_in_en` and `fol_on` to `atb_out_en` by plain wires, which a SPICE subcircuit cannot express. `insbuf` now puts a kit buffer between such ports, so every enable is driven by a cell.
 
+### Operating point lost on the extracted slice
+
+With the OTA slices extracted, the trim bench stopped at ss_bcs_hot and ss_hv_cold, where the operating point at state 4, code 0 failed through dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point (crossings). Every failed attempt warned of a singular matrix at a node between two rppd bars, which the drawn slice has and the schematic does not (RP is four bars in series, RD two pairs), and the r3_cmc model warned that V(i,c) was beyond its vmax. Such a node is held by r3_cmc alone, and it loses its conductance when Newton drives the bar far off its body. Every macro bench now gives each node 100 TΩ to ground (`rshunt=1e14` in the options of the macro's and the slice's configurations). The trim at ss_bcs_hot then ran with no singular matrix and gave the same 100 kHz trim, to five digits, as the failed run had before it stopped (trim bench, ss_bcs_hot), and the ota bench at ss_bcs_cold gave the same Gm and A as a scratch run without the shunt.
+
+### Crossings table claimed no miss
+
+The first crossings run on the extracted slice ended "No row was missed" while the trim and ota rows had no value at two corners each and the saturation margin at none. signoff leaves a row out of `values.csv` when any run of it gave no value, and the table listed only what it found. The table now takes the sweep's signoff sim lines, lists every row and corner that a bench should have measured, and marks each one without a value as not measured. The saturation margin, which probes the schematic's device names, now comes from its own run of the ota bench with `--schematic`.
+
 ## What was run
 
 For the search, session and measurement changes, the trim bench and the thd bench each ran once at tt without mismatch samples. The noise and function benches, the other corners and the mismatch samples were not rerun on the macro. They ran on the RLC stand-in only.

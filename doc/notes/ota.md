@@ -227,7 +227,7 @@ Each note gives the symptom, the cause, the fix and the run that showed it. Scra
 - `.noise` stops with "no data saved for Noise analysis" when the `save` list names only nodes. The list now includes `inoise_spectrum` and `onoise_spectrum`.
 - On the bias DAC instead of the diode stand-in, Gm at tt and code 4 read 70.63 µS (ota bench, tt, RD 154.4 µm). RD went to 158.4 µm, which gave 69.95 µS, but the larger RD and x also deepened the lead, and φ at ss_cold went from −2.21 to −2.80 mrad (ota bench, ss_cold). CL went from 16.33 to 16.12 µm a side to keep RD CL as before, which gave −2.41 mrad.
 - With the DAC, the tail current moves 9.9% for a 10.5% step of the reference, because the tails sit at a lower Vds than the DAC's diode (scratch copy of the ota bench, tt). S taken against the reference step reads about 0.40, and S taken against the tail current reads 0.42 at tt. The bench now uses the tail current, and it prints the fine span and step directly.
-- The transient for HD3 stopped with "Timestep too small" in its first step at ff_cold, always on a branch of the held outputs (ota bench, ff_cold). It ran when any one group of copies (open, driven or swing) was left out of a scratch copy of the deck, so the deck as a whole, not one copy, fails to converge at 1.32 V. The bench now gives every node 1 TΩ to ground (`option rshunt=1e12`) before the transient, which left HD3 unchanged at 0.231% in the scratch copies that ran without it.
+- The transient for HD3 stopped with "Timestep too small" in its first step at ff_cold, always on a branch of the held outputs (ota bench, ff_cold). It ran when any one group of copies (open, driven or swing) was left out of a scratch copy of the deck, so the deck as a whole, not one copy, fails to converge at 1.32 V. The bench then gave every node 1 TΩ to ground (`option rshunt=1e12`) before the transient, which left HD3 unchanged at 0.231% in the scratch copies that ran without it. On the extracted slice that value itself stopped the transient at ss_bcs_cold, in the corner diode of an antenna diode (crossings), while 10 GΩ, 100 TΩ and no shunt all ran (scratch copies of the deck). The shunt is now 100 TΩ on every node in the configuration's options for every bench (macro benches note), and the transient runs at ff_cold with it (ota bench, ff_cold, extracted slice, HD3 0.226%).
 - In a scratch copy at 1.2 V the same transient stalled at 60 µs in the DAC of the open copy, because the tone drove the open output into the rails. The open copies now get the AC drive from a source without the tone.
 - With the swing copy's output held through 100 Ω, only 2 of the 30 margin points passed their level check (ota bench, ff_hot), because the output current moved the output by up to 0.35 mV. The output is now held by its source directly.
 - In the bench's control section a vector made with `let` lives in the current plot and is gone after the next analysis, so loop counters and running worst values are `set` variables. A device name substituted as `$name.nsg13_lv_nmos` takes the dot into the variable name, so the bench writes `{$name}`.
