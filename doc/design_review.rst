@@ -207,10 +207,12 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        at ff transistors with wcs passives.
      - moderate
      - The crossings are run outside CI and recorded. The trim bench's rows
-       and the follower's phase margin held at all eleven crossings. The block budgets that miss there are the
-       ones of cases 10 and 12 (saturation margin, A with the output low,
-       fine span 1.152 and largest step 2.98%), all listed in the open
-       items.
+       and the follower's phase margin held at all twelve crossings with
+       the arrays and OTA slices extracted. The block budgets that miss
+       there are the ones of cases 10 and 12 (saturation margin, A at vref
+       185.7 and with the output low, excess phase 6.21 mrad at
+       ss_bcs_hot, fine span 1.151 and largest step 2.99%), all listed in
+       the open items.
      - ``make crossings`` and ``make mismatch``, recorded under doc/runs
    * - 17
      - A ring of full MIM dummies breaks the kit's recommended total MIM
@@ -307,9 +309,11 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        transistors' THD at that level beside it. The counts are solved
        with the nodes' fixed capacitance for an f0 span of 10.2 at ff_hot
        (C0 from 40 to 38 units), and the trim bench prints ``f0_span``.
-       The crossing ff_hv_hot is added.
+       The crossing ff_hv_hot is added and was run: every trim row held
+       there (f0 span 10.19, gain at 300 kHz -0.15 dB).
      - The project's row coarse_f0_span at every corner (10.24 at ff_hot,
-       trim bench); ``make crossings``
+       trim bench) and at every crossing (10.18 at least); ``make
+       crossings``
    * - 25
      - Six mutations of the product code survived every test: a refused
        command leaving the previous plot of its kind, coarse bits 0 and 4

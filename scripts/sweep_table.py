@@ -144,7 +144,8 @@ def main(argv=None):
     parser.add_argument("values", nargs="+", help="values.csv files of its runs")
     parser.add_argument("--root", default=".", help="the project root")
     parser.add_argument("--pick", action="append", default=[], metavar="ROWS=VALUES",
-                        help="take only these rows, with commas between them, from this values.csv")
+                        help="take only these rows, with commas between them, from this values.csv, at their corners "
+                             "without the --at settings of the run")
     parser.add_argument("--commands", help="the sweep's signoff sim lines, for the rows each should have measured")
     arguments = parser.parse_args(argv)
     try:
@@ -154,7 +155,8 @@ def main(argv=None):
             names, _, path = pick.partition("=")
             if not names or not path:
                 raise SweepError(f"--pick {pick!r} is not ROWS=VALUES")
-            records += [record for record in values_of(path) if record[0] in names.split(",")]
+            records += [(name, corner.split(" ")[0], sample, value) for name, corner, sample, value in values_of(path)
+                        if name in names.split(",")]
         expected = expected_of(rows, arguments.commands) if arguments.commands else ()
         sys.stdout.write(table(rows, records, expected))
     except SweepError as error:

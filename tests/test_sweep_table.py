@@ -95,6 +95,7 @@ def test_pick_takes_only_the_named_rows():
     span = [line for line in result.stdout.splitlines() if line.startswith("| span ")][0]
     gain = [line for line in result.stdout.splitlines() if line.startswith("| gain ")][0]
     assert "11.5" not in span and gain.endswith("| 0.75 |")
+    assert result.stdout.splitlines()[0].endswith("| tt | hot | cold |") and "margins" not in result.stdout
 
 
 def test_garbled_pick_fails():

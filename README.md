@@ -145,9 +145,9 @@ The decode is combinational. Its testbench puts it between models of the arrays,
 
 ### Sweeps outside CI
 
-Three make targets run what is too long for CI through `signoff sim` and record their tables, misses included, in `doc/runs/`. `make crossings` runs each block's shortest bench and the trim bench at eleven crossings of the specification's ranges (`sweeps/crossings.toml`): sf and fs at 1.2 V, ss with bcs passives and ff with wcs passives, ss at 1.32 V and ff at 1.08 V and 0 C. It holds the plan's block budgets there as rows. `make mismatch` runs the trim with 30 samples at tt and 10 at ss_hot and ff_hot, and THD with 10 at ff_hot (`sweeps/mismatch.toml`). `make between` trims to 130, 167.74, 215 and 260 kHz at the five locked corners (`sweeps/between.toml`). `make model-records` runs the model's full trim map, THD against amplitude and a long spectrum at the five corners (`sweeps/model-records.toml`).
+Three make targets run what is too long for CI through `signoff sim` and record their tables, misses included, in `doc/runs/`. `make crossings` runs each block's shortest bench and the trim bench at twelve crossings of the specification's ranges (`sweeps/crossings.toml`): sf and fs at 1.2 V, ss with bcs passives and ff with wcs passives, ss at 1.32 V, ff at 1.32 V and 85 C with bcs passives, and ff at 1.08 V and 0 C. The OTA's saturation margin comes from a second run of the ota bench on the schematic, whose device names it probes. It holds the plan's block budgets there as rows. `make mismatch` runs the trim with 30 samples at tt and 10 at ss_hot and ff_hot, and THD with 10 at ff_hot (`sweeps/mismatch.toml`). `make between` trims to 130, 167.74, 215 and 260 kHz at the five locked corners (`sweeps/between.toml`). `make model-records` runs the model's full trim map, THD against amplitude and a long spectrum at the five corners (`sweeps/model-records.toml`).
 
-All three ran on the commit that added them to this file, with both arrays extracted. At the crossings every row of the trim bench and the follower's phase margin held (worst trimmed f0 error −1.14%, ss_bcs_cold; fine over coarse 1.124, ff_wcs_cold), and the block budgets missed only where they miss at the locked corners too: the OTA's saturation margin at every crossing, its gain with the output low at fs_hot and ff_wcs_hot, the fine span at ff_wcs_cold and ff_wcs_hot and the largest fine step at four crossings (`doc/runs/crossings.md`). With mismatch the worst trimmed f0 error was +1.15% (ff_hot), Q stayed within 3.77 to 4.08, the gain within −0.55 to +0.02 dB and THD at or below −52.5 dB (`doc/runs/mismatch.md`). The trims between the two targets landed within −1.01% to +0.56% (`doc/runs/between.md`).
+The mismatch and between sweeps ran on the commit that added them to this file, with both arrays extracted and the OTA slices as schematics. The crossings ran again with the arrays and the OTA slices extracted (`doc/runs/crossings.md`). Every row of the trim bench and the follower's phase margin held at all twelve crossings (worst trimmed f0 error +1.03%, fs_hot; fine over coarse 1.080, ff_wcs_cold; f0 span over the coarse states 10.18 at least). The block budgets missed where they miss at the locked corners too: the OTA's saturation margin at every crossing, its DC gain at vref at ff_wcs_hot (185.7) and with the output low at fs_hot, ff_wcs_hot and ff_hv_hot, its excess phase at ss_bcs_hot (6.21 mrad at code 4), the fine span at ff_wcs_cold and ff_wcs_hot and the largest fine step at five crossings. With mismatch the worst trimmed f0 error was +1.15% (ff_hot), Q stayed within 3.77 to 4.08, the gain within −0.55 to +0.02 dB and THD at or below −52.5 dB (`doc/runs/mismatch.md`). The trims between the two targets landed within −1.01% to +0.56% (`doc/runs/between.md`).
 
 ## Layout of the repository
 

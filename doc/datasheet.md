@@ -198,9 +198,9 @@ Every row of the specification is met except the stretch noise row, which gates 
 |---|---|---|---|
 | output noise, stretch row | 70 µVrms | 85.6 µVrms at ss_hot | noise bench |
 | OTA saturation margin over ±50 mV | 50 mV | −5.7 mV at tt, −48.4 at ss_cold, −98.4 at ss_hot, −92.0 at ff_hot, −10.8 at ff_cold | ota bench on the schematic |
-| OTA DC gain over ±50 mV of input and output | 200 | 187 at vref and 96 with the output low at ff_hot (extracted slice), 109 with inn high (schematic) | ota bench |
-| OTA excess phase at code 0 | 6 mrad | 7.31 mrad at ff_hot (extracted slice) | ota bench, code 0 |
-| fine Gm step | 2.8% | 2.84% at ff_hot | ota bench |
+| OTA DC gain over ±50 mV of input and output | 200 | 187 at vref and 96 with the output low at ff_hot (extracted slice), 109 with inn high (schematic); 185.7 at vref at ff_wcs_hot (extracted slice) | ota bench; crossings |
+| OTA excess phase at code 0 | 6 mrad | 7.31 mrad at ff_hot, code 0; 6.21 mrad at ss_bcs_hot, code 4 (extracted slice) | ota bench, code 0; crossings |
+| fine Gm step | 2.8% | 2.84% at ff_hot; 2.99% at ss_bcs_hot | ota bench; crossings |
 | DAC tail copy | a few percent | −7.6% at ss_cold | dac bench |
 | model THD against the transistors at the model's 1% level | within 3 dB | 8.3 dB at ss_hot | model_thd, `make model-records` |
 | antenna ratio on the OTA inputs | the kit's antenna deck | not run: signoff checks no antennas, and the gates meet the arrays' TopMetal1 only in the assembled macro; each input has a diode in the drawn slice | none yet |

@@ -147,7 +147,7 @@ The first synthesis joined `tg_on` to `atb_in_en` and `fol_on` to `atb_out_en` b
 
 ### Operating point lost on the extracted slice
 
-With the OTA slices extracted, the trim bench stopped at ss_bcs_hot and ss_hv_cold, where the operating point at state 4, code 0 failed through dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point (crossings). Every failed attempt warned of a singular matrix at a node between two rppd bars, which the drawn slice has and the schematic does not (RP is four bars in series, RD two pairs), and the r3_cmc model warned that V(i,c) was beyond its vmax. Such a node is held by r3_cmc alone, and it loses its conductance when Newton drives the bar far off its body. Every macro bench now gives each node 100 TΩ to ground (`rshunt=1e14` in the options of the macro's and the slice's configurations). The trim at ss_bcs_hot then ran with no singular matrix and gave the same 100 kHz trim, to five digits, as the failed run had before it stopped (trim bench, ss_bcs_hot), and the ota bench at ss_bcs_cold gave the same Gm and A as a scratch run without the shunt.
+With the OTA slices extracted, the trim bench stopped at ss_bcs_hot and ss_hv_cold, where the operating point at state 4, code 0 failed through dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point (crossings). Every failed attempt warned of a singular matrix at a node between two rppd bars, which the drawn slice has and the schematic does not (RD and RP are drawn as straight bars in series), and the r3_cmc model warned that V(i,c) was beyond its vmax. Such a node is held by r3_cmc alone, and it loses its conductance when Newton drives the bar far off its body. Every macro bench now gives each node 100 TΩ to ground (`rshunt=1e14` in the options of the macro's and the slice's configurations). The trim at ss_bcs_hot then ran with no singular matrix and gave the same 100 kHz trim, to five digits, as the failed run had before it stopped (trim bench, ss_bcs_hot), and the ota bench at ss_bcs_cold gave the same Gm and A as a scratch run without the shunt.
 
 ### Crossings table claimed no miss
 
