@@ -137,6 +137,8 @@ crossings: all
 	$(call sweep_run,sweeps/crossings.toml,margins,ota,$(CROSSINGS),--samples 0 --schematic --at margins=1,crossings)
 	$(call record,crossings,Crossings outside the locked corners,--pick ota_saturation_margin=$(SWEEPS)/crossings/margins/spec/values.csv)
 
+# the sign-off's trim command takes only the 300 kHz target on a sample; these samples read both
+mismatch: export WESBIQ_SAMPLE_TARGETS = 100k 300k
 mismatch: all
 	@mkdir -p $(SWEEPS); rm -rf $(SWEEPS)/mismatch $(SWEEPS)/mismatch.*
 	$(call sweep_run,sweeps/mismatch.toml,tt,trim,tt,--samples 30,mismatch)

@@ -65,7 +65,8 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        sign of the phase slope. The fine bits reversed in the top netlist
        are the model's fault.
      - [[fault]] damping_swap against function_typical, and
-       fine_bits_reversed against model_f0 (see case 19).
+       fine_bits_reversed against model_f0_typical, model_f0's copy at tt
+       (see case 19).
    * - 6
      - The drawn array had no configuration that runs DRC and LVS.
      - serious
@@ -245,8 +246,9 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        phase and limit measured at each code on the OTAs' own DACs. Clean,
        the worst error was -0.36% (ss_hot, model bench, sign-off run); with
        the fault it was +6.95% to +7.38% at all five corners.
-     - [[fault]] fine_bits_reversed against model_f0, which the sign-off
-       runs at every corner; test_agreement_sees_a_fault_at_codes_other_than_the_trimmed_one
+     - [[fault]] fine_bits_reversed against model_f0_typical, the row's
+       copy at tt, where the fault gave +7.14% (model_f0 itself runs at
+       every corner); test_agreement_sees_a_fault_at_codes_other_than_the_trimmed_one
    * - 20
      - After a code change that turns increments off, their bottom plates
        start at 0 V and float up through the upper switch's leakage, which
@@ -266,7 +268,9 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        settling time was 30 to 34 us (function bench at tt, ss_cold, ss_hot
        and ff_hot, schematic OTAs); without it, at ff_hot, the gain was
        still 0.59 dB short of the AC gain at the end of the record (scratch
-       run).
+       run). [[fault]] precharge_unwired against
+       settle_after_powerup_typical, the row's copy at tt, where the fault
+       gave 134.7 us (CI run).
    * - 21
      - The open item for the OTA's saturation margin named two corners of
        five, and the gain with an input 50 mV off vref was never measured.

@@ -48,6 +48,29 @@ def test_bad_targets_are_refused(arguments):
         bench.main(["trim", "--targets", *arguments])
 
 
+def test_a_mismatch_sample_takes_its_own_targets():
+    both = [bench.target("100k"), bench.target("300k")]
+    upper = [bench.target("300k")]
+    assert bench.trim_targets(both, upper, "3") == upper
+    assert bench.trim_targets(both, upper, "") == both
+    assert bench.trim_targets(both, upper, None) == both
+    assert bench.trim_targets(both, None, "3") == both
+
+
+def test_sample_targets_from_the_environment_override_the_command_line():
+    upper = [bench.target("300k")]
+    assert bench.sample_targets_of(upper, {}) == upper
+    assert bench.sample_targets_of(upper, {"WESBIQ_SAMPLE_TARGETS": "100k 300k"}) == [bench.target("100k"), bench.target("300k")]
+    for bad in ["", "99k", "300k x"]:
+        with pytest.raises(Exception):
+            bench.sample_targets_of(upper, {"WESBIQ_SAMPLE_TARGETS": bad})
+
+
+def test_bad_sample_targets_are_refused():
+    with pytest.raises(SystemExit):
+        bench.main(["trim", "--sample-targets", "301k"])
+
+
 def test_targets_between_the_specified_ones_print_under_their_label(capsys):
     bench.run_trim(search_with_spans(range(0), range(0)), dict([bench.target("150k"), bench.target("167.74k")]))
     figures = printed(capsys)

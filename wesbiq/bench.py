@@ -91,6 +91,24 @@ def trim_figures(search, label, frequency):
     return result
 
 
+def trim_targets(targets, sample_targets, seed):
+    """A mismatch sample (signoff sets its seed) trims to sample_targets where
+    they are given, because its rows read only those; a corner run trims to targets."""
+    return sample_targets if sample_targets and seed else targets
+
+
+def sample_targets_of(given, environ):
+    """WESBIQ_SAMPLE_TARGETS (targets with spaces between them) overrides the
+    command line's, because a sweep that includes the sign-off configuration
+    cannot change its bench commands."""
+    text = environ.get("WESBIQ_SAMPLE_TARGETS")
+    if text is None:
+        return given
+    if not text.split():
+        raise argparse.ArgumentTypeError("no target")
+    return [target(word) for word in text.split()]
+
+
 def run_trim(search, targets):
     """targets maps each label to its frequency."""
     ratios = []
@@ -170,9 +188,16 @@ def main(argv=None):
     parser.add_argument("bench", choices=["trim", "noise", "thd", "function", "responses"])
     parser.add_argument("--targets", nargs="+", type=target, default=list(TARGETS.items()),
                         help="trim targets from 100k to 300k (trim bench only)")
+    parser.add_argument("--sample-targets", nargs="+", type=target,
+                        help="trim targets of a mismatch sample, where SIGNOFF_SEED is set (default: --targets)")
     arguments = parser.parse_args(argv)
-    targets = dict(arguments.targets)
-    if len(targets) != len(arguments.targets):
+    try:
+        sample_targets = sample_targets_of(arguments.sample_targets, os.environ)
+    except argparse.ArgumentTypeError as error:
+        parser.error(f"WESBIQ_SAMPLE_TARGETS: {error}")
+    chosen = trim_targets(arguments.targets, sample_targets, os.environ.get("SIGNOFF_SEED"))
+    targets = dict(chosen)
+    if len(targets) != len(chosen):
         parser.error("a target is given twice")
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))

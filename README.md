@@ -141,7 +141,7 @@ The decode is combinational. Its testbench puts it between models of the arrays,
 
 ### Planted faults
 
-`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails. `tests/faults/fine_bits_reversed.patch` wires the fine bits to the DAC in reverse order in the top netlist, which no block bench can see. The model bench compares every fine code of the trimmed state, so the model row fails at every corner. `tests/faults/thermometer_off_by_one.patch` makes state M turn on only M − 1 increments in the decode, and the logic bench fails. `tests/faults/input_gate_crossed.patch` puts the gate of one M1 finger of the drawn slice on the inn bus, and LVS of the slice fails.
+`tests/faults/damping_swap.patch` swaps the damping OTA's inputs in the top netlist. The AC magnitude does not change, but Q turns negative and the transient function row fails at tt. `tests/faults/lift_gate_open.patch` stops the Metal1 stub of the lift PMOS gate short of the switch line in `layout/cap_array.tcl`, so every lift PMOS is off its swK line. Its build step redraws the layout, and LVS of the array fails. `tests/faults/fine_bits_reversed.patch` wires the fine bits to the DAC in reverse order in the top netlist, which no block bench can see. The model bench compares every fine code of the trimmed state, so the model row fails at every corner, and the fault is aimed at its copy at tt (model_f0_typical) to keep CI short. `tests/faults/precharge_unwired.patch` ties both arrays' precharge line to vss in the top netlist, so the off plates are never lifted after a code write, and the settling row's copy at tt (settle_after_powerup_typical) fails. `tests/faults/thermometer_off_by_one.patch` makes state M turn on only M − 1 increments in the decode, and the logic bench fails. `tests/faults/input_gate_crossed.patch` puts the gate of one M1 finger of the drawn slice on the inn bus, and LVS of the slice fails.
 
 ### Sweeps outside CI
 

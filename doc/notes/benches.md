@@ -20,6 +20,12 @@ The function bench trims to 300 kHz and then runs one transient with a tone of 1
 
 Most of the time of a trimmed bench goes into its AC sweeps, and most of a sweep is not the frequencies. In a scratch run at tt that set five codes from state 0 to state 19 three times each, setting a code (the `alterparam` lines and the `reset` that reloads the deck) took 1.6 s of CPU on average, the operating point 4.3 s, a sweep of the whole band 7.6 s and a narrow sweep 6.2 s, each sweep with its own reset and operating point. The operating point starts from nothing after every reset, fails its first Newton pass and needs dynamic gmin stepping. The 991 frequencies of the whole band cost about 1.7 s, so a narrow sweep costs about 0.81 of a whole one. The times of single runs differ by up to 70% on this shared machine, so the ratios come from that scratch run, where full and narrow sweeps alternated.
 
+### Faults and samples
+
+A planted fault reruns its row at every corner of the row, with the cores shared among the faults. In the CI run on the extracted slices (34 min 5 s), the fault with precharge unwired ran the function bench at five corners on two cores and took 772 s of the run's 34 minutes, and the fine bits reversed took 554 s on the model bench. Both showed at tt alone (settling 134.7 µs against 100 µs, model error +7.14% against 3%), so they are now aimed at copies of their rows held at tt (settle_after_powerup_typical and model_f0_typical), and the rows themselves still run at every corner.
+
+Only the 300 kHz rows take mismatch samples, so the trim bench trims a sample to 300 kHz alone (`--sample-targets 300k`, used where signoff sets SIGNOFF_SEED). Its corner runs still trim to both targets and measure the span. `make mismatch`, whose samples read the 100 kHz trim too, sets WESBIQ_SAMPLE_TARGETS to both targets.
+
 ### Narrow sweeps
 
 The search sweeps the whole band (10 kHz to 3 MHz) for the first code of a search, for every code whose estimate lies within 1.5% of the target during a trim, and for the code that a trim returns. Every other code is swept from its estimate over 1.5 to its estimate times 1.5 at the same 400 points a decade, which is about 141 points against 991. The estimate comes from the codes already measured, with the nominal step (1.13) and span (1.18) where they are too few. At Q = 3.2 the −3 dB points lie at 0.855 and 1.170 f0, so a narrow sweep holds the whole −3 dB width with about 28% to spare on either side for the estimate's error.
