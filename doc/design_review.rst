@@ -266,7 +266,8 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        0 V, nodes at vref) at every corner, printing ``settle_us``, held at
        100 us by the project's row settle_after_powerup. With precharge the
        settling time was 30 to 34 us (function bench at tt, ss_cold, ss_hot
-       and ff_hot, schematic OTAs); without it, at ff_hot, the gain was
+       and ff_hot, schematic OTAs) and 26.6 to 37.0 us at the five corners
+       with the OTA slices extracted (sign-off run in CI); without it, at ff_hot, the gain was
        still 0.59 dB short of the AC gain at the end of the record (scratch
        run). [[fault]] precharge_unwired against
        settle_after_powerup_typical, the row's copy at tt, where the fault
@@ -337,5 +338,10 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        drawn, against an aim of 25.
      - serious
      - The search sweeps a narrow band about each code's estimate and the
-       full band only on the codes that rows read.
-     - CI's own run time, recorded in the README
+       full band only on the codes that rows read. The faults on the
+       settling and model rows are aimed at the rows' copies at tt, and a
+       mismatch sample trims to 300 kHz alone. With the OTA slices
+       extracted, CI took 34 min 5 s before these two changes and
+       24 min 43 s after them.
+     - CI's own run time, recorded in the README (``.ci/run`` in a fresh
+       clone with an empty HOME, 8 cores)

@@ -85,15 +85,16 @@ def run_folder(folder, bench_name, corner):
 
 
 def array_source(folder):
-    """Whether a run simulated the drawn array as extracted, from the cells
-    that signoff put in the run folder."""
+    """Whether a run simulated the drawn array (and the OTA slice) as
+    extracted, from the cells that signoff put in the run folder."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise RecordError(f"{path}: no cells, so the source of the array is unknown")
     lines = path.read_text(errors="replace").splitlines()
+    slices = any(re.match(r"\*\s*ota_quarter, extracted\b", line) for line in lines)
     for number, line in enumerate(lines):
         if re.match(r"\*\s*cap_array, extracted\b", line):
-            return "extracted array"
+            return "extracted array and OTA slices" if slices else "extracted array"
         if re.fullmatch(r"\*\s*cap_array\s*", line) and number + 1 < len(lines) \
                 and re.match(r"\.subckt\s+cap_array\b", lines[number + 1], re.I):
             return "schematic array"

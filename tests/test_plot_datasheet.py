@@ -108,6 +108,13 @@ def test_schematic_array_is_named(tmp_path):
     assert plot_datasheet.load_noise(run, "ss_hot")["title"].endswith("transistors, schematic array")
 
 
+def test_extracted_slices_are_named(tmp_path):
+    cells = "* The cells\n* ota_quarter, extracted by Magic\n.subckt ota_quarter a b\n.ends\n" + EXTRACTED
+    run = make_run(tmp_path, "noise", "ss_hot", "noise.csv", {"frequency_hz": np.geomspace(9e3, 4e6, 50),
+                   "density_v_rthz": np.full(50, 1e-8)}, cells=cells)
+    assert plot_datasheet.load_noise(run, "ss_hot")["title"].endswith("transistors, extracted array and OTA slices")
+
+
 # bad records
 
 @pytest.mark.parametrize("cells", [None, "* The cells\n.subckt cap_array top vss\n.ends\n",

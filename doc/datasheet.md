@@ -47,7 +47,7 @@ An increment that a code turns off keeps its capacitor on the filter node throug
 
 Do the same for every later code write, in particular one that lowers the coarse state, because that turns increments off. While `precharge` is high the filter is not in its normal state (every increment's capacitance is on the node), and `precharge` must be low in operation. Changing only the fine code needs no precharge.
 
-The function bench checks the worst case at every corner. It starts from the state that power-up in state 19 settles to, with the supply up, both nodes at vref and every plate held at 0 V, writes the trimmed code through the decode with `precharge` held for 20 µs, and prints the time after which the gain at f0 stays within 0.2 dB of its final value, counted from the write (row settle_after_powerup, 100 µs at most). The results table below gives the worst figure.
+The function bench checks the worst case at every corner. It starts from the state that power-up in state 19 settles to, with the supply up, both nodes at vref and every plate held at 0 V, writes the trimmed code through the decode with `precharge` held for 20 µs, and prints the time after which the gain at f0 stays within 0.2 dB of its final value, counted from the write (row settle_after_powerup, 100 µs at most). In the sign-off run below it took 26.6 to 37.0 µs over the five corners, with the worst at tt.
 
 ## Operating conditions
 
@@ -75,54 +75,54 @@ A trim takes about ten measurements. `wesbiq/trim.py` is the search as product c
 | Target | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | 100 kHz: state, code | 13, 4 | 12, 4 | 11, 5 | 14, 7 | 14, 0 |
-| 300 kHz: state, code | 4, 5 | 3, 4 | 2, 5 | 4, 3 | 5, 1 |
+| 300 kHz: state, code | 4, 4 | 3, 4 | 2, 4 | 4, 2 | 6, 6 |
 
 (trim bench, the sign-off run of the results below)
 
-The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 9.98 at tt (responses bench, tt, transistors with both arrays extracted).
+The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 10.36 at tt, from 494.0 kHz to 47.7 kHz (responses bench, tt, transistors with the arrays and OTA slices extracted, `make plots-transistors`).
 
 ![Response over the coarse states at tt](img/response.png)
 
-The trim map shows f0 of every state and fine code at each corner, taken from the Verilog-A model with its parameters from the block runs at that corner (`make model-records`, recorded in `doc/runs/model-records.md`). Both targets lie inside the range at every corner with at least two states to spare at each end.
+The trim map shows f0 of every state and fine code at each corner, taken from the Verilog-A model with its parameters from the block runs at that corner (`make model-records`, recorded in `doc/runs/model-records.md`). That record was made before the unit counts were solved again (C0 from 40 to 38 units) and before the OTA slice was drawn, and has not been rerun. Both targets lie inside the range at every corner with at least two states to spare at each end.
 
 ![Trim map over the corners](img/trim_map.png)
 
 ## Results
 
-Each row of the macro is held at all five corners, except the supply current and the typical function row, which the specification states at tt, and the mismatch rows, which take 10 fixed-seed samples at tt. The array's span row is held at its own configuration's corners (tt, ss_cold and ff_hot). "Macro in transistors, arrays and OTA slices extracted" means the whole macro on transistors, with the two capacitor arrays and the ten OTA slices as the netlists extracted from their drawn cells, and the bias DAC, the test switch, the follower and the decode as schematics (the decode as its synthesised netlist) with estimated wire loads. The sign-off calls those rows "met on the schematic", because some blocks are schematics. The slice's ratio row is held in its own configuration at tt with ten mismatch samples. The logic and flow rows run once, with no transistor corner (the table says tt), and the flow times the kit's own slow and fast Liberty corners.
+Each row of the macro is held at all five corners, except the supply current and the typical function row, which the specification states at tt, the mismatch rows, which take 10 fixed-seed samples at tt, and the typical copies of the settling and model rows, which the planted faults are aimed at. The array's span row is held at its own configuration's corners (tt, ss_cold and ff_hot). "Macro in transistors, arrays and OTA slices extracted" means the whole macro on transistors, with the two capacitor arrays and the ten OTA slices as the netlists extracted from their drawn cells, and the bias DAC, the test switch, the follower and the decode as schematics (the decode as its synthesised netlist) with estimated wire loads. The sign-off calls those rows "met on the schematic", because some blocks are schematics. The slice's ratio row is held in its own configuration at tt with ten mismatch samples. The logic and flow rows run once, with no transistor corner (the table says tt), and the flow times the kit's own slow and fast Liberty corners.
 
-The same run planted the three faults of the macro's configuration in copies and each failed its row: the damping OTA's inputs swapped gave −4.15 dB on the transient function row at tt, the fine bits reversed in the top netlist gave a model error of +6.95% to +7.38% at all five corners, and an off-by-one thermometer decode gave 320 logic bench errors. The array's own configuration caught its layout fault (the lift PMOS gate cut from its switch line) by LVS.
+The same run planted the four faults of the macro's configuration in copies and each failed its row at tt: the damping OTA's inputs swapped gave −14.26 dB on the transient function row, the fine bits reversed in the top netlist gave a model error of +7.14%, the precharge line tied to vss gave a settling time of 134.7 µs, and an off-by-one thermometer decode gave 320 logic bench errors. The array's own configuration caught its layout fault (the lift PMOS gate cut from its switch line) by LVS, and the slice's configuration caught its own (one input finger's gate on the other input) by LVS too.
 
 <!-- results: written by scripts/datasheet_results.py -->
 
-From `signoff run` of both configurations in `.ci/run`, in a fresh clone of commit ec1767e with an empty HOME, which ended SIGNOFF PASS for both.
+From `signoff run` of all three configurations in `.ci/run`, in a fresh clone of commit 34be8fd with an empty HOME, which ended SIGNOFF PASS for all three.
 
 | Row | Limit | Worst | At | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| f0 error after trim to 100 kHz | at least -2, at most 2 % | 0.42136 % | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
-| f0 error after trim to 300 kHz | at least -2, at most 2 % | 0.99737 % | ff_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
-| f0 error after trim to 300 kHz, mismatch | at least -2, at most 2 % | 0.72493 % | tt sample 5 | trim | macro in transistors, both arrays extracted | met on the schematic |
-| highest f0 of the trim range (state 0, fine 7) | at least 300 kHz | 397.87 kHz | ss_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
-| lowest f0 of the trim range (state 19, fine 0) | at most 100 kHz | 54.437 kHz | ff_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
-| fine range over one coarse step, at both trimmed states | at least 1 | 1.1986 | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
-| Q at the 100 kHz trim | at least 3.2, at most 4.8 | 3.8478 | ff_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
-| Q at the 300 kHz trim | at least 3.2, at most 4.8 | 3.8356 | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
-| Q at the 300 kHz trim, mismatch | at least 3.2, at most 4.8 | 3.8744 | tt sample 10 | trim | macro in transistors, both arrays extracted | met on the schematic |
-| gain at f0, 100 kHz trim | at least -1, at most 1 dB | -0.38965 dB | ff_hot | trim | macro in transistors, both arrays extracted | met on the schematic |
-| gain at f0, 300 kHz trim | at least -1, at most 1 dB | -0.511 dB | ss_cold | trim | macro in transistors, both arrays extracted | met on the schematic |
-| gain at f0, 300 kHz trim, mismatch | at least -1, at most 1 dB | -0.41797 dB | tt sample 10 | trim | macro in transistors, both arrays extracted | met on the schematic |
-| output noise 10 kHz to 3 MHz, 300 kHz trim | at most 100 uV | 85.571 uV | ss_hot | noise | macro in transistors, both arrays extracted | met on the schematic |
-| output noise 10 kHz to 3 MHz, 300 kHz trim (stretch) | at most 70 uV | 85.571 uV | ss_hot | noise | macro in transistors, both arrays extracted | missed on the schematic (stretch) |
-| THD at 100 mVpp, 300 kHz trim | at most -40 dB | -54.25 dB | ss_hot | thd | macro in transistors, both arrays extracted | met on the schematic |
-| THD at 100 mVpp, 300 kHz trim (stretch) | at most -46 dB | -54.25 dB | ss_hot | thd | macro in transistors, both arrays extracted | met on the schematic (stretch) |
-| test-mode output loss at 300 kHz into 20 pF | at most 0.5 dB | 0.0343 dB | ff_hot | testbus | macro in transistors, both arrays extracted | met on the schematic |
-| isolation at 300 kHz, bus to filter, switches off | at least 40 dB | 69.74 dB | ff_hot | testbus | macro in transistors, both arrays extracted | met on the schematic |
-| isolation at 300 kHz, filter to bus, switches off | at least 40 dB | 88.224 dB | ff_hot | testbus | macro in transistors, both arrays extracted | met on the schematic |
-| test follower phase margin into 20 pF | at least 45 deg | 57.275 deg | ff_hot | stability | follower schematic | met on the schematic |
-| supply current, normal mode, test path off | at most 100 uA | 51.892 uA | tt | idle | macro in transistors, both arrays extracted | met on the schematic |
-| transient gain at f0 after trim, whole circuit, typical | at least -1, at most 1 dB | -0.34145 dB | tt | function | macro in transistors, both arrays extracted | met on the schematic |
-| transient gain at f0 after trim, whole circuit | at least -1, at most 1 dB | -0.52461 dB | ss_cold | function | macro in transistors, both arrays extracted | met on the schematic |
-| model against transistors, f0 at the same code | at least -3, at most 3 % | -0.35938 % | ss_hot | model | Verilog-A model against the macro in transistors | met on the schematic |
+| f0 error after trim to 100 kHz | at least -2, at most 2 % | 0.77656 % | ss_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| f0 error after trim to 300 kHz | at least -2, at most 2 % | -0.97917 % | tt | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| f0 error after trim to 300 kHz, mismatch | at least -2, at most 2 % | -0.87224 % | tt sample 1 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| highest f0 of the trim range (state 0, fine 7) | at least 300 kHz | 411.16 kHz | ss_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| lowest f0 of the trim range (state 19, fine 0) | at most 100 kHz | 53.922 kHz | ff_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| fine range over one coarse step, at both trimmed states | at least 1 | 1.1564 | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| Q at the 100 kHz trim | at least 3.2, at most 4.8 | 3.8302 | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| Q at the 300 kHz trim | at least 3.2, at most 4.8 | 3.8395 | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| Q at the 300 kHz trim, mismatch | at least 3.2, at most 4.8 | 3.86 | tt sample 6 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| gain at f0, 100 kHz trim | at least -1, at most 1 dB | -0.42965 dB | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| gain at f0, 300 kHz trim | at least -1, at most 1 dB | -0.50684 dB | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| gain at f0, 300 kHz trim, mismatch | at least -1, at most 1 dB | -0.48201 dB | tt sample 3 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| output noise 10 kHz to 3 MHz, 300 kHz trim | at most 100 uV | 86.621 uV | ss_hot | noise | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| output noise 10 kHz to 3 MHz, 300 kHz trim (stretch) | at most 70 uV | 86.621 uV | ss_hot | noise | macro in transistors, arrays and OTA slices extracted | missed on the schematic (stretch) |
+| THD at 100 mVpp, 300 kHz trim | at most -40 dB | -53.993 dB | ss_cold | thd | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| THD at 100 mVpp, 300 kHz trim (stretch) | at most -46 dB | -53.993 dB | ss_cold | thd | macro in transistors, arrays and OTA slices extracted | met on the schematic (stretch) |
+| test-mode output loss at 300 kHz into 20 pF | at most 0.5 dB | 0.034306 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| isolation at 300 kHz, bus to filter, switches off | at least 40 dB | 69.974 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| isolation at 300 kHz, filter to bus, switches off | at least 40 dB | 88.225 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| test follower phase margin into 20 pF | at least 45 deg | 56.886 deg | ff_hot | stability | follower schematic on the bias DAC, codes 0 and 7 | met on the schematic |
+| supply current, normal mode, test path off | at most 100 uA | 51.803 uA | tt | idle | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| transient gain at f0 after trim, whole circuit, typical | at least -1, at most 1 dB | -0.32222 dB | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| transient gain at f0 after trim, whole circuit | at least -1, at most 1 dB | -0.5169 dB | ss_cold | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| model against transistors, f0 at the same code | at least -3, at most 3 % | -0.22109 % | ss_hot | model | Verilog-A model against the macro in transistors | met on the schematic |
 | control logic bench errors | at most 0 | 0 | tt | logic | RTL and gate-level netlist in Icarus | met |
 | control logic outputs unknown after power-up | at most 0 | 0 | tt | logic | RTL and gate-level netlist in Icarus | met |
 | setup slack, slow Liberty, 5% derate | at least 0 ns | 12.637 ns | tt | flow | routed block in OpenROAD | met |
@@ -130,7 +130,12 @@ From `signoff run` of both configurations in `.ci/run`, in a fresh clone of comm
 | setup slack, fast Liberty, 5% derate | at least 0 ns | 13.403 ns | tt | flow | routed block in OpenROAD | met |
 | hold slack, fast Liberty, 5% derate | at least 0 ns | 0.4264 ns | tt | flow | routed block in OpenROAD | met |
 | routing violations of the control logic | at most 0 | 0 | tt | flow | routed block in OpenROAD | met |
-| capacitance of state 19 over state 0 at 300 kHz, extracted | at least 10 | 10.291 | ff_hot | array | drawn array, extracted | met |
+| time from the code write until the gain at f0 stays within 0.2 dB, from power-up | at most 100 us | 37.029 us | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| f0 of state 0 over f0 of state 19, fine code 0 | at least 10 | 10.188 | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| time from the code write until the gain at f0 stays within 0.2 dB, from power-up, typical | at most 100 us | 37.029 us | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| model against transistors, f0 at the same code, typical | at least -3, at most 3 % | -0.07659 % | tt | model | Verilog-A model against the macro in transistors | met on the schematic |
+| capacitance of state 19 over state 0 at 300 kHz, extracted | at least 10 | 10.75 | ff_hot | array | drawn array, extracted | met |
+| integrator Gm over four times one slice's, extracted, mismatch | at least 0.8, at most 1.2 | 1.0187 | tt sample 1 | ratio | integrator of four drawn slices against one, extracted | met |
 
 <!-- end of results -->
 
@@ -196,7 +201,7 @@ Every row of the specification is met except the stretch noise row, which gates 
 
 | Item | Budget | Best figure | Run |
 |---|---|---|---|
-| output noise, stretch row | 70 µVrms | 85.6 µVrms at ss_hot | noise bench |
+| output noise, stretch row | 70 µVrms | 86.6 µVrms at ss_hot | noise bench |
 | OTA saturation margin over ±50 mV | 50 mV | −5.7 mV at tt, −48.4 at ss_cold, −98.4 at ss_hot, −92.0 at ff_hot, −10.8 at ff_cold | ota bench on the schematic |
 | OTA DC gain over ±50 mV of input and output | 200 | 187 at vref and 96 with the output low at ff_hot (extracted slice), 109 with inn high (schematic); 185.7 at vref at ff_wcs_hot (extracted slice) | ota bench; crossings |
 | OTA excess phase at code 0 | 6 mrad | 7.31 mrad at ff_hot, code 0; 6.21 mrad at ss_bcs_hot, code 4 (extracted slice) | ota bench, code 0; crossings |
