@@ -117,7 +117,7 @@ define record
 	@mkdir -p $(SWEEPS) doc/runs
 	{ echo "# $(2)"; echo; echo "Written by \`make $(1)\` (scripts/sweep_table.py and the Makefile) from these runs:"; echo; \
 	  sed 's/^/    /' $(SWEEPS)/$(1).commands; echo; \
-	  $(PYTHON) scripts/sweep_table.py sweeps/$(1).toml $$(ls $(SWEEPS)/$(1)/*/spec/values.csv | grep -v '/margins/') $(3) --commands $(SWEEPS)/$(1).commands 2>&1 \
+	  $(PYTHON) scripts/sweep_table.py sweeps/$(1).toml $(SWEEPS)/$(1)/*/spec/values.csv $(3) --commands $(SWEEPS)/$(1).commands 2>&1 \
 	    || { echo "table 1" >> $(SWEEPS)/$(1).status; echo; echo "The table above could not be made."; }; \
 	  echo; echo "Exit status of each step: $$(tr '\n' ' ' < $(SWEEPS)/$(1).status)"; echo; echo "## Printed figures"; echo; \
 	  sed 's/^/    /' $(SWEEPS)/$(1).log; } > doc/runs/$(1).md

@@ -145,16 +145,18 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="the project root")
     parser.add_argument("--pick", action="append", default=[], metavar="ROWS=VALUES",
                         help="take only these rows, with commas between them, from this values.csv, at their corners "
-                             "without the --at settings of the run")
+                             "without the --at settings of the run, even where it is among the values too")
     parser.add_argument("--commands", help="the sweep's signoff sim lines, for the rows each should have measured")
     arguments = parser.parse_args(argv)
     try:
         rows = rows_of(arguments.config, arguments.root)
-        records = [record for path in arguments.values for record in values_of(path)]
-        for pick in arguments.pick:
-            names, _, path = pick.partition("=")
+        picks = [pick.partition("=")[::2] for pick in arguments.pick]
+        for (names, path), pick in zip(picks, arguments.pick):
             if not names or not path:
                 raise SweepError(f"--pick {pick!r} is not ROWS=VALUES")
+        picked = {Path(path).resolve() for _, path in picks}
+        records = [record for path in arguments.values if Path(path).resolve() not in picked for record in values_of(path)]
+        for names, path in picks:
             records += [(name, corner.split(" ")[0], sample, value) for name, corner, sample, value in values_of(path)
                         if name in names.split(",")]
         expected = expected_of(rows, arguments.commands) if arguments.commands else ()

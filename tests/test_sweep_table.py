@@ -98,6 +98,14 @@ def test_pick_takes_only_the_named_rows():
     assert result.stdout.splitlines()[0].endswith("| tt | hot | cold |") and "margins" not in result.stdout
 
 
+def test_picked_file_among_the_values_gives_only_its_picked_rows():
+    result = subprocess.run([sys.executable, ROOT / "scripts/sweep_table.py", "tests/cases/sweep/sweep.toml",
+                             str(CASES / "values.csv"), str(CASES / "margins.csv"), "--pick", f"gain={CASES / 'margins.csv'}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "11.5" not in result.stdout and "| 0.75 |" in result.stdout
+
+
 def test_garbled_pick_fails():
     result = subprocess.run([sys.executable, ROOT / "scripts/sweep_table.py", "tests/cases/sweep/sweep.toml",
                              str(CASES / "values.csv"), "--pick", "gain"], cwd=ROOT, capture_output=True, text=True)
