@@ -342,6 +342,7 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        settling and model rows are aimed at the rows' copies at tt, and a
        mismatch sample trims to 300 kHz alone. With the OTA slices
        extracted, CI took 34 min 5 s before these two changes and
-       24 min 43 s after them.
+       24 min 43 s after them, and 17 min 33 s in a rerun on a later
+       commit with the same results.
      - CI's own run time, recorded in the README (``.ci/run`` in a fresh
        clone with an empty HOME, 8 cores)
