@@ -4,7 +4,7 @@
 .include ../build/netlist/ota_integrator.spice
 
 .subckt wesbiq vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4
-+ fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out precharge
++ fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out precharge pd
 
 * control decode
 xctrl coarse0 coarse1 coarse2 coarse3 coarse4 atb_in_en atb_out_en

@@ -1,7 +1,7 @@
 * Wesbiq filter built from model OTAs, with the macro's pins
 * Every value is a parameter that the model bench sets from the block runs at
 * the same corner and code. The DAC, the decode and the test path are left
-* out, so the fine, coarse and precharge pins drive nothing.
+* out, so the fine, coarse, precharge and pd pins drive nothing.
 
 .param gm_int=70u imax_int=7u rout_int=3meg tau_int=0 cin_int=0 cout_int=0
 .param gm_qtr=17.5u imax_qtr=1.75u rout_qtr=12meg tau_qtr=0 cin_qtr=0 cout_qtr=0
@@ -13,7 +13,7 @@
 + cin={cin_qtr} cout={cout_qtr} vout0={vout0}
 
 .subckt wesbiq vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4
-+ fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out precharge
++ fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out precharge pd
 
 * filter core, wired as the macro
 ninput vin vref vout vss ota_quarter_model

@@ -5,18 +5,22 @@
 .param coarse=4 fine=4 coarse_start=4 fine_start=4 tcode=1u
 .param precharge=0 tprecharge=1u
 .param in_en=0 out_en=0
+.param pd=0 tpd=1 tpd_end=2
 .param amp=0 ftone=300k
 .param bus_select=1 bus_ac=0 bus_ohms=1meg in_ac=1
 
-* supplies and reference
-vsupply vdd 0 {vdd}
+* supplies and reference; vmacro carries the macro's own supply current
+vsupply supply 0 {vdd}
+vmacro supply vdd 0
 vground vss 0 0
 vreference vref_source 0 0.6
 rreference vref_source vref 50
 
-* the chip's reference current, sunk by the macro
-ireference vdd iref 5u
-rreference_out vdd iref 20meg
+* The chip's reference current, sunk by the macro. Its output runs out of
+* compliance near the supply, so that an open iref in power-down rises to
+* the supply and no further.
+breference supply iref i = 5u * (1 - exp(-max(v(supply) - v(iref), 0) / 25m))
+rreference_out supply iref 20meg
 
 * input from a 10 kOhm source
 vsignal signal 0 dc 0.6 ac {in_ac} sin(0.6 {amp} {ftone})
@@ -48,6 +52,10 @@ rout_en out_en_drive atb_out_en 1k
 vprecharge precharge_drive 0 pwl(0 {vdd * precharge} {tprecharge} {vdd * precharge} {tprecharge + 2n} 0)
 rprecharge precharge_drive precharge 1k
 
+* power-down from logic: with pd set, high from tpd until tpd_end
+vpd pd_drive 0 pwl(0 0 {tpd} 0 {tpd + 2n} {vdd * pd} {tpd_end} {vdd * pd} {tpd_end + 2n} 0)
+rpd pd_drive pd 1k
+
 * loads: the next stage on vout, and 20 pF bus lines held by the bus keeper
 * at vss, vref or vdd (bus_select 0, 1, 2), or driven through bus_ohms
 cvout vout 0 1p
@@ -58,4 +66,4 @@ catb_out atb_out 0 20p
 ratb_out atb_out bus_keeper {bus_ohms}
 
 xdut vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4 fine0 fine1 fine2
-+ atb_in_en atb_out_en atb_in atb_out precharge wesbiq
++ atb_in_en atb_out_en atb_in atb_out precharge pd wesbiq

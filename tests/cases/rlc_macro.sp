@@ -3,7 +3,7 @@
 .param vdd=1.2
 
 .subckt wesbiq vdd vss vin vout vref iref coarse0 coarse1 coarse2 coarse3 coarse4 fine0 fine1 fine2
-+ atb_in_en atb_out_en atb_in atb_out precharge
++ atb_in_en atb_out_en atb_in atb_out precharge pd
 ein drive vss vin vss 1
 eref tank vss vref vss 1
 rdrive drive vout 3.6k
