@@ -7,7 +7,7 @@ import pytest
 from rlc_stand_in import DRIVE_OHMS, values
 from wesbiq import bench, measure
 from wesbiq.measure import Response
-from wesbiq.trim import CODES, STATES, Search
+from wesbiq.trim import CODES, STATES, Search, Trim
 
 BOLTZMANN = 1.380649e-23
 SPECIFIED = dict(bench.TARGETS)
@@ -163,3 +163,122 @@ def test_noise_bench_on_the_stand_in(capsys, stand_in_bench):
     density = 4 * BOLTZMANN * 300.15 * ((DRIVE_OHMS + 10e3) * np.abs(bandpass) ** 2 + 50 * np.abs(1 - bandpass) ** 2)
     expected = math.sqrt(np.trapezoid(density, frequency))
     assert figures["vn_uvrms"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+# The function and power-down benches against a stand-in that records what
+# they ask for and answers with a tone whose gain steps onto its final value
+# at a known time after the write
+
+TONE = 300e3
+STEP_DB = -3.0
+
+
+class Recorder:
+    """A macro whose transients record their arguments and return vout at
+    STEP_DB until settle after the event, then at 0 dB, with every other node
+    at a fixed level, and i(vmacro) at idd inside power-down."""
+
+    def __init__(self, settle, idd=50e-9):
+        self.settle = settle
+        self.idd = idd
+        self.calls = []
+
+    def response(self, coarse, fine, band=None):
+        return Response(TONE / 3, 4.0, 0.0)
+
+    def records(self, frequency, stop, event, nodes, currents=(), power_down=None):
+        time = np.arange(0, stop, 1 / frequency / 64)
+        signal = 0.6 + 0.05 * np.sin(2 * np.pi * frequency * time)
+        gain = np.where(time < event + self.settle, 10 ** (STEP_DB / 20), 1.0)
+        levels = {"signal": signal, "vout": 0.6 + gain * (signal - 0.6), "xdut.lp": 0.6 + 0.1 * (signal - 0.6),
+                  "vdd": np.full(time.size, 1.2), "iref": np.full(time.size, 1.2)}
+        records = {node: (time, levels.get(node, np.full(time.size, 0.3))) for node in nodes}
+        for source in currents:
+            inside = (time > power_down[0]) & (time < power_down[1]) if power_down else False
+            records[f"i({source})"] = (time, np.where(inside, self.idd, 30e-6))
+        return records
+
+    def code_write(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, start, nodes=()):
+        self.calls.append(("code_write", dict(coarse=coarse, fine=fine, code_at=code_at,
+                                              precharge_until=precharge_until, start=start, frequency=frequency)))
+        return self.records(frequency, stop, code_at, nodes)
+
+    def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
+                 tone_at=0.0, nodes=(), currents=()):
+        self.calls.append(("sequence", dict(start=start, writes=writes, precharge_until=precharge_until,
+                                            again=again, power_down=power_down, tone_at=tone_at, frequency=frequency)))
+        event = writes[-1][0] if writes else power_down[1]
+        return self.records(frequency, stop, event, nodes, currents, power_down)
+
+
+class TrimmedAt:
+    """A search whose trim lands on (5, 3) at the tone."""
+
+    def trim(self, target):
+        return Trim(5, 3, Response(TONE, 4.0, 0.0), target)
+
+
+def cycles_after(settle, frequency):
+    """The settling time that counting whole cycles from the write gives for a step at settle after it."""
+    return math.ceil(settle * frequency) / frequency
+
+
+# 31.9 us is 9.57 cycles of 300 kHz; the 2 us before the write are 0.6 of one,
+# so cycles counted from t = 0 would give 36.7 us, not 33.3
+SETTLE_AFTER_WRITE = 31.9e-6
+
+
+def test_function_bench_writes_from_state_19_at_rest_and_holds_precharge_after_the_write(capsys):
+    recorder = Recorder(SETTLE_AFTER_WRITE)
+    bench.run_function(recorder, TrimmedAt())
+    kind, first = recorder.calls[0]
+    assert kind == "code_write"
+    assert first["start"] == (STATES - 1, 0)
+    assert (first["coarse"], first["fine"]) == (5, 3)
+    assert first["code_at"] > 0
+    assert first["precharge_until"] == pytest.approx(first["code_at"] + 20e-6, rel=1e-9)
+    figures = printed(capsys)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, TONE), abs=0.05)
+    assert figures["settle_us"] == pytest.approx(33.33, abs=0.05)
+    assert figures["gain_f0_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_function_bench_writes_both_directions_from_precharged_state_0(capsys):
+    recorder = Recorder(SETTLE_AFTER_WRITE)
+    bench.run_function(recorder, TrimmedAt())
+    kind, second = recorder.calls[1]
+    assert kind == "sequence"
+    assert second["start"] == (0, 3)
+    assert [code for _, *code in second["writes"]] == [[STATES - 1, 3], [0, 3], [5 + bench.UP_STATES, 3]]
+    times = [time for time, *_ in second["writes"]]
+    assert times == sorted(times) and times[0] > 0
+    assert second["precharge_until"] == pytest.approx(times[0] + 20e-6, rel=1e-9)
+    assert list(second["again"]) == times[1:]
+    assert second["frequency"] == pytest.approx(TONE / 3)
+    figures = printed(capsys)
+    assert figures["coarse_up"] == 5 + bench.UP_STATES
+    assert figures["settle_up_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, TONE / 3), abs=0.05)
+    # vout swings 50 mV peak about vref and the lowpass node 5 mV, on a 1.2 V supply
+    assert figures["node_low_v"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["node_over_vdd_v"] == pytest.approx(0.65 - 1.2, abs=1e-3)
+    assert figures["plate_max_v"] == pytest.approx(0.3)
+
+
+def test_powerdown_bench_reads_the_macro_current_inside_power_down(capsys):
+    recorder = Recorder(SETTLE_AFTER_WRITE, idd=73e-9)
+    bench.run_powerdown(recorder, TrimmedAt())
+    kind, run = recorder.calls[0]
+    assert kind == "sequence" and run["writes"] == []
+    start, end = run["power_down"]
+    assert 0 < run["precharge_until"] < start < end
+    assert list(run["again"]) == [end] and run["tone_at"] == end
+    figures = printed(capsys)
+    assert figures["idd_na"] == pytest.approx(73.0, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, TONE), abs=0.05)
+    assert figures["node_low_v"] == pytest.approx(0.55, abs=1e-3)
+
+
+@pytest.mark.parametrize("idd", [20e-9, 900e-9])
+def test_powerdown_current_follows_the_macro(capsys, idd):
+    bench.run_powerdown(Recorder(SETTLE_AFTER_WRITE, idd=idd), TrimmedAt())
+    assert printed(capsys)["idd_na"] == pytest.approx(idd * 1e9, rel=1e-3)

@@ -86,3 +86,27 @@ def test_stand_in_follows_a_pin_added_to_the_fixture(tmp_path):
     assert dut_pins(fixture.read_text())[-1] == "spare"
     before, after = pin_levels(stand_in(tmp_path, fixture), tmp_path, 1, 30, 0, 7)
     assert after["coarse0"] == pytest.approx(0, abs=1e-3) and after["fine2"] == pytest.approx(VDD, abs=1e-3)
+
+
+def subckt_pins(text, name="wesbiq"):
+    """The ports of a .subckt line, with its continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [line.split() for line in lines if line.split()[:2] == [".subckt", name]]
+    assert len(found) == 1, f"no single .subckt {name} line"
+    return [word.lower() for word in found[0][2:]]
+
+
+@pytest.mark.parametrize("netlist", ["cells/wesbiq.spice", "model/filter.spice", "tests/cases/rlc_macro.sp"])
+def test_xdut_line_takes_the_macro_pins_in_order(netlist):
+    assert dut_pins(FIXTURE.read_text()) == subckt_pins((ROOT / netlist).read_text())
+
+
+def test_a_swap_on_the_xdut_line_is_seen():
+    text = FIXTURE.read_text().replace("atb_out precharge pd wesbiq", "precharge atb_out pd wesbiq")
+    assert text != FIXTURE.read_text()
+    assert dut_pins(text) != subckt_pins((ROOT / "cells/wesbiq.spice").read_text())

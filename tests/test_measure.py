@@ -388,3 +388,60 @@ def test_settling_refuses_bad_records():
         measure.cycle_gains_db(time, output[:-1], source, 300e3, 2e-6)
     with pytest.raises(measure.MeasurementError):
         measure.cycle_gains_db(time, output, np.full(time.size, 0.6), 300e3, 2e-6)
+
+
+# node extremes and averages
+
+def node(values, start=0.0):
+    time = np.linspace(start, 1e-6, len(values))
+    return time, np.asarray(values, dtype=float)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_node_extremes_take_the_worst_record_in_either_order(order):
+    supply = node([1.2, 1.2, 1.1, 1.2, 1.2])
+    low = node([0.6, 0.2, 0.6, 0.6, 0.6])
+    high = node([0.6, 0.6, 1.15, 0.7, 0.6])
+    records = [low, high] if order == 0 else [high, low]
+    lowest, over = measure.node_extremes(records, supply)
+    assert lowest == pytest.approx(0.2)
+    # 1.15 V against the supply's 1.1 V at the same instant, not against 1.2 V
+    assert over == pytest.approx(0.05)
+
+
+def test_node_extremes_keep_the_sign_of_an_undershoot():
+    lowest, over = measure.node_extremes([node([0.6, -0.08, 0.6, 0.6, 0.6])], node([1.08] * 5))
+    assert lowest == pytest.approx(-0.08) and over == pytest.approx(-0.48)
+
+
+@pytest.mark.parametrize("records, supply", [
+    ([], node([1.2] * 5)),
+    ([node([0.6, np.nan, 0.6, 0.6, 0.6])], node([1.2] * 5)),
+    ([node([0.6] * 5, start=1e-9)], node([1.2] * 5)),
+    ([node([0.6] * 6)], node([1.2] * 5)),
+])
+def test_node_extremes_refuse_missing_or_garbled_records(records, supply):
+    with pytest.raises(measure.MeasurementError):
+        measure.node_extremes(records, supply)
+
+
+def test_average_of_a_ramp_over_a_window():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.average(time, 2 * time, 2e-6, 6e-6) == pytest.approx(8e-6, rel=1e-9)
+    # a window between samples is interpolated, not rounded to them
+    assert measure.average(time, 2 * time, 2.05e-6, 6.05e-6) == pytest.approx(8.1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 5e-6), (5e-6, 11e-6), (5e-6, 5e-6), (6e-6, 5e-6)])
+def test_average_refuses_a_window_outside_the_record(start, stop):
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time, time, start, stop)
+
+
+def test_average_refuses_a_garbled_record():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time, np.where(time > 5e-6, np.inf, 0), 1e-6, 9e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time[::-1], time, 1e-6, 9e-6)

@@ -196,3 +196,45 @@ def test_band_about_an_estimate_outside_the_sweep_is_refused(stand_in):
     with pytest.raises(measure.OutsideBand):
         stand_in.response(6, 3, band=(4e6, 9e6))
     assert stand_in.runs == 0
+
+
+def test_sequence_steps_three_writes_and_pulses_precharge_and_pd(stand_in):
+    f0 = values(6, 3)[0]
+    writes = [(5e-6, 19, 3), (30e-6, 0, 5), (55e-6, 6, 2)]
+    records = stand_in.sequence((1, 4), writes, 0.05, f0, 90e-6, 25e-6, again=(30e-6, 55e-6),
+                                power_down=(10e-6, 20e-6), tone_at=12e-6,
+                                nodes=("precharge", "pd", "coarse0", "coarse4", "fine0", "fine2", "signal"),
+                                currents=("vmacro",))
+
+    def level(node, time):
+        return float(np.interp(time, *records[node]))
+
+    # coarse 1, 19 (10011), 0, 6 (00110); fine 4, 3, 5, 2
+    for time, coarse0, coarse4, fine0, fine2 in ((4e-6, 1, 0, 0, 1), (6e-6, 1, 1, 1, 0), (31e-6, 0, 0, 1, 1),
+                                                 (56e-6, 0, 0, 0, 0)):
+        assert [level(pin, time) for pin in ("coarse0", "coarse4", "fine0", "fine2")] == \
+            pytest.approx([1.2 * coarse0, 1.2 * coarse4, 1.2 * fine0, 1.2 * fine2], abs=1e-3)
+    for time, high in ((0, 1), (24e-6, 1), (26e-6, 0), (29e-6, 0), (31e-6, 1), (49e-6, 1), (51e-6, 0),
+                       (56e-6, 1), (74e-6, 1), (76e-6, 0)):
+        assert level("precharge", time) == pytest.approx(1.2 * high, abs=1e-3), time
+    for time, high in ((9e-6, 0), (11e-6, 1), (19e-6, 1), (21e-6, 0)):
+        assert level("pd", time) == pytest.approx(1.2 * high, abs=1e-3), time
+    time, signal = records["signal"]
+    assert np.ptp(signal[time < 12e-6]) < 1e-6 and np.ptp(signal[time > 20e-6]) == pytest.approx(0.1, rel=0.01)
+    assert "i(vmacro)" in records
+
+
+def test_sequence_leaves_the_fixture_quiet_for_the_next_run(stand_in):
+    f0 = values(6, 3)[0]
+    stand_in.sequence((0, 0), [(5e-6, 19, 0)], 0.05, f0, 20e-6, 10e-6, again=(15e-6,), power_down=(6e-6, 8e-6),
+                      tone_at=3e-6)
+    records = stand_in.transient(6, 3, 0.05, f0, 10, nodes=("precharge", "pd", "coarse0"))
+    assert np.max(np.abs(records["precharge"][1])) < 1e-3 and np.max(np.abs(records["pd"][1])) < 1e-3
+    assert np.max(records["coarse0"][1]) < 1e-3
+
+
+@pytest.mark.parametrize("writes, again", [([(5e-6, 1, 1)] * 4, ()), ([(5e-6, 1, 1)], (6e-6, 7e-6, 8e-6)),
+                                           ([(25e-6, 1, 1)], ())])
+def test_sequence_refuses_what_the_fixture_cannot_hold(stand_in, writes, again):
+    with pytest.raises(ValueError):
+        stand_in.sequence((0, 0), writes, 0.05, 300e3, 20e-6, 10e-6, again=again)

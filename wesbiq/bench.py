@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .session import Macro, Session, SimulationError, deck_text
+from .session import PRECHARGE_HOLD, Macro, Session, SimulationError, deck_text
 from .trim import CODES, STATES, Search
 
 TARGETS = {"100k": 100e3, "300k": 300e3}
@@ -34,10 +34,29 @@ RESPONSE_CODE = 4
 # function bench: the code is written 2 us into the run, and precharge stays
 # high for 20 us after it
 CODE_AT = 2e-6
-PRECHARGE_HOLD = 20e-6
 SETTLE_BUDGET = 100e-6
 SETTLE_TOLERANCE_DB = 0.2
 FINAL_CYCLES = 10
+
+# Writes in both directions, in one run from state 0 with its plates
+# precharged: to state 19, back to 0 once the slow loop of state 19 has
+# mostly recovered, then up into the state nine above the 300 kHz trim,
+# which lies near 100 kHz (1.13^9 = 3.0)
+WRITE_DOWN_AT = 2e-6
+WRITE_BACK_AT = 80e-6
+WRITE_UP_AT = 120e-6
+UP_STATES = 9
+
+# power-down bench: pd rises 2 us into the run, the supply current is the
+# average over the last 10 us of power-down, and pd falls at 40 us
+PD_AT = 2e-6
+PD_END = 40e-6
+IDD_WINDOW = 10e-6
+
+# the filter nodes and the supply, whose extremes the write benches print
+NODES = ("vout", "xdut.lp")
+SUPPLY = "vdd"
+PLATES = tuple(f"xdut.xc{array}.plate{k}" for array in (1, 2) for k in range(1, STATES))
 
 
 def figure(name, value):
@@ -163,29 +182,83 @@ def run_responses(macro, folder, fine=RESPONSE_CODE):
     write_record(Path(folder) / "responses.csv", columns)
 
 
+def settling_after(records, frequency, write_at, final_db):
+    """Time from a code write until the gain of every cycle stays near
+    final_db, with the cycles counted from the write."""
+    time, output = records["vout"]
+    source = np.interp(time, *records["signal"])
+    ends, gains = measure.cycle_gains_db(time, output, source, frequency, write_at)
+    return measure.settling_time(ends, gains, final_db, SETTLE_TOLERANCE_DB)
+
+
+def extremes_figures(runs, plates=True):
+    """node_low_v and node_over_vdd_v over every run, and the highest plate
+    voltage where the runs carry the plates."""
+    nodes = [run[node] for run in runs for node in NODES]
+    supply = [run[SUPPLY] for run in runs for _ in NODES]
+    lows, highs = zip(*(measure.node_extremes([node], level) for node, level in zip(nodes, supply)))
+    figure("node_low_v", min(lows))
+    figure("node_over_vdd_v", max(highs))
+    if plates:
+        figure("plate_max_v", max(float(np.max(run[plate][1])) for run in runs for plate in PLATES))
+
+
 def run_function(macro, search):
     """A tone at the trimmed f0, from the power-up state in state 19: the
     supply is up, the nodes sit at vref and every plate is held at 0 V. The
     pins then write the code with precharge held high. The settling time
     counts from the code write to where the gain of every cycle stays near
     the AC gain at f0, and the gain is taken over the last cycles, which
-    start after the settling budget."""
+    start after the settling budget.
+
+    A second run writes both directions from precharged plates (state 0 to
+    19 and back, then up into a state near 100 kHz with a tone at its own
+    f0), and the extremes of bp and lp are taken over both runs."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
     stop = CODE_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
-    records = macro.code_write(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
-                               CODE_AT + PRECHARGE_HOLD, (STATES - 1, 0))
-    time, output = records["vout"]
-    source = np.interp(time, *records["signal"])
-    ends, gains = measure.cycle_gains_db(time, output, source, frequency, CODE_AT)
+    nodes = ("signal", *NODES, SUPPLY, *PLATES)
+    first = macro.code_write(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
+                             CODE_AT + PRECHARGE_HOLD, (STATES - 1, 0), nodes=nodes)
     # the final gain is the AC run's at this code, whose operating point has every off plate at rest
-    figure("settle_us", 1e6 * measure.settling_time(ends, gains, result.response.gain_db, SETTLE_TOLERANCE_DB))
-    figure("gain_f0_db", measure.tone_gain_db(time, output, source, frequency, cycles=FINAL_CYCLES))
+    figure("settle_us", 1e6 * settling_after(first, frequency, CODE_AT, result.response.gain_db))
+    time, output = first["vout"]
+    figure("gain_f0_db", measure.tone_gain_db(time, output, np.interp(time, *first["signal"]), frequency,
+                                              cycles=FINAL_CYCLES))
+
+    up = min(result.coarse + UP_STATES, STATES - 1)
+    target = macro.response(up, result.fine)
+    figure("coarse_up", up)
+    figure("f0_up_khz", target.f0 / 1e3)
+    writes = [(WRITE_DOWN_AT, STATES - 1, result.fine), (WRITE_BACK_AT, 0, result.fine),
+              (WRITE_UP_AT, up, result.fine)]
+    stop = WRITE_UP_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / target.f0
+    second = macro.sequence((0, result.fine), writes, DRIVE, target.f0, stop, WRITE_DOWN_AT + PRECHARGE_HOLD,
+                            again=(WRITE_BACK_AT, WRITE_UP_AT), nodes=nodes)
+    figure("settle_up_us", 1e6 * settling_after(second, target.f0, WRITE_UP_AT, target.gain_db))
+    extremes_figures([first, second])
+
+
+def run_powerdown(macro, search):
+    """From normal operation at the 300 kHz trim into power-down and out again
+    with the exit sequence: precharge high for 20 us from the fall of pd. The
+    supply current is the macro's own, with every pin at its idle level, and
+    the tone starts when pd falls."""
+    result = trim_figures(search, "300k", TARGETS["300k"])
+    frequency = result.response.f0
+    stop = PD_END + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
+    run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_AT / 2, again=(PD_END,),
+                         power_down=(PD_AT, PD_END), tone_at=PD_END,
+                         nodes=("signal", *NODES, SUPPLY, "iref"), currents=("vmacro",))
+    figure("idd_na", 1e9 * measure.average(*run["i(vmacro)"], PD_END - IDD_WINDOW, PD_END))
+    figure("iref_v", float(np.interp(PD_END, *run["iref"])))
+    figure("settle_us", 1e6 * settling_after(run, frequency, PD_END, result.response.gain_db))
+    extremes_figures([run], plates=False)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wesbiq command benches")
-    parser.add_argument("bench", choices=["trim", "noise", "thd", "function", "responses"])
+    parser.add_argument("bench", choices=["trim", "noise", "thd", "function", "powerdown", "responses"])
     parser.add_argument("--targets", nargs="+", type=target, default=list(TARGETS.items()),
                         help="trim targets from 100k to 300k (trim bench only)")
     parser.add_argument("--sample-targets", nargs="+", type=target,
@@ -219,6 +292,8 @@ def main(argv=None):
             run_responses(macro, folder)
         elif arguments.bench == "function":
             run_function(macro, search)
+        elif arguments.bench == "powerdown":
+            run_powerdown(macro, search)
         else:
             {"noise": run_noise, "thd": run_thd}[arguments.bench](macro, search, folder)
         figure("ac_runs", macro.runs)

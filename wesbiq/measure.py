@@ -288,3 +288,35 @@ def settling_time(ends, gains_db, final_db, tolerance_db):
     outside = np.nonzero(np.abs(gains_db - final_db) > tolerance_db)[0]
     first_start = ends[0] - period
     return 0.0 if outside.size == 0 else float(ends[outside[-1]] - first_start)
+
+
+def node_extremes(records, supply):
+    """The lowest value of any record, and the highest value of any record
+    less the supply at the same instant. Each record, and the supply, is a
+    pair of time and value columns on one time axis."""
+    if not records:
+        raise MeasurementError("no node record to take extremes of")
+    supply_time = _clean("supply time", supply[0])
+    supply_value = _clean("supply", supply[1], supply_time.size)
+    lowest, highest = np.inf, -np.inf
+    for time, value in records:
+        time = _clean("time", time)
+        value = _clean("node", value, time.size)
+        if time.size != supply_time.size or np.any(time != supply_time):
+            raise MeasurementError("a node and the supply come on different time axes")
+        lowest = min(lowest, float(np.min(value)))
+        highest = max(highest, float(np.max(value - supply_value)))
+    return lowest, highest
+
+
+def average(time, value, start, stop):
+    """Time average of a record from start to stop, which must lie inside it."""
+    time = _clean("time", time)
+    value = _clean("record", value, time.size)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time axis must rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))

@@ -27,6 +27,9 @@ DONE = "@@wesbiq-done"
 # there decides a stall, so the period is no limit: a slow run is never cut.
 POLL_PERIOD = 0.05
 
+# precharge stays high this long after every code write and after power-down
+PRECHARGE_HOLD = 20e-6
+
 # system call numbers of read(2), which ngspice sits in while it waits for a line
 READ_CALL = {"x86_64": 0, "aarch64": 63, "riscv64": 63}
 
@@ -218,6 +221,24 @@ class Session:
             raise measure.MeasurementError(f"{vector} has fewer than {least} points")
         return data
 
+    def tables(self, vectors, least=2):
+        """Like table, for several vectors of one plot in one file, as a
+        dictionary of scale and value columns."""
+        self.files += 1
+        path = self.folder / f"vector{self.files}.txt"
+        self.command(f"wrdata {path.name} {' '.join(vectors)}")
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise measure.MeasurementError(f"{vectors[0]} and the rest: {error}") from None
+        finally:
+            path.unlink(missing_ok=True)
+        if data.shape[1] != 2 * len(vectors):
+            raise measure.MeasurementError(f"{data.shape[1]} columns for {len(vectors)} vectors")
+        if data.shape[0] < least:
+            raise measure.MeasurementError(f"{vectors[0]} and the rest have fewer than {least} points")
+        return {vector: data[:, 2 * index:2 * index + 2] for index, vector in enumerate(vectors)}
+
     def noise(self, analysis):
         """Run a noise analysis and return its output density as frequency and
         V/sqrt(Hz) columns. Our integral of the whole record must agree with
@@ -309,22 +330,50 @@ class Macro:
         """Time and value columns of each node, from the operating point at
         the start code to the code written at code_at, with precharge high
         from the start until precharge_until."""
-        self.session.set(amp=amplitude, ftone=frequency, tcode=code_at, precharge=1, tprecharge=precharge_until)
-        self.codes(coarse, fine, start)
-        try:
-            return self.run_transient(frequency, stop, nodes)
-        finally:
-            self.session.set(precharge=0)
+        return self.sequence(start, [(code_at, coarse, fine)], amplitude, frequency, stop, precharge_until,
+                             nodes=nodes)
 
-    def run_transient(self, frequency, stop, nodes):
+    def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
+                 tone_at=0.0, nodes=("vout", "signal"), currents=()):
+        """Time and value columns of each node, from the operating point at
+        the start code with precharge high, through up to three code writes
+        given as (time, coarse, fine). Precharge falls at precharge_until and
+        is raised again for PRECHARGE_HOLD at each time of again (two at
+        most). power_down, as (from, until), holds pd high in between, and
+        the tone starts at tone_at. The current of each voltage source named
+        in currents comes as i(name)."""
+        if len(writes) > 3 or len(again) > 2:
+            raise ValueError("the fixture takes three writes and two more precharge pulses at most")
+        times = [time for time, _, _ in writes] + list(again) + [precharge_until]
+        if power_down is not None:
+            times += list(power_down)
+        if any(time <= 0 or time >= stop for time in times):
+            raise ValueError("every event must fall inside the run")
+        codes = [start] + [(coarse, fine) for _, coarse, fine in writes]
+        codes += [codes[-1]] * (4 - len(codes))
+        slots = [time for time, _, _ in writes] + [1.0, 1.5, 2.0][len(writes):]
+        pulses = list(again) + [1.0, 1.5][len(again):]
+        self.session.set(amp=amplitude, ftone=frequency, tone_at=tone_at,
+                         coarse_start=codes[0][0], fine_start=codes[0][1], coarse=codes[1][0], fine=codes[1][1],
+                         coarse_next=codes[2][0], fine_next=codes[2][1], coarse_last=codes[3][0], fine_last=codes[3][1],
+                         tcode=slots[0], tnext=slots[1], tlast=slots[2],
+                         precharge=1, tprecharge=precharge_until, again=int(bool(again)), tagain=pulses[0],
+                         tthird=pulses[1], thold=PRECHARGE_HOLD,
+                         pd=int(power_down is not None),
+                         tpd=1.0 if power_down is None else power_down[0],
+                         tpd_end=2.0 if power_down is None else power_down[1])
+        try:
+            return self.run_transient(frequency, stop, nodes, currents)
+        finally:
+            self.session.set(precharge=0, again=0, pd=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
+
+    def run_transient(self, frequency, stop, nodes, currents=()):
+        """Node records by name, and source currents as i(name)."""
         self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
-        records = {}
-        for node in nodes:
-            data = self.session.table(f"v({node})")
-            if data.shape[1] != 2:
-                raise measure.MeasurementError(f"the transient record of {node} needs time and one value")
-            records[node] = (data[:, 0], data[:, 1])
-        return records
+        vectors = {node: f"v({node})" for node in nodes}
+        vectors.update({f"i({source})": f"i({source})" for source in currents})
+        tables = self.session.tables(list(vectors.values()))
+        return {name: (tables[vector][:, 0], tables[vector][:, 1]) for name, vector in vectors.items()}
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6,
                   nodes=("vout", "vin", "signal")):
