@@ -231,6 +231,8 @@ def test_sequence_leaves_the_fixture_quiet_for_the_next_run(stand_in):
     records = stand_in.transient(6, 3, 0.05, f0, 10, nodes=("precharge", "pd", "coarse0"))
     assert np.max(np.abs(records["precharge"][1])) < 1e-3 and np.max(np.abs(records["pd"][1])) < 1e-3
     assert np.max(records["coarse0"][1]) < 1e-3
+    # a transient saves only its own nodes, and the AC run after it still finds vout
+    assert stand_in.response(6, 3).f0 == pytest.approx(f0, rel=1e-4)
 
 
 @pytest.mark.parametrize("writes, again", [([(5e-6, 1, 1)] * 4, ()), ([(5e-6, 1, 1)], (6e-6, 7e-6, 8e-6)),

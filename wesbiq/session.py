@@ -365,14 +365,21 @@ class Macro:
         try:
             return self.run_transient(frequency, stop, nodes, currents)
         finally:
-            self.session.set(precharge=0, again=0, pd=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
+            if not self.session.failed:
+                self.session.set(precharge=0, again=0, pd=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
 
     def run_transient(self, frequency, stop, nodes, currents=()):
-        """Node records by name, and source currents as i(name)."""
-        self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
+        """Node records by name, and source currents as i(name). Only these
+        are saved, because the extracted macro has thousands of nodes."""
         vectors = {node: f"v({node})" for node in nodes}
         vectors.update({f"i({source})": f"i({source})" for source in currents})
-        tables = self.session.tables(list(vectors.values()))
+        self.session.command(f"save {' '.join(vectors.values())}")
+        try:
+            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
+            tables = self.session.tables(list(vectors.values()))
+        finally:
+            if not self.session.failed:
+                self.session.command("delete all")
         return {name: (tables[vector][:, 0], tables[vector][:, 1]) for name, vector in vectors.items()}
 
     def transient(self, coarse, fine, amplitude, frequency, cycles, start=None, switch_at=1e-6,
