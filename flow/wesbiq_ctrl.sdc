@@ -1,10 +1,10 @@
-# Control decode. The codes come from the host chip's trim registers.
+# Control decode. The codes and pd come from the host chip's trim and control registers.
 current_design wesbiq_ctrl
 
 # Host register clock, virtual because the macro has no clock pin; 50 MHz is above a wearable host's control bus
 create_clock -name host_clock -period 20.0
 
-set codes [get_ports {coarse[*] atb_in_en atb_out_en}]
+set codes [get_ports {coarse[*] atb_in_en atb_out_en pd}]
 
 # A host flip-flop drives each code; its clock-to-Q and up to 2 mm of wire across the host take a fifth of the cycle
 set_driving_cell -lib_cell sg13g2_dfrbp_1 -pin Q $codes

@@ -55,10 +55,10 @@ def test_missing_grid_fails():
 # Summary lines
 
 def test_summary_reads_the_count():
-    assert logic.summary("checks = 532\nbench_errors = 3\n", "bench_errors") == 3
+    assert logic.summary("checks = 1300\nbench_errors = 3\n", "bench_errors") == 3
 
 
-@pytest.mark.parametrize("text", ["checks = 532\n", "bench_errors = 0\nbench_errors = 0\n",
+@pytest.mark.parametrize("text", ["checks = 1300\n", "bench_errors = 0\nbench_errors = 0\n",
                                   "bench_errors = x\n", "bench_errors = -1\n", "bench_errors = 2.5\n"])
 def test_missing_or_garbled_summary_fails(text):
     with pytest.raises(LogicError):
@@ -75,6 +75,14 @@ def test_undriven_output_is_unknown(tmp_path):
     errors, unknown = logic.bench(tmp_path, CASES / "ctrl_gates_undriven.v")
     assert unknown == 1
     assert errors > 0
+
+
+def test_decode_that_ignores_power_down_fails(tmp_path):
+    # in power-down: 19 states short of all increments in both arrays (152), the
+    # closed test switches (64 each) and the DAC left on (128)
+    errors, unknown = logic.bench(tmp_path, CASES / "ctrl_pd_ignored.sv")
+    assert errors == 408
+    assert unknown == 0
 
 
 def test_netlist_that_does_not_compile_fails(tmp_path):
@@ -95,20 +103,20 @@ def printed(bench, reset):
 
 
 def test_stand_in_summaries_pass(tmp_path, monkeypatch):
-    monkeypatch.setattr(logic, "simulate", printed("checks = 532\nbench_errors = 2\n",
-                                                   "outputs_checked = 23\nunknown_outputs = 1\n"))
+    monkeypatch.setattr(logic, "simulate", printed("checks = 1300\nbench_errors = 2\n",
+                                                   "outputs_checked = 25\nunknown_outputs = 1\n"))
     assert logic.check(tmp_path, "rtl", [logic.RTL]) == (2, 1)
 
 
 def test_bench_that_made_no_check_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "simulate", printed("checks = 0\nbench_errors = 0\n",
-                                                   "outputs_checked = 23\nunknown_outputs = 0\n"))
+                                                   "outputs_checked = 25\nunknown_outputs = 0\n"))
     with pytest.raises(LogicError, match="made no check"):
         logic.check(tmp_path, "rtl", [logic.RTL])
 
 
 def test_reset_test_that_checked_no_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(logic, "simulate", printed("checks = 532\nbench_errors = 0\n",
+    monkeypatch.setattr(logic, "simulate", printed("checks = 1300\nbench_errors = 0\n",
                                                    "outputs_checked = 0\nunknown_outputs = 0\n"))
     with pytest.raises(LogicError, match="checked no output"):
         logic.check(tmp_path, "rtl", [logic.RTL])
@@ -132,16 +140,16 @@ def endpoints(header, rows):
 def test_slow_report_gives_its_slacks():
     text = (CASES / "sta_slow.rpt").read_text()
     slacks, ports = logic.endpoint_slacks(text), logic.output_ports(text)
-    assert len(ports) == 23
-    assert logic.worst_slack(slacks["setup"], ports) == pytest.approx(12.6368)
-    assert logic.worst_slack(slacks["hold"], ports) == pytest.approx(0.7379)
+    assert len(ports) == 25
+    assert logic.worst_slack(slacks["setup"], ports) == pytest.approx(12.4733)
+    assert logic.worst_slack(slacks["hold"], ports) == pytest.approx(0.8466)
     assert logic.electrical_violations(text) == 0
 
 
 def test_negative_slack_keeps_its_sign():
     text = (CASES / "sta_slow.rpt").read_text().replace(
-        "tg_on (output)                          0.0000    0.7379    0.7379 (MET)",
-        "tg_on (output)                          0.0000   -0.0512   -0.0512 (VIOLATED)")
+        "fol_on (output)                         0.0000    0.8466    0.8466 (MET)",
+        "fol_on (output)                         0.0000   -0.0512   -0.0512 (VIOLATED)")
     slacks = logic.endpoint_slacks(text)
     assert logic.worst_slack(slacks["hold"], logic.output_ports(text)) == pytest.approx(-0.0512)
 
