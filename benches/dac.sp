@@ -24,17 +24,17 @@ xdut iref fine0 fine1 fine2 vbn vdd vss bias_dac
 
 * OTA tail unit with its drain at 0.2 V
 vtail tail 0 0.2
-xtail tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtail tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 m=1 as=0.68p ad=0.48p ps=5.36u pd=2.96u
 
 * unit copy with its drain following vbn, for the current in the diode
 ecopy copy_drive 0 vbn 0 1
 vcopy copy_drive copy 0
-xcopy copy vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcopy copy vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 m=1 as=0.68p ad=0.48p ps=5.36u pd=2.96u
 
 * the rest of the OTA sinks (19 units) and the idle follower's sinks (100 units)
 vota_tails ota_tails 0 0.2
-xota_tails ota_tails vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=19 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfollower_tails vss vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=100 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xota_tails ota_tails vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 m=19 as=0.68p ad=0.48p ps=5.36u pd=2.96u
+xfollower_tails vss vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 m=100 as=0.68p ad=0.48p ps=5.36u pd=2.96u
 
 .control
 set noaskquit

@@ -153,21 +153,21 @@ C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=RO w=0.5e-6 l=10e-6 model=rppd body=v
 C {lab_pin.sym} 1900 -230 0 0 {name=l73 lab=vbn}
 C {lab_pin.sym} 1900 -170 0 0 {name=l74 lab=vbn_drain}
 T {RO drops 18 mV at code 4 to bring the diode's Vds nearer the OTA tails'} 1960 -210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -80 0 0 {name=MO1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -80 0 0 {name=MO1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 1920 -110 0 1 {name=l75 lab=vbn_drain}
 C {lab_pin.sym} 1920 -50 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 1880 -80 0 0 {name=l77 lab=vbn}
 C {lab_pin.sym} 1920 -80 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -80 0 0 {name=MO2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -80 0 0 {name=MO2 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 2100 -110 0 1 {name=l79 lab=vbn_drain}
 C {lab_pin.sym} 2100 -50 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 2060 -80 0 0 {name=l81 lab=vbn}
 C {lab_pin.sym} 2100 -80 0 1 {name=l82 lab=vss}
-T {vbn diode: two OTA sink units, 2u/2u each, 1.75 uA each at code 4} 1880 -10 0 0 0.25 0.25 {}
+T {vbn diode: two OTA sink units, 2u/2u in two 1u fingers each, 1.75 uA each at code 4} 1880 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -200 -300 0 0 {name=Cwire_iref model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -200 -330 0 0 {name=l83 lab=iref}
 C {lab_pin.sym} -200 -270 0 0 {name=l84 lab=vss}

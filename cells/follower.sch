@@ -102,25 +102,25 @@ C {lab_pin.sym} 140 380 0 0 {name=l43 lab=on}
 C {lab_pin.sym} 180 380 0 1 {name=l44 lab=vss}
 T {short channel: blocks the off leakage of
 the sinks} 100 290 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MNTAIL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MNTAIL1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 20 630 0 1 {name=l45 lab=tail_sink}
 C {lab_pin.sym} 20 690 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} -20 660 0 0 {name=l47 lab=nb}
 C {lab_pin.sym} 20 660 0 1 {name=l48 lab=vss}
 T {tail: three copies of the DAC unit, 5.25
 uA} -60 570 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MNTAIL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MNTAIL2 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 340 630 0 1 {name=l49 lab=tail_sink}
 C {lab_pin.sym} 340 690 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 300 660 0 0 {name=l51 lab=nb}
 C {lab_pin.sym} 340 660 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MNTAIL3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MNTAIL3 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 660 630 0 1 {name=l53 lab=tail_sink}
 C {lab_pin.sym} 660 690 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 620 660 0 0 {name=l55 lab=nb}
@@ -182,17 +182,17 @@ C {lab_pin.sym} 1740 380 0 1 {name=l80 lab=vss}
 T {short channel at full drive, 5 mV when
 on; when off it keeps MN2 from pulling
 int and the bus down} 1660 276 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 660 0 0 {name=MNBIAS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 660 0 0 {name=MNBIAS1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 1420 630 0 1 {name=l81 lab=bias_sink}
 C {lab_pin.sym} 1420 690 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1380 660 0 0 {name=l83 lab=nb}
 C {lab_pin.sym} 1420 660 0 1 {name=l84 lab=vss}
 T {two DAC units, 3.5 uA into MPBIAS} 1340 584 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 660 0 0 {name=MNBIAS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 660 0 0 {name=MNBIAS2 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.68p ad=0.48p ps=5.36u pd=2.96u}
 C {lab_pin.sym} 1740 630 0 1 {name=l85 lab=bias_sink}
 C {lab_pin.sym} 1740 690 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1700 660 0 0 {name=l87 lab=nb}
