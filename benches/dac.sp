@@ -1,16 +1,22 @@
-Wesbiq bias_dac bench: unit sink current per fine code, device margins, supply current and iref voltage
+Wesbiq bias_dac bench: unit sink current per fine code, device margins, supply current, iref voltage and power-down
 .include ../build/netlist/bias_dac.spice
 
 .param vdd=1.2
-.param code=4
+.param code=4 pd=0
 .func bit(value, k) {floor(value / pow(2, k)) - 2 * floor(value / pow(2, k + 1))}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* the chip's reference current, sunk by the macro
-ireference vdd iref 5u
-rreference vdd iref 20meg
+* The chip's reference current, sunk by the macro. Its output runs out of
+* compliance near the supply, as in the macro's fixture, because an ideal
+* source into the open iref of power-down would drive it to 100 V.
+breference vdd reference i = 5u * (1 - exp(-max(v(vdd) - v(reference), 0) / 25m))
+rreference vdd reference 20meg
+vreference_meter reference iref 0
+
+* the DAC's own supply current
+vdac_meter vdd vdd_dac 0
 
 * fine lines from logic through 1 kOhm with 2 ns edges, static at the code
 vfine0 fine0_drive 0 dc {vdd*bit(code, 0)} pwl(0 0 1u 0 1.002u {vdd*bit(code, 0)})
@@ -20,7 +26,13 @@ rfine0 fine0_drive fine0 1k
 rfine1 fine1_drive fine1 1k
 rfine2 fine2_drive fine2 1k
 
-xdut iref fine0 fine1 fine2 vbn vdd vss bias_dac
+* enable pair from logic through 1 kOhm, static
+vdac_on dac_on_drive 0 {vdd*(1 - pd)}
+vdac_on_b dac_on_b_drive 0 {vdd*pd}
+rdac_on dac_on_drive dac_on 1k
+rdac_on_b dac_on_b_drive dac_on_b 1k
+
+xdut iref fine0 fine1 fine2 dac_on dac_on_b vbn vdd_dac vss bias_dac
 
 * OTA tail unit with its drain at 0.2 V
 vtail tail 0 0.2
@@ -38,7 +50,7 @@ xfollower_tails vss vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 m=100 as=0.68p ad=0.
 
 .control
 set noaskquit
-save vtail#branch vcopy#branch vsupply#branch iref
+save vtail#branch vcopy#branch vsupply#branch vdac_meter#branch vreference_meter#branch iref vbn
 
 * Devices that must be saturated. The steering switches MS0 to MS2 and MD0 to
 * MD2 are left out, because a switch that is on sits in the linear region.
@@ -52,6 +64,10 @@ let idd_ua = 0
 let v_iref = 0
 let i_vbn_code4 = 0
 let margin = 1e30
+let idd_pd_na = -1e30
+let iref_pd_na = -1e30
+let vbn_pd_mv = -1e30
+let pd_done = 0
 set margin_device = none
 set margin_code = none
 let code = 0
@@ -125,5 +141,37 @@ if margin < 1e29
 else
   echo "ERROR: margin_mv was not measured"
 end
+
+* power-down at every code: the DAC's own supply current, the current it
+* still sinks from iref, and vbn
+alterparam pd = 1
+let code = 0
+while code < 8
+  alterparam code = $&code
+  reset
+  op
+  let idd_code = i(vdac_meter)*1e9
+  let iref_code = i(vreference_meter)*1e9
+  let vbn_code = v(vbn)*1000
+  if idd_code > idd_pd_na
+    let idd_pd_na = idd_code
+  end
+  if iref_code > iref_pd_na
+    let iref_pd_na = iref_code
+  end
+  if vbn_code > vbn_pd_mv
+    let vbn_pd_mv = vbn_code
+  end
+  let code = code + 1
+  let pd_done = pd_done + 1
+end
+
+if pd_done < 8
+  echo "ERROR: dac bench stopped early in power-down"
+  quit 1
+end
+echo "idd_pd_na = $&idd_pd_na"
+echo "iref_pd_na = $&iref_pd_na"
+echo "vbn_pd_mv = $&vbn_pd_mv"
 .endc
 .end

@@ -19,7 +19,7 @@ vfine_high high_drive vss {vdd}
 rfine0 low_drive fine0 1k
 rfine1 low_drive fine1 1k
 rfine2 high_drive fine2 1k
-xdac iref fine0 fine1 fine2 vbn vdd vss bias_dac
+xdac iref fine0 fine1 fine2 vdd vss vbn vdd vss bias_dac
 .ends
 
 * enables from logic gates, 1 kOhm output

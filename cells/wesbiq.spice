@@ -7,12 +7,12 @@
 + fine0 fine1 fine2 atb_in_en atb_out_en atb_in atb_out precharge pd
 
 * control decode
-xctrl coarse0 coarse1 coarse2 coarse3 coarse4 atb_in_en atb_out_en
+xctrl coarse0 coarse1 coarse2 coarse3 coarse4 atb_in_en atb_out_en pd
 + sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ tg_on tg_on_b fol_on fol_on_b vdd vss wesbiq_ctrl
++ tg_on tg_on_b fol_on fol_on_b dac_on dac_on_b vdd vss wesbiq_ctrl
 
 * bias
-xdac iref fine0 fine1 fine2 vbn vdd vss bias_dac
+xdac iref fine0 fine1 fine2 dac_on dac_on_b vbn vdd vss bias_dac
 
 * filter core
 * vout is the bandpass node bp; lp is the lowpass node
