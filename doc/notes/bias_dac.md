@@ -137,6 +137,7 @@ The same scratch deck run for 1 ms, read from 990 to 1000 µs, gave 80.7 nA at t
 - Tail copy, attempt 2: RO of 0.5 µm × 10 µm in series with the diode drains. The tail was 7.6% low at ss_cold and 0.4% low at ff_hot, and MO1 kept 56 mV at ff_hot (dac bench, ss_cold and ff_hot). Kept.
 - Tail copy, attempt 3: RO of 0.5 µm × 30 µm. The tail was 5.7% low at ss_cold and 1.3% high at ff_hot, but MO1 fell to 29 mV at ff_hot (dac bench, ss_cold and ff_hot). Not kept.
 - The vbn unit of the DAC, the bench's tail copies and the follower's sinks went from one 2 µm finger to two 1 µm fingers, the OTA tail unit as it is drawn now. On the dac bench, before the power-down devices went in, tail_error_pct moved from −7.61 to −7.65% at ss_cold, from −4.78 to −4.91% at ss_hot, from −0.39 to −0.34% at ff_hot and from −2.31 to −2.19% at ff_cold and stayed at −4.06% at tt, i_vbn_code4 moved by 0.1% or less and the worst margin at ff_hot from 56.3 to 56.1 mV (dac bench, five corners).
+- Until the redrawn OTA slice with two-finger tails is in, the drawn slice's tails are still one 2 µm finger, and they carry more than the new `vbn` diode's share. On the macro at tt the idle bench gave 54.13 µA and trim300 chose state 4, code 3 (298.09 kHz, −0.64%, Q 3.92, −0.32 dB). The same two runs with only MO1 and MO2 put back to one finger gave 51.80 µA and state 4, code 4 (297.05 kHz, −0.98%, Q 3.92, −0.31 dB), the datasheet's figures within 0.01%, so the power-down wiring changes nothing in normal mode and the OTA tails of the present slice run about 4.5% high (`signoff sim ... idle` and `trim300 --corner tt`, the second pair with a scratch netlist of the DAC).
 - Power-down switch, attempt 1: an NMOS switch (4 µm / 0.5 µm, gate on `dac_on`) between `iref` and the stack. At ss_cold its Vgs was too small for 5 µA, `iref` rose to 1.05 V and the tail unit at code 4 read 37% low (scratch copy of the dac bench, five corners). A PMOS does not need the gate drive above the stack.
 - Power-down switch, attempt 2: a transmission gate of the same NMOS and a 4 µm / 0.5 µm PMOS. It worked at every corner but sank 61 nA from `iref` at ff_hot when off, almost all of it the NMOS (same scratch copy). Not kept.
 - Power-down switch, attempt 3: the PMOS alone, 4 µm / 0.5 µm. With its nwell on vdd it dropped 68 mV at ff_hot, with the nwell on `iref` 39 mV, and leaked 1.0 nA from `iref` when off (same scratch copy). The switch was widened to 8 µm, which drops 20 mV and leaks 2.0 nA at ff_hot. Kept.
