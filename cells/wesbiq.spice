@@ -21,9 +21,9 @@ xdamp vref vout vout vbn vdd vss ota_quarter
 xint1 vref lp vout vbn vdd vss ota_integrator
 xint2 vout vref lp vbn vdd vss ota_integrator
 xc1 vout sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ precharge vdd vss cap_array
++ precharge vref vdd vss cap_array
 xc2 lp sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ precharge vdd vss cap_array
++ precharge vref vdd vss cap_array
 
 * test bus
 xtgate vin atb_in tg_on tg_on_b vref vdd vss tgate

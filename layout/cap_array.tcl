@@ -61,6 +61,7 @@ proc owner {row column} {
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 ccov +40]
 set lift [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 viagate 0 botc 0]
 set precharge [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 viagate 0 botc 0 conn_gates 1]
+set driver_pull_up [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 1 viagate 0 botc 0]
 foreach entry $switches {
     lassign $entry k width fingers finger
     set switch_cell($k) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger l 0.13 nf $fingers \
@@ -260,6 +261,98 @@ rect via1 [expr {$left_edge + 0.2}] [expr {$stack_y - 1.6}] [expr {$right_edge -
 rect metal3 $left_edge [expr {$stack_y + 1.25}] $right_edge [expr {$stack_y + 1.65}]
 rect metal3 $left_edge $pre_rail_y $right_edge [expr {$pre_rail_y + 0.4}]
 
+# Precharge driver under the C0 columns, left of the first switch: two
+# inverters laid out like a switch's lift PMOS and lower NMOS. The second
+# one's PMOS sits in its own nwell, tapped to vref. Its output goes down on
+# Metal4 to the pre_gate rail, and the first one's output runs over both on
+# Metal2.
+# The NMOS sit 2 um up, level with the PMOS, so that the output bars clear
+# the n-tap pads.
+set b_bottom $stack_y
+set n_top [expr {$b_bottom + 3.0}]
+
+proc driver_nmos {x} {
+    # drain strip up to the output bar, source strip down to the vss rail
+    global precharge b_bottom n_top
+    place $precharge $x [expr {$n_top - 0.5 + 0.095}]
+    set drain [expr {$x - 0.255}]
+    set source [expr {$x + 0.255}]
+    rect metal2 [expr {$drain - 0.1}] [expr {$n_top - 0.03}] [expr {$drain + 0.1}] [expr {$n_top + 0.70}]
+    rect metal2 [expr {$source - 0.1}] [expr {$b_bottom - 0.45}] [expr {$source + 0.1}] [expr {$n_top - 0.9}]
+}
+
+proc driver_pmos {cell x width} {
+    # source strip and n-tap on one Metal2 pad, drain strip down to the
+    # output bar; returns the top of the diffusion
+    global b_bottom n_top
+    set top [expr {$b_bottom + 2.0 + $width}]
+    place $cell $x [expr {$top - $width / 2.0 + 0.095}]
+    rect nwell [expr {$x - 0.9}] [expr {$b_bottom + 0.55}] [expr {$x + 0.715}] [expr {$top + 0.31}]
+    rect nsubdiff [expr {$x - 0.4}] [expr {$b_bottom + 0.9}] [expr {$x + 0.4}] [expr {$b_bottom + 1.4}]
+    square nsc $x [expr {$b_bottom + 1.15}] 0.08
+    rect metal1 [expr {$x - 0.25}] [expr {$b_bottom + 0.95}] [expr {$x + 0.25}] [expr {$b_bottom + 1.6}]
+    square via1 $x [expr {$b_bottom + 1.45}] 0.1
+    rect metal2 [expr {$x - 0.6}] [expr {$b_bottom + 1.30}] [expr {$x + 0.6}] [expr {$b_bottom + 1.60}]
+    rect metal2 [expr {$x - 0.355}] [expr {$b_bottom + 1.30}] [expr {$x - 0.155}] [expr {$top - $width + 0.1}]
+    rect metal2 [expr {$x + 0.155}] [expr {$top - $width + 0.03}] [expr {$x + 0.355}] [expr {$n_top + 0.70}]
+    return $top
+}
+
+proc driver_stage {pull_up width x} {
+    # one inverter: PMOS at x, gate line 1.22 um right of it, NMOS beyond,
+    # output bar on Metal2 between the drains; returns the gate line's x
+    global n_top
+    set top [driver_pmos $pull_up $x $width]
+    set gate_x [expr {$x + 1.22}]
+    set nmos_x [expr {$x + 2.125}]
+    driver_nmos $nmos_x
+    rect metal2 [expr {$x + 0.155}] [expr {$n_top + 0.40}] [expr {$nmos_x - 0.155}] [expr {$n_top + 0.70}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$n_top + 0.14}] [expr {$gate_x + 0.15}] [expr {max($top, $n_top) + 0.30}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$n_top + 0.14}] [expr {$nmos_x - 0.255}] [expr {$n_top + 0.30}]
+    rect metal1 [expr {$x - 0.255}] [expr {$top + 0.14}] [expr {$gate_x + 0.15}] [expr {$top + 0.30}]
+    return $gate_x
+}
+
+set driver_x 0.0
+set first_gate [driver_stage $lift 1.0 $driver_x]
+set second_x [expr {$driver_x + 8.0}]
+set second_gate [driver_stage $driver_pull_up 2.0 $second_x]
+
+# first stage: source and tap on the vdd rail
+square via2 [expr {$driver_x - 0.35}] [expr {$b_bottom + 1.45}] 0.1
+
+# pre_b: first drain up over the first PMOS, across on Metal2, down to the
+# second gate line
+set link_y [expr {$b_bottom + 5.0}]
+rect metal2 [expr {$driver_x + 0.155}] [expr {$b_bottom + 2.97}] [expr {$driver_x + 0.355}] [expr {$link_y + 0.15}]
+rect metal2 [expr {$driver_x + 0.155}] [expr {$link_y - 0.15}] [expr {$second_gate + 0.25}] [expr {$link_y + 0.15}]
+square metal1 $second_gate $link_y 0.2
+square via1 $second_gate $link_y 0.1
+square metal2 $second_gate $link_y 0.25
+rect metal1 [expr {$second_gate - 0.15}] [expr {$b_bottom + 4.0}] [expr {$second_gate + 0.15}] $link_y
+
+# second stage: source and tap on vref, which leaves on Metal2 to a Metal3
+# pad above the vdd rail
+set vref_x [expr {$second_x - 3.0}]
+set vref_y [expr {$b_bottom + 3.5}]
+rect metal2 [expr {$vref_x - 0.15}] [expr {$b_bottom + 1.30}] [expr {$second_x - 0.6}] [expr {$b_bottom + 1.60}]
+rect metal2 [expr {$vref_x - 0.15}] [expr {$b_bottom + 1.30}] [expr {$vref_x + 0.15}] $vref_y
+square via2 $vref_x $vref_y 0.1
+square metal2 $vref_x $vref_y 0.25
+square metal3 $vref_x $vref_y 0.5
+
+# pre_gate: second output bar out to the right, then down on Metal4
+set out_x [expr {$second_x + 3.4}]
+set out_y [expr {$b_bottom + 2.6}]
+rect metal2 [expr {$second_x + 1.8}] [expr {$n_top + 0.40}] [expr {$out_x + 0.25}] [expr {$n_top + 0.70}]
+rect metal2 [expr {$out_x - 0.15}] [expr {$n_top + 0.40}] [expr {$out_x + 0.15}] $out_y
+square metal2 $out_x $out_y 0.25
+square via2 $out_x $out_y 0.15
+square metal3 $out_x $out_y 0.25
+square via3 $out_x $out_y 0.15
+rect metal4 [expr {$out_x - 0.25}] $pre_rail_y [expr {$out_x + 0.25}] [expr {$out_y + 0.25}]
+square via3 $out_x [expr {$pre_rail_y + 0.2}] 0.15
+
 # dummy ring to the vss rail at both bottom corners
 foreach x [list [expr {-$pitch}] [expr {$columns * $pitch}]] {
     set y [expr {$stack_y - 1.0}]
@@ -282,7 +375,11 @@ for {set k 1} {$k < 20} {incr k} {
     lassign $gate_label($k) x y
     pin sw$k metal1 $x $y
 }
-pin pre metal3 [expr {$left_edge + 1.0}] [expr {$pre_rail_y + 0.2}]
+pin pre metal1 $first_gate [expr {$n_top + 0.22}]
+pin vref metal3 $vref_x $vref_y
+# the line on the precharge gates is named for probes, not a port
+box values [expr {$left_edge + 1.0}]um [expr {$pre_rail_y + 0.2}]um [expr {$left_edge + 1.0}]um [expr {$pre_rail_y + 0.2}]um
+label pre_gate c metal3
 pin vdd metal3 [expr {$left_edge + 1.0}] [expr {$stack_y + 1.45}]
 pin vss metal2 [expr {$left_edge + 1.0}] [expr {$stack_y - 1.0}]
 

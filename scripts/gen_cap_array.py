@@ -35,6 +35,16 @@ LIFT_L_UM = 0.13
 PRECHARGE_W_UM = 1.0
 PRECHARGE_L_UM = 0.13
 
+# precharge driver: an inverter on vdd, then one whose pull-up runs from vref
+# so that the line on the precharge gates swings 0 to vref (name, W in um)
+DRIVER = {
+    "first_n": ("MNDRV1", 1.0),
+    "first_p": ("MPDRV1", 1.0),
+    "second_n": ("MNDRV2", 1.0),
+    "second_p": ("MPDRV2", 2.0),
+}
+DRIVER_L_UM = 0.13
+
 # Extracted array at ff_hot (array bench on the layout drawn from these
 # counts). An off increment hangs its plate, switch junctions and drop wiring
 # on top through its own capacitor; the bench prints that share for each
@@ -395,10 +405,11 @@ def schematic(c0, increments):
     text(-40, -440, f"switch pair W = {SWITCH_W_PER_UNIT_UM:g} um per unit at L = 0.13u, so Ron*C is equal on every increment and the on-switch loss at top stays low at 300 kHz")
     text(-40, -400, "PMOS lifts the pair midpoint to vdd when off, so the device next to the cap sees negative Vgs. At 1u it only has to beat the lower NMOS leakage.")
     text(-40, -360, "no wire loads here: the array is drawn (layout/cap_array.tcl) and simulated as extracted")
-    text(-40, -320, "MNxP precharges an off plate through the lifted midpoint to vdd - Vt while pre is high, so the plate does not float up from 0 V for a millisecond. Off, it sits at negative Vgs like MNxA.")
+    text(-40, -320, "MNxP precharges an off plate through the lifted midpoint to about vref - Vt while pre is high, so the plate does not float up from 0 V for a millisecond. Off, it sits at negative Vgs like MNxA.")
+    text(-40, -280, "The precharge gates see vref, not vdd: a plate left at vdd - Vt steps the node by that much times its share when it turns on.")
 
     # ports
-    ports = [("iopin", "top")] + [("ipin", f"sw{k}") for k in range(1, STATES)] + [("ipin", "pre"), ("iopin", "vdd"), ("iopin", "vss")]
+    ports = [("iopin", "top")] + [("ipin", f"sw{k}") for k in range(1, STATES)] + [("ipin", "pre"), ("iopin", "vref"), ("iopin", "vdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         lines.append(f"C {{{kind}.sym}} {-200} {-300 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
@@ -438,11 +449,34 @@ def schematic(c0, increments):
 
         lines.append(mos("sg13_lv_nmos", f"MN{k}P", x + 150, y + 60, PRECHARGE_W_UM, PRECHARGE_L_UM, 1, "sg13_lv_nmos"))
         lines.append(label(x + 170, y + 30, plate, right=True))
-        lines.append(label(x + 130, y + 60, "pre"))
+        lines.append(label(x + 130, y + 60, "pre_gate"))
         lines.append(label(x + 170, y + 90, middle, right=True))
         lines.append(label(x + 170, y + 60, "vss", right=True))
 
         text(x - 20, y + 130, f"{units} units, W = {width:g}u")
+
+    # precharge driver
+    x, y = 320, 1100
+
+    def driver(key, dx, drain, gate, source, body):
+        name, width = DRIVER[key]
+        symbol_name = "sg13_lv_pmos" if key.endswith("_p") else "sg13_lv_nmos"
+        top, bottom = (source, drain) if key.endswith("_p") else (drain, source)
+        lines.append(mos(symbol_name, name, x + dx, y + (-60 if key.endswith("_p") else 60), width, DRIVER_L_UM, 1, symbol_name))
+        row = -60 if key.endswith("_p") else 60
+        lines.append(label(x + dx + 20, y + row - 30, top, right=True))
+        lines.append(label(x + dx - 20, y + row, gate))
+        lines.append(label(x + dx + 20, y + row + 30, bottom, right=True))
+        lines.append(label(x + dx + 20, y + row, body, right=True))
+
+    driver("first_p", 0, "pre_b", "pre", "vdd", "vdd")
+    driver("first_n", 0, "pre_b", "pre", "vss", "vss")
+    driver("second_p", 300, "pre_gate", "pre_b", "vref", "vref")
+    driver("second_n", 300, "pre_gate", "pre_b", "vss", "vss")
+    text(x - 20, y + 150, "first inverter: pre from the macro pin, 0 or vdd; 1u devices, it only drives the second stage")
+    text(x - 20, y + 190, "second inverter: pre_gate swings 0 to vref into 19 precharge gates and the Metal3 line (about 0.15 pF)")
+    text(x - 20, y + 230, "MPDRV2 has its own nwell on vref. On a vdd well its Vt would rise by the 0.6 V of back bias and leave Vgs = -0.6 V barely above it at ss_cold.")
+    text(x - 20, y + 270, "MPDRV2 at 2u so the line still rises in a few ns at ss_cold with only 0.6 V of gate drive")
     return "\n".join(lines) + "\n"
 
 
@@ -473,6 +507,10 @@ def symbol():
     lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name=pre dir=in}}")
     lines.append(f"L 4 -80 {y} -60 {y} {{}}")
     lines.append(f"T {{pre}} -55 {y - 5} 0 0 0.2 0.2 {{}}")
+    y += 20
+    lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name=vref dir=inout}}")
+    lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+    lines.append(f"T {{vref}} -55 {y - 5} 0 0 0.2 0.2 {{}}")
     lines.append("B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}")
     lines.append("L 4 0 -40 0 -20 {}")
     lines.append("T {vdd} 5 -38 0 0 0.2 0.2 {}")
