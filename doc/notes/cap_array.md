@@ -1,6 +1,6 @@
 # cap_array
 
-The array is one cell used twice, as C1 on `bp` and C2 on `lp`. A fixed C0 runs from `top` to vss, and 19 increments sit between `top` and their own bottom plate (`plateK`). Each bottom plate goes to vss through a series pair of NMOS switches gated by `swK`. A small PMOS, also gated by `swK`, lifts the midpoint of the pair (`middleK`) to vdd when the line is low. State M has sw1 to swM high and the rest low, and gives about C0 · 1.13^M.
+The array is one cell used twice, as C1 on `bp` and C2 on `lp`. A fixed C0 runs from `top` to vss, and 19 increments sit between `top` and their own bottom plate (`plateK`). Each bottom plate goes to vss through a series pair of NMOS switches gated by `swK`. A small PMOS, also gated by `swK`, lifts the midpoint of the pair (`middleK`) to vdd when the line is low. State M has sw1 to swM high and the rest low, and gives about C0 · 1.13^M. A precharge NMOS on every plate, driven from `vref` through a small driver in the cell, sets the level of the off plates after a code write (see Precharge below).
 
 Every capacitor is a whole number of one unit cmim, 18 × 18 µm (0.489 pF nominal), so the state ratios hold over process. The cell is drawn in Magic by `layout/cap_array.tcl`, and every bench of the macro simulates it as extracted.
 
@@ -16,11 +16,12 @@ The picture is made by `make picture` from the drawn GDS and shows Activ, poly, 
 |---|---|---|
 | top | inout | filter node (`bp` or `lp`), at vref = 0.6 V |
 | sw1 .. sw19 | input | switch lines from logic, 0 or vdd |
-| pre | input | precharge line of every increment, from the macro's `precharge` pin |
+| pre | input | precharge request from the macro's `precharge` pin, 0 or vdd |
+| vref | input | signal reference, 0.6 V, the high level of the precharge gates |
 | vdd | supply | lifts the switch midpoints |
 | vss | supply | C0, the switches and the dummy ring |
 
-Every port is a label on metal of the top cell: `top` on the TopMetal1 strap, `swK` on the Metal1 gate line of its switch, `vdd` on the Metal3 rail and `vss` on the Metal2 rail.
+Every port is a label on metal of the top cell: `top` on the TopMetal1 strap, `swK` on the Metal1 gate line of its switch, `pre` on the Metal1 gate line of the driver's first inverter, `vref` on a Metal3 pad above the driver, `vdd` on the Metal3 rail and `vss` on the Metal2 rail. The driver's output, `pre_gate`, is the Metal3 rail under the switch row. It carries a plain label (not a port), so benches can probe it as `xdut.pre_gate`.
 
 ## Drawing
 
@@ -43,6 +44,8 @@ The placement is point-symmetric about the centre of the grid: cell (r, c) mirro
 An even count is placed exactly symmetric. An odd count leaves one cell on one side, which moves the runs after it by one cell on the right. The worst increment centroid is 14.7 µm from the centre of the array (increment 4, 9 units), and C0 (40 units) is exactly centred. What matters is each state against state 0: the worst state centroid is 2.0 µm from the centre, so a linear gradient of 1%/mm moves a state ratio by 0.002% at most. The script prints both figures.
 
 The switch row runs along the bottom edge, under the column that carries each increment's drop, one increment to a column. In each switch the plate NMOS (MN{k}A) sits above the vss NMOS (MN{k}B) so that the middle net is one Metal2 bar between them, and the lift PMOS sits to the left in its own nwell with an ntap on vdd. A Metal1 line joins the three gates. The vss rail is Metal2 over a psubdiff tap strip along the whole row, about 10 µm from the farthest NMOS (LU.b allows 20 µm), and vdd is a Metal3 rail. The cell measures 553.9 × 408.0 µm.
+
+The precharge driver sits at the left end of the switch row, under the C0 columns, where no switch is placed. Its two inverters are drawn like a switch's lift PMOS and lower NMOS, with the NMOS raised 2 µm so that the output bars on Metal2 clear the n-tap pads. The first PMOS has an n-tap on the vdd rail, drawn as a lift PMOS has. The second PMOS has its own nwell and n-tap, tied to its source on vref and kept 6 µm from the first nwell. `pre_b` runs over both inverters on Metal2, and `pre_gate` goes down on Metal4 to the Metal3 rail, which every precharge gate reaches through its own Metal4 stub. The psubdiff strip of the row is within 5 µm of the driver NMOS.
 
 ## Unit counts
 
@@ -86,7 +89,7 @@ The off pair still leaks from vdd to vss through its lower NMOS. With every line
 
 ## Results
 
-Array bench on the extracted array with C0 = 38 and the precharge devices (`signoff sim signoff/wesbiq.toml array --corner CORNER --samples 0 -j 1`, one run per corner). Capacitance comes from the imaginary admittance at `top` at 300 kHz. Ron·C is taken per increment from the admittance step between neighbouring states at 3 MHz, read as a series RC. The leakage figures are the worst real part of the admittance over states 3 to 8 at 300 kHz and over states 12 to 17 at 100 kHz. The locked row array_span is held at tt, ss_cold and ff_hot in the array's own configuration (`signoff run signoff/cap_array.toml`), which gave the same values at those corners.
+Array bench on the extracted array with C0 = 38 and the precharge devices (`signoff sim signoff/wesbiq.toml array --corner CORNER --samples 0 -j 1`, one run per corner). Capacitance comes from the imaginary admittance at `top` at 300 kHz. Ron·C is taken per increment from the admittance step between neighbouring states at 3 MHz, read as a series RC. The leakage figures are the worst real part of the admittance over states 3 to 8 at 300 kHz and over states 12 to 17 at 100 kHz. The locked row array_span is held at tt, ss_cold and ff_hot in the array's own configuration (`signoff run signoff/cap_array.toml`), which gave the same values at those corners. With the vref precharge driver drawn, the array bench was run again at the five corners (the commands under Plate levels below), and every figure in the two tables below came out the same to the digits shown.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -124,7 +127,9 @@ Capacitance per state (pF), the same runs:
 | 18 | 202.26 | 222.17 | 222.23 | 182.37 | 182.31 |
 | 19 | 230.30 | 253.02 | 253.10 | 207.60 | 207.54 |
 
-The configuration `signoff/cap_array.toml` ends SIGNOFF PASS: DRC zero, LVS match, the span row at its three corners and the planted layout fault caught (`signoff run signoff/cap_array.toml`, run while designing, C0 = 38 with the precharge devices). It reports cap_array.area_um2 = 226,530 µm².
+The configuration `signoff/cap_array.toml` ends SIGNOFF PASS: DRC zero, LVS match, the span row at its three corners (10.7496 at ff_hot, up to 10.991) and the planted layout fault caught by LVS (`signoff run signoff/cap_array.toml -j 2`, run with the vref precharge driver drawn). It reports cap_array.area_um2 = 226,530 µm², because the driver fits inside the old outline.
+
+With the vref pin wired in the macro, the trim bench at tt (`signoff sim signoff/wesbiq.toml trim300 --corner tt -j 2`, both arrays extracted) trimmed 300 kHz to state 4, code 4, at 297.06 kHz (−0.98%), Q 3.92 and −0.31 dB in 10 AC sweeps.
 
 With C0 = 38 the trim bench at ff_hot (`signoff sim signoff/wesbiq.toml trim --corner ff_hot --samples 0 -j 1`, both arrays extracted, the OTAs still schematics) trimmed 100 kHz to state 13, code 1 (−0.40%, Q 3.87, −0.34 dB) and 300 kHz to state 5, code 7 (−0.89%, Q 3.93, −0.29 dB), with f0 from 557.2 kHz (state 0, code 7) down to 46.5 kHz (state 19, code 0), an f0 span of 10.24 over the coarse states at code 0 and a fine range of 1.27 steps. The datasheet's results table has every corner from the sign-off run.
 
@@ -136,11 +141,46 @@ With C0 = 38 the trim bench at ff_hot (`signoff sim signoff/wesbiq.toml trim --c
 
 When an increment turns off, its lift PMOS pulls the midpoint to vdd, but the bottom plate still sits at 0 V. It can only float up through the subthreshold current of MN{k}A, and while it does, that current's conductance hangs on `top` in series with the increment. Its value is about C_off/t at a time t after the change, whatever the switch's size, because the plate rises until the current has fallen to what charges it. With the 300 kHz trim at ff_hot about 170 pF is off, so the node carries microsiemens for hundreds of microseconds, against the 0.2 µS budget. The same happens after power-up, when every plate starts at 0 V.
 
-Each increment therefore has a small precharge NMOS, MN{k}P (1 µm / 0.13 µm), from its plate to its midpoint, with every gate on one line, `pre`. While `pre` is high, an off increment's plate is pulled through MN{k}P to the lifted midpoint and stops about one threshold below vdd (0.8 to 0.9 V at ff_hot). An on increment has its midpoint at vss, so MN{k}P only sits in parallel with MN{k}A. When `pre` falls, MN{k}P and MN{k}A both see a gate 0.8 V below their source and are cut off for good, so the plate keeps its charge and the node sees no conductance from it.
+Each increment therefore has a small precharge NMOS, MN{k}P (1 µm / 0.13 µm), from its plate to its midpoint, with every gate on one line, `pre_gate`. While the line is high, an off increment's plate is pulled through MN{k}P towards the lifted midpoint and stops a little below one threshold under the line's level. An on increment has its midpoint at vss, so MN{k}P only sits in parallel with MN{k}A. When the line falls, MN{k}P and MN{k}A both see a gate below their source and stay cut off, so the plate keeps its charge and the node sees almost no conductance from it.
 
-The plates cannot be pulled up in a few nanoseconds and released, because their charge goes through `top`. Lifting 170 pF of plates by 0.8 V lifts `top` by several hundred millivolts, and once the OTAs have brought `top` back to vref, the released plates come down with it by the same amount. `pre` must therefore stay high until the loop has pulled `top` back, which takes a few tens of microseconds with every increment's capacitance still on the node. MN{k}A would do the same job if its gate fell late, but that needs a delay of tens of microseconds on every switch line, so a common line that the host holds is used instead.
+The line's high level is `vref` (0.6 V), not vdd. A write that turns increments on drops their plates to vss through the node, and the node steps down by the plate voltage times those increments' share of its capacitance. With the gates at vdd the plates sat at vdd − Vt (0.78 to 0.90 V at ff_hot), which gave 0.73 V for a write from state 0 to state 19 and took bp and lp below vss. The turn-off direction overshoots by the same mechanism, because lifting the plates lifts the node. With the gates at vref the plates stop near their own leakage equilibrium with `pre` low (about 0.35 V at ff_hot), so an off plate is still cut off while both directions step the node by about half as much, since the step scales with the plate level. For example, a write from state 0 to state 19 at ff_hot now steps the array's node by at most 0.47 V × 188/208 ≈ 0.43 V (by hand, from the levels below and the extracted capacitance, before the node's own fixed capacitance is added).
 
-In a scratch transient of the macro at ff_hot (schematic arrays, 300 kHz trim, precharge held for 18 µs after the code), the plates settled at 0.78 to 0.90 V and the gain at f0 was within 0.1 dB of its final value 38 µs after the code was written. The function bench checks this at every corner from the worst starting point, state 19 at its operating point, where every plate is held at 0 V while the nodes sit at vref (see `doc/notes/benches.md`).
+### Driver
+
+The macro's `precharge` pin stays a vdd-level input. Inside the cell two inverters turn it into `pre_gate`:
+
+| Device | W / L (µm) | Source and body | Why |
+|---|---|---|---|
+| MPDRV1, MNDRV1 | 1 / 0.13 each | vdd, vss | first inverter, `pre` to `pre_b`; it only drives the second stage |
+| MPDRV2 | 2 / 0.13 | vref, own nwell on vref | pull-up of `pre_gate` to vref |
+| MNDRV2 | 1 / 0.13 | vss | pull-down of `pre_gate` |
+
+The pull-up has only 0.6 V of gate drive. On a vdd well it would also carry 0.6 V of back bias, which moves its threshold at ss_cold from −0.46 V to −0.54 V (scratch DC sweep of a 1 µm device, 0.1 µA at Vds = −50 mV) and leaves it barely on. With its nwell on vref its junctions never forward-bias, because `pre_gate` stays between 0 and vref. In the array bench the line rises from 10% to 90% of vref in 1.1 to 6.1 ns and falls in 0.18 to 0.35 ns, which includes the extracted rail and the 19 precharge gates. The line sits at 0.6000 V at the end of the pulse at every corner. With `pre` high the pull-up takes nothing from vref but leakage.
+
+The plates still cannot be pulled up in a few nanoseconds and released, because their charge goes through `top`. Lifting 170 pF of plates lifts `top`, and once the OTAs have brought `top` back to vref the released plates come down with it. `pre` must therefore stay high until the loop has pulled `top` back, which takes a few tens of microseconds, so the host holds `precharge` for 20 µs after a write.
+
+### Plate levels
+
+The array bench runs a write from state 19 (every plate at 0 V through its switches) to state 0 at 1 µs, with `pre` high from 0.5 µs to 21 µs and `top` held at vref. It prints the lowest and highest off plate at the end of the pulse, and 1.5 µs after `pre` falls. It also prints the DC level, an operating point in state 0 with `pre` held high for good. Runs: `signoff sim signoff/cap_array.toml array --corner CORNER -j 2` at tt, ss_cold and ff_hot, and `signoff sim signoff/wesbiq.toml array --corner CORNER -j 2` at ss_hot and ff_cold (the array's own configuration has only three corners), all on the extracted array.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| plate after the 20 µs pulse, lowest (V) | 0.287 | 0.197 | 0.266 | 0.390 | 0.325 |
+| plate after the 20 µs pulse, highest (V) | 0.358 | 0.257 | 0.342 | 0.473 | 0.393 |
+| plate with `pre` held high, DC, lowest (V) | 0.581 | 0.502 | 0.587 | 0.650 | 0.570 |
+| plate with `pre` held high, DC, highest (V) | 0.641 | 0.553 | 0.648 | 0.719 | 0.628 |
+| `pre_gate` rise, 10% to 90% (ns) | 2.37 | 6.15 | 3.52 | 1.14 | 1.47 |
+| off plates' G on `top` after `pre` falls, 300 kHz (µS) | 0.00002 | 0.00001 | 0.0001 | 0.0008 | 0.0001 |
+
+The small increments read highest and increment 19 lowest, because a 1 µm precharge device charges 3 to 28 pF in the same time. The plates fall by less than 0.2 mV when `pre` falls.
+
+The conductance row is state 0 at ff_hot (and the other corners), every increment off, with each plate held where the transient left it 1.5 µs after `pre` fell. The bench holds each plate through 1 MH from a source at that level, which fixes the operating point and is open at 100 kHz and up. At ff_hot it reads 0.0008 µS at 300 kHz and 0.0008 µS at 100 kHz, against the node budget of 0.2 µS. The plates sit above the 0.35 V equilibrium there, so MN{k}A is further cut off than at rest.
+
+The DC level lies well above what the pulse leaves, because nothing pulls a plate down but junction leakage, so with `pre` held high the precharge device keeps lifting it deep into subthreshold. The level climbs slowly. In a scratch transient of the extracted array at ff_hot with `pre` held for 2 ms, increment 1 read 0.475 V at 21 µs, 0.532 V at 100 µs, 0.613 V at 1 ms and 0.637 V at 2 ms, which is 60 to 70 mV for each tenfold longer pulse. The host should therefore drop `precharge` 20 µs after a write rather than leave it high, and a bench whose operating point is taken with `precharge` high starts its off plates at the DC level, not at the pulse level.
+
+The highest plate voltage in the bench is the DC level, 0.719 V at ff_hot. Every plate stays below the lowest supply (1.08 V), while the kit's thin gate oxide is rated for its 1.2 V logic supply and the macro already puts up to 1.32 V across the lift PMOS and every logic gate. In the macro a plate also moves with its node, so an excursion of bp or lp during a write adds to it. The array bench holds `top` at vref and does not show that case.
+
+In a scratch transient of the macro at ff_hot with the earlier vdd-level precharge (schematic arrays, 300 kHz trim, precharge held for 18 µs after the code), the gain at f0 was within 0.1 dB of its final value 38 µs after the code was written. The function bench checks settling at every corner from the worst starting point, state 19 at its operating point, where every plate is held at 0 V while the nodes sit at vref (see `doc/notes/benches.md`). It has not been rerun with the vref-level precharge as part of this change.
 
 Power-up itself is milder than a code change. In scratch transients at ff_hot with the supply ramped from 0 V in 1 µs and the code written 1 µs later, without precharge, the off plates rose with the nodes as the loop pulled them up to vref, and ended at 0.52 to 0.62 V, both from state 0 and from state 19, with the gain settled from the first cycles. A plate is left at 0 V with its node at vref only when its increment turns off after the node has settled, and that is the case the function bench runs. The loop takes about 200 µs to settle in state 19 at ss_hot after a supply ramp (scratch transient), so the bench starts from the operating point instead of simulating the ramp.
 
@@ -158,3 +198,5 @@ Against the schematic with its estimated wire loads, extraction adds about 1 pF 
 - The first extracted drawing, with C0 = 42 solved from the schematic's off share of 0.74%, gave a span of 9.86 at ff_hot (array bench on the extracted array, ff_hot), against 10 locked and 10.2 wanted. The extracted off share was about 1.0% at ff_hot, and `top` carried 0.49 pF to vss. The counts were solved again from that extraction. C0 went to 40 and the span to 10.291 at ff_hot.
 - Solving the counts again with the nodes' fixed capacitance (C0 from 40 to 38 units, increment 19 from 56 to 58) moved the switches under other columns, and the kit's DRC found two M2.b notches of 0.03 and 0.06 µm. The Metal2 pad of the drop's via stack was centred 0.15 µm above the plate bar and hung 0.1 µm below it, next to a plate strip. The pads now sit on the bar and rise above it, never below.
 - The first function bench from power-up ramped the supply and wrote the code 1 µs later. Without precharge it settled at once (scratch run at ff_hot), because the loop had not yet pulled the nodes up to vref and the off plates rose with them. It did not show the case that precharge is for, so the bench now starts from state 19 at its operating point, where the nodes are at vref and every plate at 0 V.
+- The first drawing of the precharge driver put its NMOS level with the switches' lower NMOS, 1 µm tall. Its output bar on Metal2 then landed on the PMOS n-tap pad, which shorted `pre_b` to vdd and `pre_gate` to vref. Magic reported "device missing 1 terminal" on both driver PMOS and its ext2spice ran for over 20 minutes without finishing, so the LVS run hung rather than failed. The switches never meet this, because their NMOS are at least 3 µm tall. The driver NMOS now sit 2 µm higher, and the bars clear the pads.
+- The first plate holder of the bench, 1 MH behind 1e18 Ω when off, stalled the transient at the precharge edge ("Timestep too small" at the node between them). A holder that copied its plate through a behavioural source instead left the plates at arbitrary levels, since the loop pinned them only through the plates' leakage. The holder's coil is now 1 nH when off and 1 MH only in the AC run that needs it.
