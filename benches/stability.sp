@@ -26,7 +26,7 @@ rfine1 fine1_drive fine1 1k
 rfine2 fine2_drive fine2 1k
 
 * bias DAC with its load in the macro
-xdac iref fine0 fine1 fine2 vbn vdd vss bias_dac
+xdac iref fine0 fine1 fine2 vdd vss vbn vdd vss bias_dac
 xwire_vbn vbn vss cparasitic c=40f
 
 * In the macro vbn also drives the tail sinks of the filter's four OTAs. The

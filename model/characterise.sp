@@ -22,7 +22,7 @@ rreference vdd iref 20meg
 rfine0 fine0_drive fine0 1k
 rfine1 fine1_drive fine1 1k
 rfine2 fine2_drive fine2 1k
-xdac iref fine0 fine1 fine2 vbn vdd 0 bias_dac
+xdac iref fine0 fine1 fine2 vdd 0 vbn vdd 0 bias_dac
 .ends
 
 * Held copies: output at vref through a 0 V source, inp driven through
@@ -97,4 +97,4 @@ rsw19 drive19 sw19 1k
 vpre pre_drive 0 0
 rpre pre_drive pre 1k
 xarray top sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19
-+ pre vdd vss cap_array
++ pre ref vdd vss cap_array

@@ -204,7 +204,7 @@ class Recorder:
         return self.records(frequency, stop, code_at, nodes)
 
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
-                 tone_at=0.0, nodes=(), currents=()):
+                 tone_at=0.0, nodes=(), currents=(), max_step=None):
         self.calls.append(("sequence", dict(start=start, writes=writes, precharge_until=precharge_until,
                                             again=again, power_down=power_down, tone_at=tone_at, frequency=frequency)))
         event = writes[-1][0] if writes else power_down[1]

@@ -47,11 +47,18 @@ WRITE_BACK_AT = 80e-6
 WRITE_UP_AT = 120e-6
 UP_STATES = 9
 
-# power-down bench: pd rises 2 us into the run, the supply current is the
-# average over the last 10 us of power-down, and pd falls at 40 us
+# Power-down bench: pd rises 2 us into the run and falls 1 ms later, and the
+# supply current is the average over 100 us that end 1 us before it falls. The nodes step down on
+# entry and take some hundreds of microseconds to drift to rest, which lifts
+# the current early on (118 nA at 30 us against 81 nA at 1 ms, tt).
 PD_AT = 2e-6
-PD_END = 40e-6
-IDD_WINDOW = 10e-6
+PD_END = 1e-3
+IDD_WINDOW = 100e-6
+IDD_GAP = 1e-6
+
+# the longest step of the power-down run, in periods of the tone; the cycle
+# gains need 16 points a period
+PD_STEP = 1 / 20
 
 # the filter nodes and the supply, whose extremes the write benches print
 NODES = ("vout", "xdut.lp")
@@ -249,8 +256,8 @@ def run_powerdown(macro, search):
     stop = PD_END + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
     run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_AT / 2, again=(PD_END,),
                          power_down=(PD_AT, PD_END), tone_at=PD_END,
-                         nodes=("signal", *NODES, SUPPLY, "iref"), currents=("vmacro",))
-    figure("idd_na", 1e9 * measure.average(*run["i(vmacro)"], PD_END - IDD_WINDOW, PD_END))
+                         nodes=("signal", *NODES, SUPPLY, "iref"), currents=("vmacro",), max_step=PD_STEP / frequency)
+    figure("idd_na", 1e9 * measure.average(*run["i(vmacro)"], PD_END - IDD_GAP - IDD_WINDOW, PD_END - IDD_GAP))
     figure("iref_v", float(np.interp(PD_END, *run["iref"])))
     figure("settle_us", 1e6 * settling_after(run, frequency, PD_END, result.response.gain_db))
     extremes_figures([run], plates=False)

@@ -334,14 +334,15 @@ class Macro:
                              nodes=nodes)
 
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
-                 tone_at=0.0, nodes=("vout", "signal"), currents=()):
+                 tone_at=0.0, nodes=("vout", "signal"), currents=(), max_step=None):
         """Time and value columns of each node, from the operating point at
         the start code with precharge high, through up to three code writes
         given as (time, coarse, fine). Precharge falls at precharge_until and
         is raised again for PRECHARGE_HOLD at each time of again (two at
         most). power_down, as (from, until), holds pd high in between, and
         the tone starts at tone_at. The current of each voltage source named
-        in currents comes as i(name)."""
+        in currents comes as i(name). max_step overrides the transient's
+        longest step of a hundredth of the tone's period."""
         if len(writes) > 3 or len(again) > 2:
             raise ValueError("the fixture takes three writes and two more precharge pulses at most")
         times = [time for time, _, _ in writes] + list(again) + [precharge_until]
@@ -363,19 +364,20 @@ class Macro:
                          tpd=1.0 if power_down is None else power_down[0],
                          tpd_end=2.0 if power_down is None else power_down[1])
         try:
-            return self.run_transient(frequency, stop, nodes, currents)
+            return self.run_transient(frequency, stop, nodes, currents, max_step)
         finally:
             if not self.session.failed:
                 self.session.set(precharge=0, again=0, pd=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
 
-    def run_transient(self, frequency, stop, nodes, currents=()):
+    def run_transient(self, frequency, stop, nodes, currents=(), max_step=None):
         """Node records by name, and source currents as i(name). Only these
         are saved, because the extracted macro has thousands of nodes."""
         vectors = {node: f"v({node})" for node in nodes}
         vectors.update({f"i({source})": f"i({source})" for source in currents})
         self.session.command(f"save {' '.join(vectors.values())}")
         try:
-            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
+            longest = 1 / frequency / 100 if max_step is None else max_step
+            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {longest:.4g}")
             tables = self.session.tables(list(vectors.values()))
         finally:
             if not self.session.failed:
