@@ -79,6 +79,8 @@ Tools: xschem, ngspice (with the kit's OSDI models), OpenVAF, Yosys with `read_s
 | fine[2:0] | input | fine Gm code, 0 lowest |
 | atb_in_en, atb_out_en | input | test mode: vin onto atb_in, vout onto atb_out |
 | atb_in, atb_out | analog | test bus lines, 20 pF each |
+| precharge | input | high for 20 µs after power-up, after every code write and after power-down, low in operation |
+| pd | input | power-down: every bias off, every increment on, the test path off |
 
 The SPICE subcircuit `wesbiq` (in `cells/wesbiq.spice`) takes the buses bit by bit, as `coarse0` to `coarse4` and `fine0` to `fine2`.
 
@@ -115,7 +117,7 @@ These are the schematic's figures from before the slice was drawn. On the extrac
 
 ### Capacitor array
 
-Each array is C0 (40 units) plus 19 increments of 6 to 56 units of one 18 × 18 µm cmim, 468 units and 0.152 mm² of MIM per array. Each increment sits behind a series pair of NMOS switches, sized at 1 µm a unit, whose midpoint a small PMOS lifts to vdd when off, so the array has a vdd pin. The counts were solved from an extraction at ff_hot, where the wiring does not follow the bcs cap corner and the span is smallest, for a span of at least 10.2.
+Each array is C0 (38 units) plus 19 increments of 6 to 58 units of one 18 × 18 µm cmim, 468 units and 0.152 mm² of MIM per array. Each increment sits behind a series pair of NMOS switches, sized at 1 µm a unit, whose midpoint a small PMOS lifts to vdd when off, so the array has a vdd pin. A precharge device on each increment lifts its off plate through the midpoint while `precharge` is high, and a two-inverter driver in the array takes the high level of its gates from vref, so the array has a vref pin too. The counts were solved from an extraction at ff_hot, where the wiring does not follow the bcs cap corner and the span is smallest, for a span of at least 10.2.
 
 ![cap_array layout](doc/img/cap_array.png)
 
@@ -123,7 +125,7 @@ Each array is C0 (40 units) plus 19 increments of 6 to 56 units of one 18 × 18 
 
 ### Bias DAC
 
-The DAC mirrors iref into a base of 15 units plus binary parts of 1, 2 and 4, a current span of 22/15 = 1.47. The reference current runs down two stacked diodes, a cascode unit on a mirror unit, so every output unit sits at the reference's own Vds, and every device that must be saturated keeps 56 mV or more at every corner (dac bench). The base trades the Gm span against the first Gm step, and no base meets both budgets over the corners' current sensitivity, so the step (2.84% at ff_hot) is listed. A tail unit still sits at another drain voltage than the DAC's diode and reads up to 7.6% below its share of the reference at ss_cold (dac bench), which the fine trim absorbs and which is listed too. Details are in `doc/notes/bias_dac.md`.
+The DAC mirrors iref into a base of 15 units plus binary parts of 1, 2 and 4, a current span of 22/15 = 1.47. The reference current runs down two stacked diodes, a cascode unit on a mirror unit, so every output unit sits at the reference's own Vds, and every device that must be saturated keeps 56 mV or more at every corner (dac bench). The base trades the Gm span against the first Gm step, and no base meets both budgets over the corners' current sensitivity, so the step (2.84% at ff_hot) is listed. A tail unit still sits at another drain voltage than the DAC's diode and reads up to 7.7% below its share of the reference at ss_cold (dac bench), which the fine trim absorbs and which is listed too. Details are in `doc/notes/bias_dac.md`.
 
 ### Test path
 
