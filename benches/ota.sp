@@ -16,6 +16,7 @@
 vsupply vdd 0 {vdd}
 vref ref 0 0.6
 vsig sig 0 dc 0.6 ac 1 sin(0.6 0.05 10k)
+vsig_inn sig_inn 0 dc 0.6 ac 0
 
 * The open copies get the AC drive without the tone, because a tone on an
 * open output drives it into the rails and stalls the transient.
@@ -43,7 +44,7 @@ xdac iref fine0 fine1 fine2 vbn vdd 0 bias_dac
 xbias_held_int vbn_held_int vdd fine0_drive fine1_drive fine2_drive dac_fixture
 rsource_held_int sig inp_source_int 100
 vsense_inp_int inp_source_int inp_held_int 0
-rsource_inn_held_int ref inn_held_int 100
+rsource_inn_held_int sig_inn inn_held_int 100
 vsupply_int vdd vdd_held_int 0
 xheld_int inp_held_int inn_held_int out_held_int vbn_held_int vdd_held_int 0 ota_integrator
 vhold_int out_held_int ref 0
@@ -74,7 +75,7 @@ xswing_int inp_swing_int inn_swing_int out_level vbn_swing_int vdd 0 ota_integra
 xbias_held_qtr vbn_held_qtr vdd fine0_drive fine1_drive fine2_drive dac_fixture
 rsource_held_qtr sig inp_source_qtr 100
 vsense_inp_qtr inp_source_qtr inp_held_qtr 0
-rsource_inn_held_qtr ref inn_held_qtr 100
+rsource_inn_held_qtr sig_inn inn_held_qtr 100
 vsupply_qtr vdd vdd_held_qtr 0
 xheld_qtr inp_held_qtr inn_held_qtr out_held_qtr vbn_held_qtr vdd_held_qtr 0 ota_quarter
 vhold_qtr out_held_qtr ref 0
@@ -118,7 +119,7 @@ set fourgridsize=1000
 * read again as if new. Every figure starts as a sentinel, each analysis runs
 * at its own frequency or levels, and a figure is set only when the current
 * plot is the one just run.
-foreach name gm_int gm_qtr adc_int adc_qtr adc_lo_int adc_lo_qtr adc_hi_int adc_hi_qtr a_inp_high_int a_inp_high_qtr a_inp_low_int a_inp_low_qtr a_inn_high_int a_inn_high_qtr a_inn_low_int a_inn_low_qtr phi_int phi_qtr cin_int cin_qtr cout_int cout_qtr fn_int fn_qtr hd3_int hd3_qtr s_int s_qtr idd_int idd_qtr span_int span_qtr step_int step_qtr
+foreach name gm_int gm_qtr phi_inn_int phi_inn_qtr adc_int adc_qtr adc_lo_int adc_lo_qtr adc_hi_int adc_hi_qtr a_inp_high_int a_inp_high_qtr a_inp_low_int a_inp_low_qtr a_inn_high_int a_inn_high_qtr a_inn_low_int a_inn_low_qtr phi_int phi_qtr cin_int cin_qtr cout_int cout_qtr fn_int fn_qtr hd3_int hd3_qtr s_int s_qtr idd_int idd_qtr span_int span_qtr step_int step_qtr
   set $name = -1e30
 end
 set kt4 = -1e30
@@ -226,6 +227,19 @@ if abs(real(frequency) - 300k) < 0.01
   let cin = imag(i(vsense_inp_qtr)/v(inp_held_qtr))/(twopi*300k)*1e15
   set cin_qtr = "$&cin"
 end
+
+* excess phase with the drive on inn alone, the way integrator 1 is driven
+alter vsig acmag=0
+alter vsig_inn acmag=1
+ac lin 1 300.004k 300.004k
+if abs(real(frequency) - 300.004k) < 0.01
+  let phi = -1000*ph(i(vhold_int)/(v(inp_held_int) - v(inn_held_int)))
+  set phi_inn_int = "$&phi"
+  let phi = -1000*ph(i(vhold_qtr)/(v(inp_held_qtr) - v(inn_held_qtr)))
+  set phi_inn_qtr = "$&phi"
+end
+alter vsig acmag=1
+alter vsig_inn acmag=0
 
 * output capacitance at 300 kHz, the output sources driven alone
 alter vsig acmag=0
@@ -454,6 +468,17 @@ if $phi_int > -1e29
 else
   echo "ERROR: phi_mrad_int was not measured"
 end
+if $phi_inn_int > -1e29
+  echo "phi_mrad_inn_int = $phi_inn_int"
+else
+  echo "ERROR: phi_mrad_inn_int was not measured"
+end
+if $phi_int > -1e29 & $phi_inn_int > -1e29
+  let phi = ($phi_int + $phi_inn_int)/2
+  echo "phi_mrad_mean_int = $&phi"
+else
+  echo "ERROR: phi_mrad_mean_int was not measured"
+end
 if $s_int > -1e29
   echo "s_sens_int = $s_int"
 else
@@ -534,6 +559,17 @@ if $phi_qtr > -1e29
   echo "phi_mrad_qtr = $phi_qtr"
 else
   echo "ERROR: phi_mrad_qtr was not measured"
+end
+if $phi_inn_qtr > -1e29
+  echo "phi_mrad_inn_qtr = $phi_inn_qtr"
+else
+  echo "ERROR: phi_mrad_inn_qtr was not measured"
+end
+if $phi_qtr > -1e29 & $phi_inn_qtr > -1e29
+  let phi = ($phi_qtr + $phi_inn_qtr)/2
+  echo "phi_mrad_mean_qtr = $&phi"
+else
+  echo "ERROR: phi_mrad_mean_qtr was not measured"
 end
 if $s_qtr > -1e29
   echo "s_sens_qtr = $s_qtr"
