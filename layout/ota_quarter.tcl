@@ -55,8 +55,8 @@ proc via45 {x y} {
 # and right diffusion and its gate. A finger whose nets are all the rail is
 # a dummy: its gate goes to the guard ring and its diffusions to the rail.
 set rows {
-    tail   n 2.0   2.0 {
-        {vss vss vss} {vss src1n vbn} {src2n vss vbn} {vss vss vss}
+    tail   n 1.0   2.0 {
+        {vss vss vss} {vss src1n vbn} {src2n vss vbn} {vss src2n vbn} {src1n vss vbn} {vss vss vss}
     }
     input  n 0.95  1.5 {
         {vss vss vss} {src1n mid1 inp} {src2n mid2 inn} {mid2 src2n inn} {mid1 src1n inp} {vss vss vss}
@@ -64,16 +64,17 @@ set rows {
     stack  n 11.0  1.3 {
         {vss vss vss} {mid1 d1 inp} {mid2 out inn} {out mid2 inn} {d1 mid1 inp} {vss vss vss}
     }
-    cascode p 3.625 0.5 {
+    cascode p 3.63  0.5 {
         {vdd vdd vdd} {mid3 d1 d1} {mid4 out d1} {mid4 out d1} {mid3 d1 d1}
         {d1 mid3 d1} {out mid4 d1} {out mid4 d1} {d1 mid3 d1} {vdd vdd vdd}
     }
-    mirror p 1.425 1.0 {
+    mirror p 1.43  1.0 {
         {vdd vdd vdd} {src1 mid3 d1} {src2 mid4 d1} {mid4 src2 d1} {mid3 src1 d1} {vdd vdd vdd}
     }
 }
 
-set trunk_nets {vss vdd vbn inp inn out d1 src1n src2n mid1 mid2 mid3 mid4 src1 src2}
+# vss runs between inn and out to shield the input from the output
+set trunk_nets {vdd vbn inp inn vss out d1 src1n src2n mid1 mid2 mid3 mid4 src1 src2}
 set bus_pitch 1.0
 set trunk_pitch 1.2
 set ring 0.6
@@ -85,7 +86,7 @@ foreach {name type w l fingers} $rows {
 }
 set rp_bar [magic::gencell_makecell sg13g2::rppd w 1 l 33.2 bar 0]
 set rd_bar [magic::gencell_makecell sg13g2::rppd w 1 l 39.6 bar 0]
-set diode [magic::gencell_makecell sg13g2::dantenna w 0.78 l 0.78]
+set diode [magic::gencell_makecell sg13g2::dpantenna w 0.78 l 0.78]
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 16.12 l 16.12]
 
 load ota_quarter
@@ -169,6 +170,7 @@ foreach {name type w l fingers} $rows {
         run $net $lower_y $bus_left
         set lower_y [expr {$lower_y - $bus_pitch}]
     }
+    set rail_y($name) $bus_y($rail)
     foreach net $upper {
         set bus_y($net,up) $upper_y
         set bus_y($name,$net,up) $upper_y
@@ -330,8 +332,11 @@ via45 $drop_x $drop_y
 square via5 $drop_x $drop_y 0.31
 rect metal6 [expr {$drop_x - 1.0}] $cap_y [expr {$drop_x + 1.0}] [expr {$drop_y + 1.0}]
 
-# Antenna diodes left of the input row, on the ends of its gate buses
+# Antenna diodes left of the input row, on the ends of its gate buses. They
+# are p+ diodes in one nwell on vdd, because ngspice stops in the n+ diode's
+# model once a filter node comes within about 0.08 V of vss.
 set diode_x [expr {$row_left(input) - 2.5}]
+set tie_y [expr {$bus_y(input,inp,up) - 1.2}]
 foreach net {inp inn} {
     set y $bus_y(input,$net,up)
     place $diode $diode_x $y
@@ -339,8 +344,23 @@ foreach net {inp inn} {
     square via1 $diode_x $y 0.1
     via23 $diode_x $y
     rect metal3 [expr {$diode_x - 0.25}] [expr {$y - 0.25}] $row_left(input) [expr {$y + 0.25}]
+
+    # well ring down to the vdd tie line
+    rect metal1 [expr {$diode_x - 0.2}] [expr {$y - 1.0}] [expr {$diode_x + 0.2}] [expr {$y - 0.7}]
+    via12 $diode_x [expr {$y - 1.2}]
+    rect metal2 [expr {$diode_x - 0.1}] $tie_y [expr {$diode_x + 0.1}] [expr {$y - 1.2}]
+    lappend diode_xs $diode_x
     set diode_x [expr {$diode_x - 3.0}]
 }
+rect nwell [expr {[lindex $diode_xs end] - 1.21}] [expr {$bus_y(input,inp,up) - 1.21}] \
+    [expr {[lindex $diode_xs 0] + 1.21}] [expr {$bus_y(input,inn,up) + 1.21}]
+
+# tie line up the left side to the cascode row's vdd bus
+set tie_x [expr {[lindex $diode_xs end] - 1.5}]
+rect metal2 [expr {$tie_x - 0.1}] [expr {$tie_y - 0.1}] [expr {[lindex $diode_xs 0] + 0.1}] [expr {$tie_y + 0.1}]
+rect metal2 [expr {$tie_x - 0.1}] $tie_y [expr {$tie_x + 0.1}] $rail_y(cascode)
+via23 $tie_x $rail_y(cascode)
+rect metal3 [expr {$tie_x - 0.25}] [expr {$rail_y(cascode) - 0.25}] $row_left(cascode) [expr {$rail_y(cascode) + 0.25}]
 
 # Ports, labelled on the trunks of this cell
 proc pin {name layer x y} {
