@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wesbiq_ctrl.spice
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist logic logic-bench flow model layout picture area test signoff trim blocks crossings mismatch between model-records clean
+.PHONY: all netlist logic logic-bench flow model layout picture antenna area test signoff trim blocks crossings mismatch between model-records clean
 .PHONY: plots plots-transistors plots-model results
 all: netlist model layout
 
@@ -52,6 +52,25 @@ build/ota/ota_quarter.gds: layout/ota_quarter.tcl scripts/add_extblock.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_quarter.tcl < /dev/null > build/ota.log 2>&1
 	@test -s $@ && test -s build/ota/ota_quarter.mag && ! grep -q '^Error' build/ota.log || { tail -20 build/ota.log; rm -f $@; exit 1; }
 	$(PYTHON_KLAYOUT) scripts/add_extblock.py $@
+
+# The kit's antenna deck on the drawn slice, on one thread, because signoff
+# checks no antennas. It fails when KLayout fails, when the report is missing
+# or unreadable, when the deck's first or last rule is missing from it, and on
+# any violation.
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc
+
+antenna: build/ota/ota_quarter.gds
+	@mkdir -p build/antenna
+	@rm -f build/antenna/ota_quarter.lyrdb
+	klayout -b -r $(ANTENNA_DECK) -rd input=$(abspath $<) -rd topcell=ota_quarter -rd threads=1 \
+	    -rd report=$(abspath build/antenna/ota_quarter.lyrdb) -rd log=$(abspath build/antenna/ota_quarter.log) \
+	    > build/antenna/klayout.log 2>&1 || { tail -20 build/antenna/klayout.log; exit 1; }
+	$(PYTHON_KLAYOUT) -c 'import sys, klayout.rdb as rdb; db = rdb.ReportDatabase(""); db.load(sys.argv[1]); \
+	    counts = {category.name(): category.num_items() for category in db.each_category()}; \
+	    [print(f"{rule}: {count} violations") for rule, count in counts.items() if count]; \
+	    complete = "Ant.a" in counts and "Ant.i" in counts; \
+	    print(f"antenna: {len(counts)} checks, {sum(counts.values())} violations" if complete else "antenna: the report lacks rules of the deck"); \
+	    sys.exit(0 if complete and sum(counts.values()) == 0 else 1)' build/antenna/ota_quarter.lyrdb
 
 # pictures of the drawn cells for the notes
 picture: doc/img/cap_array.png doc/img/ota_quarter.png
