@@ -61,7 +61,7 @@ ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/ant
 
 antenna: build/ota/ota_quarter.gds
 	@mkdir -p build/antenna
-	@rm -f build/antenna/ota_quarter.lyrdb
+	@rm -f build/antenna/ota_quarter.lyrdb build/antenna/ota_quarter.log
 	klayout -b -r $(ANTENNA_DECK) -rd input=$(abspath $<) -rd topcell=ota_quarter -rd threads=1 \
 	    -rd report=$(abspath build/antenna/ota_quarter.lyrdb) -rd log=$(abspath build/antenna/ota_quarter.log) \
 	    > build/antenna/klayout.log 2>&1 || { tail -20 build/antenna/klayout.log; exit 1; }
