@@ -37,7 +37,7 @@ rreference vdd iref 20meg
 rfine0 fine0_drive fine0 1k
 rfine1 fine1_drive fine1 1k
 rfine2 fine2_drive fine2 1k
-xdac iref fine0 fine1 fine2 vbn vdd 0 bias_dac
+xdac iref fine0 fine1 fine2 vdd 0 vbn vdd 0 bias_dac
 .ends
 
 * ota_integrator, output held at vref by a 0 V source

@@ -20,7 +20,7 @@ vfine2 fine2_drive 0 {vdd*bit(code, 2)}
 rfine0 fine0_drive fine0 1k
 rfine1 fine1_drive fine1 1k
 rfine2 fine2_drive fine2 1k
-xdac iref fine0 fine1 fine2 vbn vdd 0 bias_dac
+xdac iref fine0 fine1 fine2 vdd 0 vbn vdd 0 bias_dac
 
 * both OTAs on the one vbn, inputs through 100 Ohm, outputs held at vref
 rsource_int sig inp_int 100
