@@ -11,7 +11,7 @@ gout vss out inp inn {gm_qtr}
 rvbn vbn vss 1meg
 .ends
 
-.subckt bias_dac iref fine0 fine1 fine2 vbn vdd vss
+.subckt bias_dac iref fine0 fine1 fine2 dac_on dac_on_b vbn vdd vss
 rref iref vss 100k
 rvbn vbn vss 100k
 .ends
