@@ -204,7 +204,7 @@ class Recorder:
         return self.records(frequency, stop, code_at, nodes)
 
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
-                 tone_at=0.0, nodes=(), currents=(), max_step=None):
+                 tone_at=0.0, nodes=(), currents=()):
         self.calls.append(("sequence", dict(start=start, writes=writes, precharge_until=precharge_until,
                                             again=again, power_down=power_down, tone_at=tone_at, frequency=frequency)))
         event = writes[-1][0] if writes else power_down[1]
@@ -264,13 +264,17 @@ def test_function_bench_writes_both_directions_from_precharged_state_0(capsys):
     assert figures["plate_max_v"] == pytest.approx(0.3)
 
 
-def test_powerdown_bench_reads_the_macro_current_inside_power_down(capsys):
+def test_powerdown_bench_enters_from_operation_and_exits_from_rest(capsys):
     recorder = Recorder(SETTLE_AFTER_WRITE, idd=73e-9)
     bench.run_powerdown(recorder, TrimmedAt())
-    kind, run = recorder.calls[0]
-    assert kind == "sequence" and run["writes"] == []
+    (kind, entry), (_, run) = recorder.calls
+    assert kind == "sequence" and entry["writes"] == [] and run["writes"] == []
+    assert entry["start"] == run["start"] == (5, 3)
+    start, _ = entry["power_down"]
+    assert 0 < entry["precharge_until"] < start
+    # the exit run starts in power-down and raises precharge when pd falls
     start, end = run["power_down"]
-    assert 0 < run["precharge_until"] < start < end
+    assert start == 0 and end > 0
     assert list(run["again"]) == [end] and run["tone_at"] == end
     figures = printed(capsys)
     assert figures["idd_na"] == pytest.approx(73.0, rel=1e-3)

@@ -240,3 +240,11 @@ def test_sequence_leaves_the_fixture_quiet_for_the_next_run(stand_in):
 def test_sequence_refuses_what_the_fixture_cannot_hold(stand_in, writes, again):
     with pytest.raises(ValueError):
         stand_in.sequence((0, 0), writes, 0.05, 300e3, 20e-6, 10e-6, again=again)
+
+
+def test_sequence_holds_pd_from_the_operating_point(stand_in):
+    f0 = values(6, 3)[0]
+    records = stand_in.sequence((6, 3), [], 0.05, f0, 30e-6, 5e-6, power_down=(0, 12e-6), nodes=("pd",))
+    time, pd = records["pd"]
+    assert pd[0] == pytest.approx(1.2, abs=1e-3)
+    assert np.interp([6e-6, 11.9e-6, 12.1e-6], time, pd) == pytest.approx([1.2, 1.2, 0], abs=1e-3)

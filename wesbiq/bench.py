@@ -47,18 +47,15 @@ WRITE_BACK_AT = 80e-6
 WRITE_UP_AT = 120e-6
 UP_STATES = 9
 
-# Power-down bench: pd rises 2 us into the run and falls 1 ms later, and the
-# supply current is the average over 100 us that end 1 us before it falls. The nodes step down on
-# entry and take some hundreds of microseconds to drift to rest, which lifts
-# the current early on (118 nA at 30 us against 81 nA at 1 ms, tt).
+# Power-down bench. The entry run writes power-down 2 us into normal
+# operation and runs 20 us. The exit run starts from the operating point in
+# power-down, the state that a long power-down settles to (a transient held
+# for 1 ms was still 15% above it at tt), reads the supply current over 8 us,
+# and takes pd low at 10 us.
 PD_AT = 2e-6
-PD_END = 1e-3
-IDD_WINDOW = 100e-6
-IDD_GAP = 1e-6
-
-# the longest step of the power-down run, in periods of the tone; the cycle
-# gains need 16 points a period
-PD_STEP = 1 / 20
+PD_ENTRY_RUN = 20e-6
+PD_END = 10e-6
+IDD_WINDOW = (1e-6, 9e-6)
 
 # the filter nodes and the supply, whose extremes the write benches print
 NODES = ("vout", "xdut.lp")
@@ -247,20 +244,24 @@ def run_function(macro, search):
 
 
 def run_powerdown(macro, search):
-    """From normal operation at the 300 kHz trim into power-down and out again
-    with the exit sequence: precharge high for 20 us from the fall of pd. The
-    supply current is the macro's own, with every pin at its idle level, and
-    the tone starts when pd falls."""
+    """Power-down entered from normal operation at the 300 kHz trim, then its
+    supply current and the exit with the sequence of the datasheet:
+    precharge high for 20 us from the fall of pd. The supply current is the
+    macro's own, with every pin at its idle level, and the tone starts when
+    pd falls."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
+    nodes = ("signal", *NODES, SUPPLY)
+    entry = macro.sequence((result.coarse, result.fine), [], 0.0, frequency, PD_ENTRY_RUN, PD_AT / 2,
+                           power_down=(PD_AT, PD_ENTRY_RUN * 2), nodes=nodes)
+
     stop = PD_END + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
-    run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_AT / 2, again=(PD_END,),
-                         power_down=(PD_AT, PD_END), tone_at=PD_END,
-                         nodes=("signal", *NODES, SUPPLY, "iref"), currents=("vmacro",), max_step=PD_STEP / frequency)
-    figure("idd_na", 1e9 * measure.average(*run["i(vmacro)"], PD_END - IDD_GAP - IDD_WINDOW, PD_END - IDD_GAP))
-    figure("iref_v", float(np.interp(PD_END, *run["iref"])))
+    run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_END / 2, again=(PD_END,),
+                         power_down=(0, PD_END), tone_at=PD_END, nodes=(*nodes, "iref"), currents=("vmacro",))
+    figure("idd_na", 1e9 * measure.average(*run["i(vmacro)"], *IDD_WINDOW))
+    figure("iref_v", float(np.interp(IDD_WINDOW[1], *run["iref"])))
     figure("settle_us", 1e6 * settling_after(run, frequency, PD_END, result.response.gain_db))
-    extremes_figures([run], plates=False)
+    extremes_figures([entry, run], plates=False)
 
 
 def main(argv=None):

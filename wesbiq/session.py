@@ -334,20 +334,22 @@ class Macro:
                              nodes=nodes)
 
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
-                 tone_at=0.0, nodes=("vout", "signal"), currents=(), max_step=None):
+                 tone_at=0.0, nodes=("vout", "signal"), currents=()):
         """Time and value columns of each node, from the operating point at
         the start code with precharge high, through up to three code writes
         given as (time, coarse, fine). Precharge falls at precharge_until and
         is raised again for PRECHARGE_HOLD at each time of again (two at
-        most). power_down, as (from, until), holds pd high in between, and
-        the tone starts at tone_at. The current of each voltage source named
-        in currents comes as i(name). max_step overrides the transient's
-        longest step of a hundredth of the tone's period."""
+        most). power_down, as (from, until), holds pd high in between, from
+        the operating point on where from is 0 and to the end where until
+        lies beyond it, and the tone starts at tone_at. The current of each voltage source named
+        in currents comes as i(name)."""
         if len(writes) > 3 or len(again) > 2:
             raise ValueError("the fixture takes three writes and two more precharge pulses at most")
         times = [time for time, _, _ in writes] + list(again) + [precharge_until]
         if power_down is not None:
-            times += list(power_down)
+            if not 0 <= power_down[0] < power_down[1]:
+                raise ValueError("power-down must end after it starts")
+            times += [time for time in power_down[:1] if time != 0]
         if any(time <= 0 or time >= stop for time in times):
             raise ValueError("every event must fall inside the run")
         codes = [start] + [(coarse, fine) for _, coarse, fine in writes]
@@ -361,23 +363,23 @@ class Macro:
                          precharge=1, tprecharge=precharge_until, again=int(bool(again)), tagain=pulses[0],
                          tthird=pulses[1], thold=PRECHARGE_HOLD,
                          pd=int(power_down is not None),
-                         tpd=1.0 if power_down is None else power_down[0],
+                         pd_start=int(power_down is not None and power_down[0] == 0),
+                         tpd=1.0 if power_down is None else power_down[0] or power_down[1] / 2,
                          tpd_end=2.0 if power_down is None else power_down[1])
         try:
-            return self.run_transient(frequency, stop, nodes, currents, max_step)
+            return self.run_transient(frequency, stop, nodes, currents)
         finally:
             if not self.session.failed:
-                self.session.set(precharge=0, again=0, pd=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
+                self.session.set(precharge=0, again=0, pd=0, pd_start=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
 
-    def run_transient(self, frequency, stop, nodes, currents=(), max_step=None):
+    def run_transient(self, frequency, stop, nodes, currents=()):
         """Node records by name, and source currents as i(name). Only these
         are saved, because the extracted macro has thousands of nodes."""
         vectors = {node: f"v({node})" for node in nodes}
         vectors.update({f"i({source})": f"i({source})" for source in currents})
         self.session.command(f"save {' '.join(vectors.values())}")
         try:
-            longest = 1 / frequency / 100 if max_step is None else max_step
-            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {longest:.4g}")
+            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
             tables = self.session.tables(list(vectors.values()))
         finally:
             if not self.session.failed:

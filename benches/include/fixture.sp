@@ -6,7 +6,7 @@
 .param coarse_next=4 fine_next=4 tnext=1 coarse_last=4 fine_last=4 tlast=1.5
 .param precharge=0 tprecharge=1u again=0 tagain=1 tthird=1.5 thold=20u
 .param in_en=0 out_en=0
-.param pd=0 tpd=1 tpd_end=2
+.param pd=0 pd_start=0 tpd=1 tpd_end=2
 .param amp=0 ftone=300k tone_at=0
 .param bus_select=1 bus_ac=0 bus_ohms=1meg in_ac=1
 
@@ -65,8 +65,10 @@ vprecharge precharge_drive 0 pwl(0 {vdd * precharge} {tprecharge} {vdd * prechar
 + {tthird} 0 {tthird + 2n} {vdd * again} {tthird + thold} {vdd * again} {tthird + thold + 2n} 0)
 rprecharge precharge_drive precharge 1k
 
-* power-down from logic: with pd set, high from tpd until tpd_end
-vpd pd_drive 0 pwl(0 0 {tpd} 0 {tpd + 2n} {vdd * pd} {tpd_end} {vdd * pd} {tpd_end + 2n} 0)
+* power-down from logic: with pd set, high from tpd until tpd_end, and with
+* pd_start set, high from the start as well
+vpd pd_drive 0 pwl(0 {vdd * pd_start} {tpd} {vdd * pd_start} {tpd + 2n} {vdd * pd} {tpd_end} {vdd * pd}
++ {tpd_end + 2n} 0)
 rpd pd_drive pd 1k
 
 * loads: the next stage on vout, and 20 pF bus lines held by the bus keeper
