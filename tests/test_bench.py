@@ -187,7 +187,7 @@ class Recorder:
         return Response(TONE / 3, 4.0, 0.0)
 
     def records(self, frequency, stop, event, nodes, currents=(), power_down=None):
-        time = np.arange(0, stop, 1 / frequency / 64)
+        time = np.linspace(0, stop, int(stop * frequency * 64) + 1)
         signal = 0.6 + 0.05 * np.sin(2 * np.pi * frequency * time)
         gain = np.where(time < event + self.settle, 10 ** (STEP_DB / 20), 1.0)
         levels = {"signal": signal, "vout": 0.6 + gain * (signal - 0.6), "xdut.lp": 0.6 + 0.1 * (signal - 0.6),
@@ -204,7 +204,7 @@ class Recorder:
         return self.records(frequency, stop, code_at, nodes)
 
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
-                 tone_at=0.0, nodes=(), currents=()):
+                 tone_at=0.0, nodes=(), currents=(), max_step=None):
         self.calls.append(("sequence", dict(start=start, writes=writes, precharge_until=precharge_until,
                                             again=again, power_down=power_down, tone_at=tone_at, frequency=frequency)))
         event = writes[-1][0] if writes else power_down[1]
@@ -264,18 +264,19 @@ def test_function_bench_writes_both_directions_from_precharged_state_0(capsys):
     assert figures["plate_max_v"] == pytest.approx(0.3)
 
 
-def test_powerdown_bench_enters_from_operation_and_exits_from_rest(capsys):
+def test_powerdown_bench_enters_from_operation_and_exits_with_precharge(capsys):
     recorder = Recorder(SETTLE_AFTER_WRITE, idd=73e-9)
     bench.run_powerdown(recorder, TrimmedAt())
-    (kind, entry), (_, run) = recorder.calls
-    assert kind == "sequence" and entry["writes"] == [] and run["writes"] == []
-    assert entry["start"] == run["start"] == (5, 3)
-    start, _ = entry["power_down"]
-    assert 0 < entry["precharge_until"] < start
-    # the exit run starts in power-down and raises precharge when pd falls
+    (kind, run), (_, held) = recorder.calls
+    assert kind == "sequence" and run["writes"] == [] and held["writes"] == []
+    assert run["start"] == held["start"] == (5, 3)
     start, end = run["power_down"]
-    assert start == 0 and end > 0
+    assert 0 < run["precharge_until"] < start < end
     assert list(run["again"]) == [end] and run["tone_at"] == end
+    # the current is read late in a power-down that lasts to the end of its run, with precharge low
+    assert held["precharge_until"] is None and held["again"] == ()
+    assert held["power_down"][1] > bench.PD_HOLD
+    assert all(window[1] <= bench.PD_HOLD for window in bench.IDD_WINDOWS.values())
     figures = printed(capsys)
     assert figures["idd_na"] == pytest.approx(73.0, rel=1e-3)
     assert figures["settle_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, TONE), abs=0.05)

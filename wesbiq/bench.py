@@ -47,15 +47,18 @@ WRITE_BACK_AT = 80e-6
 WRITE_UP_AT = 120e-6
 UP_STATES = 9
 
-# Power-down bench. The entry run writes power-down 2 us into normal
-# operation and runs 20 us. The exit run starts from the operating point in
-# power-down, the state that a long power-down settles to (a transient held
-# for 1 ms was still 15% above it at tt), reads the supply current over 8 us,
-# and takes pd low at 10 us.
+# Power-down bench. The exit run enters power-down 2 us into normal
+# operation and leaves it 20 us later, when the nodes still sit where the
+# entry stepped them. The current run holds power-down for 2 ms with no tone
+# and steps of up to 1 us, because the nodes take about a millisecond to
+# drift to rest and lift the current until then (118 nA at 30 us against
+# 81 nA at 1 ms, tt). An operating point taken in power-down was no start:
+# at ss_cold its current fell from 2.1 to 1.2 uA over 8 us of transient.
 PD_AT = 2e-6
-PD_ENTRY_RUN = 20e-6
-PD_END = 10e-6
-IDD_WINDOW = (1e-6, 9e-6)
+PD_END = 22e-6
+PD_HOLD = 2e-3
+PD_STEP = 1e-6
+IDD_WINDOWS = {"idd_na": (1.8e-3, 2e-3), "idd_1ms_na": (0.8e-3, 1e-3)}
 
 # the filter nodes and the supply, whose extremes the write benches print
 NODES = ("vout", "xdut.lp")
@@ -244,24 +247,25 @@ def run_function(macro, search):
 
 
 def run_powerdown(macro, search):
-    """Power-down entered from normal operation at the 300 kHz trim, then its
-    supply current and the exit with the sequence of the datasheet:
-    precharge high for 20 us from the fall of pd. The supply current is the
-    macro's own, with every pin at its idle level, and the tone starts when
-    pd falls."""
+    """Power-down entered from normal operation at the 300 kHz trim and left
+    with the sequence of the datasheet: precharge high for 20 us from the
+    fall of pd, with the tone from then on. The supply current is the
+    macro's own, with every pin at its idle level, late in a long power-down."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
     nodes = ("signal", *NODES, SUPPLY)
-    entry = macro.sequence((result.coarse, result.fine), [], 0.0, frequency, PD_ENTRY_RUN, PD_AT / 2,
-                           power_down=(PD_AT, PD_ENTRY_RUN * 2), nodes=nodes)
-
     stop = PD_END + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
-    run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_END / 2, again=(PD_END,),
-                         power_down=(0, PD_END), tone_at=PD_END, nodes=(*nodes, "iref"), currents=("vmacro",))
-    figure("idd_na", 1e9 * measure.average(*run["i(vmacro)"], *IDD_WINDOW))
-    figure("iref_v", float(np.interp(IDD_WINDOW[1], *run["iref"])))
+    run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_AT / 2, again=(PD_END,),
+                         power_down=(PD_AT, PD_END), tone_at=PD_END, nodes=nodes)
     figure("settle_us", 1e6 * settling_after(run, frequency, PD_END, result.response.gain_db))
-    extremes_figures([entry, run], plates=False)
+
+    held = macro.sequence((result.coarse, result.fine), [], 0.0, frequency, PD_HOLD, None,
+                          power_down=(PD_AT, 2 * PD_HOLD), nodes=(*nodes, "iref"), currents=("vmacro",),
+                          max_step=PD_STEP)
+    for name, window in IDD_WINDOWS.items():
+        figure(name, 1e9 * measure.average(*held["i(vmacro)"], *window))
+    figure("iref_v", float(held["iref"][1][-1]))
+    extremes_figures([run, held], plates=False)
 
 
 def main(argv=None):

@@ -334,18 +334,20 @@ class Macro:
                              nodes=nodes)
 
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
-                 tone_at=0.0, nodes=("vout", "signal"), currents=()):
+                 tone_at=0.0, nodes=("vout", "signal"), currents=(), max_step=None):
         """Time and value columns of each node, from the operating point at
         the start code with precharge high, through up to three code writes
-        given as (time, coarse, fine). Precharge falls at precharge_until and
+        given as (time, coarse, fine). Precharge falls at precharge_until (or
+        is low from the start where that is None) and
         is raised again for PRECHARGE_HOLD at each time of again (two at
         most). power_down, as (from, until), holds pd high in between, from
         the operating point on where from is 0 and to the end where until
         lies beyond it, and the tone starts at tone_at. The current of each voltage source named
-        in currents comes as i(name)."""
+        in currents comes as i(name). max_step replaces the longest step of
+        a hundredth of the tone's period, for a run with no tone to measure."""
         if len(writes) > 3 or len(again) > 2:
             raise ValueError("the fixture takes three writes and two more precharge pulses at most")
-        times = [time for time, _, _ in writes] + list(again) + [precharge_until]
+        times = [time for time, _, _ in writes] + list(again) + [precharge_until or stop / 2]
         if power_down is not None:
             if not 0 <= power_down[0] < power_down[1]:
                 raise ValueError("power-down must end after it starts")
@@ -360,26 +362,29 @@ class Macro:
                          coarse_start=codes[0][0], fine_start=codes[0][1], coarse=codes[1][0], fine=codes[1][1],
                          coarse_next=codes[2][0], fine_next=codes[2][1], coarse_last=codes[3][0], fine_last=codes[3][1],
                          tcode=slots[0], tnext=slots[1], tlast=slots[2],
-                         precharge=1, tprecharge=precharge_until, again=int(bool(again)), tagain=pulses[0],
+                         precharge=int(precharge_until is not None), tprecharge=precharge_until or stop / 2,
+                         again=int(bool(again)), tagain=pulses[0],
                          tthird=pulses[1], thold=PRECHARGE_HOLD,
                          pd=int(power_down is not None),
                          pd_start=int(power_down is not None and power_down[0] == 0),
                          tpd=1.0 if power_down is None else power_down[0] or power_down[1] / 2,
                          tpd_end=2.0 if power_down is None else power_down[1])
         try:
-            return self.run_transient(frequency, stop, nodes, currents)
+            return self.run_transient(frequency, stop, nodes, currents, max_step)
         finally:
             if not self.session.failed:
-                self.session.set(precharge=0, again=0, pd=0, pd_start=0, tone_at=0, tnext=1, tlast=1.5, tpd=1, tpd_end=2)
+                self.session.set(precharge=0, again=0, pd=0, pd_start=0, tone_at=0, tcode=1e-6, tnext=1, tlast=1.5,
+                                 tpd=1, tpd_end=2)
 
-    def run_transient(self, frequency, stop, nodes, currents=()):
+    def run_transient(self, frequency, stop, nodes, currents=(), max_step=None):
         """Node records by name, and source currents as i(name). Only these
         are saved, because the extracted macro has thousands of nodes."""
         vectors = {node: f"v({node})" for node in nodes}
         vectors.update({f"i({source})": f"i({source})" for source in currents})
         self.session.command(f"save {' '.join(vectors.values())}")
         try:
-            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {1 / frequency / 100:.4g}")
+            longest = 1 / frequency / 100 if max_step is None else max_step
+            self.session.analysis(f"tran {1 / frequency / 200:.4g} {stop:.6g} 0 {longest:.4g}")
             tables = self.session.tables(list(vectors.values()))
         finally:
             if not self.session.failed:
