@@ -7,7 +7,10 @@ then reviewed as netlists and benches (cases 10 to 16), and the plan's new
 parts for the drawn array and the model by calculation and with the kit's DRC
 deck (cases 17 to 19). The macro with its drawn array, model, logic and
 datasheet was then run whole in a clean clone, read, simulated in scratch
-decks and its product code mutation-tested (cases 20 to 26). Each case is stated as
+decks and its product code mutation-tested (cases 20 to 26). With the OTA
+slice drawn, a second such review ran code writes that the function bench
+never made, read the slice's extraction and mutation-tested the product code
+again (cases 27 to 35). Each case is stated as
 it failed on paper, with its severity, the change that answers it, and the
 test or run that covers it. Figures quoted as measured name their bench and
 corner; the sign-off run's figures are in the datasheet's table of results.
@@ -289,12 +292,15 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        gates (ratios of about 430 and 550 against 200 without a diode), and
        signoff does not check antennas.
      - serious
-     - The drawn slice has a dantenna diode on each input, in its
-       schematic too, which the kit's rules allow 20,000 times its gate
-       area of metal. The item stays open with a 'tool:' reason until the
-       macro is assembled.
-     - LVS of ota_quarter (the diodes are in both views); the kit's
-       antenna deck on the assembled macro, not yet run
+     - The drawn slice has an antenna diode on each input, in its
+       schematic too. It was a dantenna first and is a dpantenna on an
+       nwell at vdd now (case 27). The item stays open with a 'tool:'
+       reason until the macro is assembled.
+     - LVS of ota_quarter (the diodes are in both views); ``make antenna``,
+       the kit's antenna deck on the drawn slice (31 checks, no violation;
+       a scratch 69,000 um2 TopMetal1 plate on inp passed with the diodes
+       and failed Ant.b without them, OTA note); the deck on the
+       assembled macro, not yet run
    * - 23
      - The stability bench biased the follower from an ideal source and
        two diodes at one fine code.
@@ -346,3 +352,119 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        commit with the same results.
      - CI's own run time, recorded in the README (``.ci/run`` in a fresh
        clone with an empty HOME, 8 cores)
+   * - 27
+     - A write that turns increments on drops their precharged plates
+       (about vdd - Vt) to vss through the node, and bp and lp step down by
+       that voltage times the increments' share of the node: 0.73 V from
+       state 0 to state 19. Such a write stopped ngspice at the antenna
+       diode of an integrator input at four corners and took vout to
+       -0.33 V at the fifth. The function bench wrote only the other way,
+       and that direction overshot too (lp 1.185 V on a 1.08 V supply at
+       ff_hot).
+     - serious
+     - The precharge devices' gates are driven from vref by a two-inverter
+       driver in the array, so an off plate is precharged to about one
+       threshold below 0.6 V: 0.20 to 0.47 V after a 20 us pulse and 0.50
+       to 0.72 V with precharge held (array bench, five corners). The
+       OTA inputs' antenna diodes are dpantenna on an nwell at vdd, which
+       ngspice runs down to 0 V, where the dantenna model stopped at about
+       0.08 V. A write from precharged state 0 to state 19 now leaves bp
+       and lp at -0.011 V (ff_hot) or more, and the return write takes
+       them to vdd - 0.026 V at most (function bench, five corners,
+       extracted arrays and slices).
+     - Function bench at every corner: a second run from state 0 with its
+       plates precharged writes state 19, then state 0, then the state nine
+       above the 300 kHz trim, and prints ``settle_up_us`` (row
+       settle_up, 100 us at most; 48.8 to 79.0 us), ``node_low_v`` (row
+       node_low, -0.1 V at least) and ``node_over_vdd_v`` (row
+       node_over_vdd, 0.1 V at most) over both runs
+   * - 28
+     - With precharge held through a write that turns increments on, the
+       plates that stay off ride above vdd when the node recovers (plate
+       19 near 1.43 V after 0 to 18 at tt, by hand).
+     - moderate
+     - The precharge level of case 27 bounds it. The highest plate voltage
+       over the function bench's writes is 0.56 V (ss_cold) to 0.77 V
+       (ff_hot), below the lowest supply, so no device of the array sees
+       more than the supply across its oxide.
+     - Function bench at every corner, ``plate_max_v`` (five corners,
+       extracted arrays and slices)
+   * - 29
+     - In the slice the inn trunk ran beside out for the slice's height
+       (3.48 fF a slice), and integrator 1 is driven on inn while the ota
+       bench drove only inp.
+     - moderate
+     - A vss trunk now runs between inn and out, and the coupling is 2.38
+       fF. The ota bench prints the excess phase for both drives and their
+       mean. At ff_hot and code 0 it reads 7.26 mrad on inp and 6.02 on inn
+       (OTA note), and the open item gives both.
+     - ota bench (``phi_mrad_inn_int``, ``phi_mrad_mean_int`` and the
+       quarter's), extracted slice at tt, ss_cold and ff_hot
+   * - 30
+     - The slice's tail sinks were single fingers side by side, and their
+       mismatch is input offset. The drawn mirror fingers (3.63 and 1.43
+       um) differed from the schematic's (3.625 and 1.425 um).
+     - minor
+     - The tails are drawn A B B A as two 1 um fingers each, and the DAC's
+       vbn diode and the follower's sinks take the same unit so the mirror
+       stays exact. The schematic carries the drawn widths.
+     - LVS of ota_quarter; slice_ratio with ten mismatch samples
+       (ota_quarter sign-off)
+   * - 31
+     - The datasheet said that the precharged plates stay near vdd - Vt,
+       while at ff_hot they rest at 0.35 V, and no antenna check had run
+       on anything.
+     - minor
+     - The datasheet gives the plate levels of case 27 and the write
+       sequence in both directions. ``make antenna`` runs the kit's deck on
+       the drawn slice, and the slice's note records its result.
+     - ``make antenna`` (no violation, OTA note)
+   * - 32
+     - Five mutations of the product code survived every test: settle_us
+       printed with 1e3 for 1e6, precharge and atb_out swapped on the
+       fixture's xdut line, the function bench's start code (19, 0)
+       changed to (0, 0), precharge released at 20 us rather than 20 us
+       after the write, and the cycle gains counted from t = 0.
+     - serious
+     - A stand-in macro records the arguments of every transient that the
+       function and power-down benches ask for and answers with a tone
+       whose gain steps to its final value at a known time after the
+       write, and a test compares the fixture's xdut line with the
+       ``.subckt wesbiq`` line of the macro, the model filter and the RLC
+       stand-in.
+     - test_function_bench_writes_from_state_19_at_rest_and_holds_precharge_after_the_write,
+       test_function_bench_writes_both_directions_from_precharged_state_0,
+       test_xdut_line_takes_the_macro_pins_in_order and
+       test_a_swap_on_the_xdut_line_is_seen, each shown to fail on its
+       mutation
+   * - 33
+     - In power-down every tail sink sits at Vgs = 0 with a low threshold
+       at ff_hot and 38 lift PMOS devices carry vdd, so 1 uA may not hold
+       there (by hand).
+     - moderate
+     - No footer was needed. Late in a 2 ms power-down the macro draws
+       79 nA at tt, 7.1 nA at ss_cold and 635 nA at ff_hot (power-down
+       bench at those corners). Most of it is the array switches'
+       gate current, the lift PMOS devices and the OTAs, whose outputs
+       recover slowly after the entry step (DAC note). Early in power-down
+       the current is higher (118 nA at 30 us at tt), so the bench reads
+       it late.
+     - Power-down bench at every corner: rows powerdown_current_typical
+       (100 nA at tt) and powerdown_current (1000 nA)
+   * - 34
+     - The plan's LEF obstructed only the arrays and gave no antenna areas
+       for the digital pins.
+     - moderate
+     - The plan's LEF now obstructs the whole footprint on every layer
+       that the macro uses, except pin access, with antenna areas on every
+       pin. It comes with the assembled macro and is listed in
+       ``signoff/pending`` until then.
+     - LEF of the assembled macro, not yet built
+   * - 35
+     - The DAC's span of 22/15 would leave fine_over_coarse no margin at
+       the plan's lowest sensitivity S of 0.33.
+     - none
+     - No change. S is measured at 0.40 to 0.44 (ota bench, five corners),
+       so the plan's lowest figure does not occur, and fine_over_coarse is
+       at least 1.156 at the corners (CI run) and 1.080 at the crossings.
+     - Row fine_over_coarse at every corner

@@ -56,6 +56,7 @@ bash .ci/run                                # what CI runs: the above, then sign
 | `make blocks` | every block bench once at the typical corner |
 | `make layout` | draws `cap_array` into `build/layout/` and `ota_quarter` into `build/ota/` in Magic (.mag and GDS) |
 | `make picture` | the PNGs of the drawn array and slice in `doc/img/` |
+| `make antenna` | the kit's antenna deck on the drawn slice |
 | `make area` | the estimated area of the undrawn blocks |
 | `make model` | compiles the Verilog-A OTA model with OpenVAF |
 | `make logic-bench`, `make flow` | the control logic's testbench and power-up test in Icarus, and its routed flow with timing |
@@ -113,7 +114,11 @@ OTA bench (`signoff sim signoff/wesbiq.toml ota --corner CORNER`), biased by the
 | supply current (µA) | 13.9 / 3.46 | 12.9 / 3.24 | 13.6 / 3.40 | 14.8 / 3.69 | 14.4 / 3.59 | ≤ 18 / 4.5 at tt |
 | worst saturation margin (mV) | −5.7 | −48.4 | −98.4 | −92.0 | −10.8 | ≥ 50 at ff_hot and ss_cold |
 
-These are the schematic's figures from before the slice was drawn. On the extracted slice A falls by 4% to 13% (187 at vref at ff_hot) and the excess phase rises by 0.5 to 1.0 mrad, as the OTA note tabulates at tt, ss_cold and ff_hot. The saturation margin is taken over inputs and output at ±50 mV about vref and fine codes 0 and 7, and it is unmet. At ff_hot the input pair's Vgs leaves M2 and M2C 0.294 V between the tail node and the output, against 0.301 V of Vdsat, so a resize only moves margin from one device to the other. The gain with the output 50 mV low falls to 89 there for the same reason. Three attempts are recorded in the OTA note, and the items are listed in `signoff/pending`. The gain, Q and THD rows hold, because the loop forgives a gain that swings. The excess phase also reaches 6.63 mrad at ff_hot at code 0 (6.77 in the quarter, ota bench with `--at code=0,7`), which is listed as well.
+These are the schematic's figures from before the slice was drawn. On the extracted slice A falls by 4% to 13% (187 at vref at ff_hot) and the excess phase rises by 0.5 to 1.0 mrad, as the OTA note tabulates at tt, ss_cold and ff_hot. The saturation margin is taken over inputs and output at ±50 mV about vref and fine codes 0 and 7, and it is unmet. At ff_hot the input pair's Vgs leaves M2 and M2C 0.294 V between the tail node and the output, against 0.301 V of Vdsat, so a resize only moves margin from one device to the other. The gain with the output 50 mV low falls to 89 there for the same reason. Four attempts are recorded in the OTA note, and the items are listed in `signoff/pending`. The gain, Q and THD rows hold, because the loop forgives a gain that swings. The excess phase at ff_hot and code 0 exceeds its budget as well: 7.26 mrad driven on inp and 6.02 mrad driven on inn on the extracted slice, whose inn trunk is shielded from out by a vss trunk (ota bench with `--at code=0,4,7`), against 6.41 mrad on the schematic. It is listed too.
+
+### Code writes and power-down
+
+Every code write moves charge between the arrays' plates and the filter nodes: a write that turns increments on pulls their precharged plates to vss and steps bp and lp down, and one that turns increments off lets `precharge` lift their plates and steps the nodes up. The precharge driver in each array takes its high level from vref, so the plates sit about one threshold below 0.6 V and both steps stay within the rails. The OTA inputs carry p+ antenna diodes on an nwell at vdd, which ngspice simulates down to 0 V. The function bench writes the 300 kHz trim from state 19 at rest, and in a second run writes state 19, state 0 and a state near 100 kHz from precharged plates, and prints the settling times and the extremes of bp and lp. The `pd` pin turns every increment on, the test path off and the DAC off. The power-down bench enters power-down from the 300 kHz trim, leaves it with `precharge` high for 20 µs and prints the settling time, and reads the supply current late in a 2 ms power-down. The datasheet gives the pin sequences and the figures.
 
 ### Capacitor array
 

@@ -16,7 +16,8 @@ The filter is a two-integrator loop of four single-ended OTAs around two matched
 
   iref ──[bias DAC, fine[2:0]]── bias of every OTA and the follower
   coarse[4:0], atb_in_en, atb_out_en ──[decode]── array switches, test switches
-  precharge ── precharge line of both arrays
+  precharge ── precharge driver of both arrays (high level from vref)
+  pd ──[decode]── every increment on, test path off, DAC off
 ```
 
 ## Pins
@@ -33,21 +34,52 @@ The filter is a two-integrator loop of four single-ended OTAs around two matched
 | atb_in_en | input | high: vin is connected to atb_in |
 | atb_out_en | input | high: the follower drives vout onto atb_out |
 | atb_in, atb_out | analog | test bus lines, 20 pF each |
-| precharge | input | high for at least 20 µs after power-up and after every code write, low in operation |
+| precharge | input | high for 20 µs after power-up, after every code write and after power-down, low in operation |
+| pd | input | high: power-down, every bias off, every increment on, the test path off |
 
-The code, mode and precharge pins are CMOS logic levels on vdd. They come from the host chip's trim registers and are decoded without a clock, so the switches follow a new code within a few nanoseconds and there is no load strobe. The filter itself needs longer to settle after a code write, as the next section explains. In the SPICE view (`cells/wesbiq.spice`) the buses are split into `coarse0` to `coarse4` and `fine0` to `fine2`.
+The code, mode, precharge and pd pins are CMOS logic levels on vdd. They come from the host chip's trim registers and are decoded without a clock, so the switches follow a new code within a few nanoseconds and there is no load strobe. The filter itself needs longer to settle after a code write, as the next section explains. In the SPICE view (`cells/wesbiq.spice`) the buses are split into `coarse0` to `coarse4` and `fine0` to `fine2`.
 
 ## Power-up and code changes
 
-An increment that a code turns off keeps its capacitor on the filter node through a bottom plate that floats. If that plate sits at 0 V when the increment turns off (it does after any time in a state that had the increment on), it can only creep up through the off switch's leakage, and until it has risen the node sees a loss of about C/t. At ff_hot that keeps the gain at f0 low for about a millisecond. The `precharge` pin lifts every off plate to about one threshold below vdd while it is high, and the plates stay there once it is low. Drive it like this:
+An increment that a code turns off keeps its capacitor on the filter node through a bottom plate that floats. If that plate sits at 0 V when the increment turns off (it does after any time in a state that had the increment on), it can only creep up through the off switch's leakage, and until it has risen the node sees a loss of about C/t. At ff_hot that keeps the gain at f0 low for about a millisecond. While `precharge` is high, a precharge device lifts every off plate towards one threshold below vref, because a driver inside each array takes the high level of their gates from vref. A 20 µs pulse leaves the plates at 0.20 V (ss_cold) to 0.47 V (ff_hot), and a hold of a millisecond or more takes them to 0.50 to 0.72 V (array bench, five corners). Once `precharge` is low the plates stay there, cut off on both sides.
+
+Every write moves charge between the plates and the filter nodes. A write that turns increments on pulls their precharged plates to vss and steps bp and lp down by the plate voltage times those increments' share of the node. A write that turns increments off lets `precharge` lift their plates from 0 V and steps the nodes up. The precharge level near the plates' own rest level keeps both steps inside the rails. Drive the pins like this:
 
 1. Power up with `precharge` high (it may rise with the supply).
-2. Write the code. Keep `precharge` high for at least 20 µs after the write, then take it low.
+2. Write the code. Keep `precharge` high for 20 µs after the write, then take it low. A longer hold lifts the off plates further (about 65 mV for each tenfold longer hold at ff_hot), which makes the next write that turns them on step the nodes further down.
 3. The gain at f0 settles to within 0.2 dB of its final value within 100 µs of the write.
 
-Do the same for every later code write, in particular one that lowers the coarse state, because that turns increments off. While `precharge` is high the filter is not in its normal state (every increment's capacitance is on the node), and `precharge` must be low in operation. Changing only the fine code needs no precharge.
+Do the same for every later code write, in either direction. While `precharge` is high the filter is not in its normal state, and `precharge` must be low in operation. Changing only the fine code needs no precharge.
 
-The function bench checks the worst case at every corner. It starts from the state that power-up in state 19 settles to, with the supply up, both nodes at vref and every plate held at 0 V, writes the trimmed code through the decode with `precharge` held for 20 µs, and prints the time after which the gain at f0 stays within 0.2 dB of its final value, counted from the write (row settle_after_powerup, 100 µs at most). In the sign-off run below it took 26.6 to 37.0 µs over the five corners, with the worst at tt.
+The function bench checks both directions at every corner with the arrays and OTA slices extracted. Its first run starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. Its second run starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then the state nine above the 300 kHz trim (near 100 kHz), again with `precharge` for 20 µs. In the bench runs at the five corners (function bench, one corner at a time) they gave:
+
+| Figure | Result | Row |
+|---|---|---|
+| settling after the 300 kHz trim from state 19 at rest | 33.0 to 33.3 µs | settle_after_powerup, 100 µs at most |
+| settling after the write from precharged state 0 into the state near 100 kHz | 48.8 µs (ff_cold) to 79.0 µs (ff_hot) | settle_up, 100 µs at most |
+| lowest value of bp and lp over both runs | −0.011 V (ff_hot) to 0.037 V (ss_cold) | node_low, −0.1 V at least |
+| highest value of bp and lp less vdd | −0.158 V (ss_cold) to −0.026 V (ff_hot) | node_over_vdd, 0.1 V at most |
+| highest plate voltage | 0.56 V (ss_cold) to 0.77 V (ff_hot) | none; below the lowest supply |
+
+The lowest node value comes from the write from state 0 to state 19 with the plates at the level of a long hold, which is the worst write there is.
+
+## Power-down
+
+With `pd` high the decode turns every increment on and the test path off, and the DAC opens its reference branch and clamps every mirror gate, so no OTA, the follower or the DAC draws current and `iref` sinks nothing. The `iref` pin then rises to the compliance of the chip's reference (the supply in the benches). The nodes bp and lp float, held by the arrays, and drift over about a millisecond. Entering power-down is a write that turns increments on, so its step on the nodes is that of any such write. Power-down ends like power-up:
+
+1. Take `pd` low with `precharge` high.
+2. Keep `precharge` high for 20 µs after the fall of `pd`, then take it low.
+3. The gain at f0 settles to within 0.2 dB of its final value within 100 µs of the fall of `pd`.
+
+The code pins may keep the trimmed code through power-down. The power-down bench enters power-down from normal operation at the 300 kHz trim, leaves it 20 µs later with the sequence above and prints the settling time (row settle_after_powerdown, 100 µs at most) and the lowest node value (row node_low_powerdown). A second run holds power-down for 2 ms with every pin at its idle level and prints the macro's own supply current over its last 200 µs (rows powerdown_current_typical, 100 nA at tt, and powerdown_current, 1000 nA at every corner). In the bench runs at tt, ss_cold and ff_hot (power-down bench, one corner at a time) they gave:
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| supply current in power-down (nA) | 79.0 | 7.1 | 635 | 100 at tt, 1000 at every corner |
+| settling from the fall of `pd` (µs) | 26.4 | 19.8 | 33.3 | 100 |
+| lowest value of bp and lp (V) | 0.093 | 0.148 | 0.034 | −0.1 at least |
+
+Most of the current at ff_hot is the gate current of the array switches, the lift PMOS devices of the on increments and the OTAs, whose outputs drift back after the entry step (DAC note). Early in power-down it is higher: 118 nA at tt 30 µs after `pd` rose.
 
 ## Operating conditions
 
@@ -171,9 +203,9 @@ The model bench measures every parameter at the corner it runs at, from the OTAs
 
 ## Control logic
 
-The decode turns the coarse state into a thermometer code on both arrays' switches (state M turns on increments 1 to M) and the two mode bits into the test switches' enables and their complements. It is synthesised to the kit's standard cells, and the macro's transistor runs include that netlist. Its testbench runs every code with every mode against the unit counts of the drawn array, on the RTL and on the gate-level netlist, and a power-up test fails on any unknown or floating output.
+The decode turns the coarse state into a thermometer code on both arrays' switches (state M turns on increments 1 to M) and the two mode bits into the test switches' enables and their complements. With `pd` high it turns every increment on, both test switches off and the DAC's enable pair off. It is synthesised to the kit's standard cells, and the macro's transistor runs include that netlist. Its testbench runs every code with every mode, with `pd` low and high, against the unit counts of the drawn array, on the RTL and on the gate-level netlist, and a power-up test fails on any unknown or floating output.
 
-The stock OpenROAD flow routes it at the kit's slow and fast Liberty corners with a 5% derate, against a 20 ns virtual clock of the host's trim registers, 4 ns of input delay and 0.6 pF on every output (the heaviest switch line, sw19). The routed block has 64 cells in a 60 × 60.5 µm core (flow bench). Details are in `doc/notes/logic.md`.
+The stock OpenROAD flow routes it at the kit's slow and fast Liberty corners with a 5% derate, against a 20 ns virtual clock of the host's trim registers, 4 ns of input delay and 0.6 pF on every output (the heaviest switch line, sw19). The routed block has 75 cells in a 60 × 60.5 µm core (flow bench). Details are in `doc/notes/logic.md`.
 
 ## Layout and area
 
@@ -181,17 +213,17 @@ Two cells are drawn, and the macro's benches simulate both as extracted: the cap
 
 ![Drawn capacitor array](img/cap_array.png)
 
-The slice has its input pair and its mirror interdigitated about a common centroid with dummies at the row ends, RD and RP as straight rppd bars in series split about the centre, matched tail sinks, tap rings, CL as a cmim beside the bars and an antenna diode on each input. The integrator is four of these slices side by side, so its Gm is four times one slice's by construction (ratio bench, 0.99 to 1.02 over ten mismatch samples at tt, ss_cold and ff_hot).
+The slice has its input pair and its mirror interdigitated about a common centroid with dummies at the row ends, RD and RP as straight rppd bars in series split about the centre, tail sinks in A B B A, a vss trunk between the inn and out trunks, tap rings, CL as a cmim beside the bars and a p+ antenna diode in an nwell on vdd at each input. The integrator is four of these slices side by side, so its Gm is four times one slice's by construction (ratio bench, 0.99 to 1.02 over ten mismatch samples at tt, ss_cold and ff_hot).
 
 ![Drawn OTA slice](img/ota_quarter.png)
 
 | Part | Area (µm²) | Source |
 |---|---|---|
 | capacitor array, each of two | 226,530 | the drawn cell, `signoff run signoff/cap_array.toml` |
-| OTA slice, each of ten | 6,249 (49.0 × 128.4 µm) | the drawn cell, `signoff run signoff/ota_quarter.toml` |
-| DAC, test switch and follower | 12,270 | estimate from the schematics' device footprints, `make area` |
+| OTA slice, each of ten | 6,305 (49.6 × 127.2 µm) | the drawn cell, `signoff run signoff/ota_quarter.toml` |
+| DAC, test switch and follower | 12,356 | estimate from the schematics' device footprints, `make area` |
 | control logic | 3,629 | the routed block's core, flow bench |
-| macro | about 531,000 | the sum, before the blocks are placed and joined |
+| macro | about 532,000 | the sum, before the blocks are placed and joined |
 
 The two arrays hold 303,264 µm² of MIM, and the OTAs' phase-lead capacitors another 2,600 µm². The kit recommends at most 174,800 µm² of MIM on a whole chip (rule MIM.gR), so the macro alone holds 1.75 times that. One array passes the rule in its own DRC. A host chip with both arrays must accept the excess at its own level or waive the rule there.
 
@@ -204,8 +236,8 @@ Every row of the specification is met except the stretch noise row, which gates 
 | output noise, stretch row | 70 µVrms | 86.6 µVrms at ss_hot | noise bench |
 | OTA saturation margin over ±50 mV | 50 mV | −5.7 mV at tt, −48.4 at ss_cold, −98.4 at ss_hot, −92.0 at ff_hot, −10.8 at ff_cold | ota bench on the schematic |
 | OTA DC gain over ±50 mV of input and output | 200 | 187 at vref and 96 with the output low at ff_hot (extracted slice), 109 with inn high (schematic); 185.7 at vref at ff_wcs_hot (extracted slice) | ota bench; crossings |
-| OTA excess phase at code 0 | 6 mrad | 7.31 mrad at ff_hot, code 0; 6.21 mrad at ss_bcs_hot, code 4 (extracted slice) | ota bench, code 0; crossings |
+| OTA excess phase at code 0 | 6 mrad | 7.26 mrad driven on inp and 6.02 mrad driven on inn at ff_hot, code 0; 6.21 mrad at ss_bcs_hot, code 4, before the vss trunk (extracted slice) | ota bench, code 0; crossings |
 | fine Gm step | 2.8% | 2.84% at ff_hot; 2.99% at ss_bcs_hot | ota bench; crossings |
-| DAC tail copy | a few percent | −7.6% at ss_cold | dac bench |
+| DAC tail copy | a few percent | −7.66% at ss_cold | dac bench |
 | model THD against the transistors at the model's 1% level | within 3 dB | 8.3 dB at ss_hot | model_thd, `make model-records` |
-| antenna ratio on the OTA inputs | the kit's antenna deck | not run: signoff checks no antennas, and the gates meet the arrays' TopMetal1 only in the assembled macro; each input has a diode in the drawn slice | none yet |
+| antenna ratio on the OTA inputs | the kit's antenna deck | no violation on the drawn slice; signoff checks no antennas, and the gates meet the arrays' TopMetal1 only in the assembled macro, where the deck has not run yet | `make antenna` on the slice |

@@ -12,9 +12,17 @@ Targets of our own between 100 and 300 kHz are trimmed with `python3 -m wesbiq.b
 
 ## Function bench and settling
 
-The function bench trims to 300 kHz and then runs one transient with a tone of 100 mVpp at the trimmed f0. The run starts from the operating point in state 19, fine code 0, where every increment is on, so every bottom plate is held at 0 V while the supply is up and both nodes sit at vref. This is the state that power-up in state 19 settles to, and the worst case for a code write, because every plate that the write turns off starts at 0 V. At 2 µs the pins write the trimmed code through the decode with 2 ns edges, and `precharge`, high from the start, falls 20 µs after the write. The run ends 100 µs after the write plus eleven cycles.
+The function bench trims to 300 kHz and then runs a first transient with a tone of 100 mVpp at the trimmed f0. The run starts from the operating point in state 19, fine code 0, where every increment is on, so every bottom plate is held at 0 V while the supply is up and both nodes sit at vref. This is the state that power-up in state 19 settles to, and the worst case for a code write, because every plate that the write turns off starts at 0 V. At 2 µs the pins write the trimmed code through the decode with 2 ns edges, and `precharge`, high from the start, falls 20 µs after the write. The run ends 100 µs after the write plus eleven cycles.
 
 `measure.cycle_gains_db` takes the gain from the source to vout at the tone over every whole cycle from the write onwards, by a one-bin DFT of each cycle on a uniform grid of 64 points. `measure.settling_time` returns the end of the last cycle whose gain lies more than 0.2 dB from the final gain, counted from the write. The final gain is the AC run's gain at f0 for the same code, taken by the search just before, because its operating point has every off plate at rest. A mean over the last cycles would not do: without precharge the gain still creeps up through the whole record (−0.89 dB at its end at ff_hot against −0.29 dB in AC, scratch run), so it would look settled against its own tail. On the transistors the transient's settled gain lay 0.01 to 0.08 dB from the AC gain (function bench at tt, ss_cold, ss_hot and ff_hot, schematic OTAs). The bench prints that as `settle_us`, held at 100 µs by the project's row settle_after_powerup, and `gain_f0_db` over the last ten cycles, which start after the 100 µs. A run that has not settled within the budget therefore fails the settling row, and its gain is taken where it stands. The tests check both functions on a tone whose envelope settles exponentially, where the time to 0.2 dB is known (3.1 τ for a step of −50%), in both directions, on a record that ends short of the final gain on either side, and on garbled, short and misspaced records.
+
+### Writes in both directions
+
+A second run of the function bench writes the other way. It starts in state 0 at its operating point with `precharge` held, where every off plate sits at the level that a long hold gives, the highest it can reach. At 2 µs it writes state 19, which drops every precharged plate to vss, at 80 µs it writes state 0 with `precharge` for 20 µs, which lifts every plate from 0 V, and at 120 µs it writes the state nine above the 300 kHz trim (1.13⁹ = 3.0, so near 100 kHz) with `precharge` for 20 µs. The 80 µs leave state 19's slow loop (2Q/ω0 of about 40 µs) to recover most of the way before the return write. The tone runs at the f0 of the last state, from an AC run at that code, which also gives the final gain for `settle_up_us`, counted from the last write. `node_low_v` and `node_over_vdd_v` are the lowest value of bp and lp and their highest value less vdd over both runs, and `plate_max_v` the highest voltage of any of the 38 plates. The fixture takes a start code and up to three writes, two more `precharge` pulses, a `pd` pulse and a delayed tone, all as parameters, and every run sets them all, so a run never inherits another's. A transient saves only the nodes that its bench reads.
+
+## Power-down bench
+
+The power-down bench trims to 300 kHz and then makes two runs. The first starts at the trimmed code with `precharge` held, takes it low at 1 µs, raises `pd` at 2 µs and takes it low at 22 µs with `precharge` raised for 20 µs from then on, and the tone starts when `pd` falls. It prints `settle_us`, counted from the fall of `pd`. The second run starts at the trimmed code with `precharge` low, raises `pd` at 2 µs and holds it to the end at 2 ms with no tone and steps of up to 1 µs, and it prints the macro's own supply current (the fixture's `vmacro`, which leaves out the reference) over its last 200 µs as `idd_na`, and over 0.8 to 1 ms as `idd_1ms_na`, which shows how far the current still moves. `node_low_v` covers both runs, so the entry step counts. The fixture's reference sinks its 5 µA through a compliance that closes near the supply, so an open `iref` rises to the supply and no further.
 
 ## Sweeps and run time
 
@@ -161,6 +169,18 @@ With the OTA slices extracted, the trim bench stopped at ss_bcs_hot and ss_hv_co
 
 The first crossings run on the extracted slice ended "No row was missed" while the trim and ota rows had no value at two corners each and the saturation margin at none. signoff leaves a row out of `values.csv` when any run of it gave no value, and the table listed only what it found. The table now takes the sweep's signoff sim lines, lists every row and corner that a bench should have measured, and marks each one without a value as not measured. The saturation margin, which probes the schematic's device names, now comes from its own run of the ota bench with `--schematic`.
 
+### Power-down current read too early
+
+The first power-down bench read the supply current over the last 10 µs of a 40 µs power-down and gave 118 nA at tt against the row's 100 nA. Entering power-down steps bp and lp down to 0.1 to 0.45 V, and the OTAs, now off, draw current from their internal nodes while the floating nodes drift back over about a millisecond: 328 nA at 100 µs, 114 nA at 500 µs and 93 nA at 1 ms (scratch run at tt, schematic slices). The current is now read late in a 2 ms power-down.
+
+### Settling read low with long steps
+
+Holding power-down for 1 ms in the same run as the exit, with the longest step raised to a twentieth of the tone's period to keep the run short, gave a settled gain 0.76 dB below the AC gain at tt and ff_hot, so `settle_us` read the end of the record. Gear integration with 20 points a period damps the resonator, and a whole run of the same macro with no power-down at all had the right gain with a hundred points a period. The exit run keeps a hundred points a period and a power-down of 20 µs, and the long power-down has a run of its own with no tone.
+
+### Operating point in power-down
+
+An exit run that started from the operating point in power-down, as the state that a long power-down settles to, read 1,477 nA at ss_cold, where a transient run had given about 10 nA. Its current fell from 2.1 to 1.2 µA over the first 8 µs of the transient, and the test bus lines and the follower's tail moved by 0.1 V, so the operating point was no rest state of the transient. In power-down bp, lp and most of the follower hang on leakage alone, which at 0 C is far below ngspice's current tolerance. Both runs now start from normal operation.
+
 ## What was run
 
 For the search, session and measurement changes, the trim bench and the thd bench each ran once at tt without mismatch samples. The noise and function benches, the other corners and the mismatch samples were not rerun on the macro. They ran on the RLC stand-in only.
@@ -168,3 +188,5 @@ For the search, session and measurement changes, the trim bench and the thd benc
 For the records and the plots, the responses bench (tt), the noise bench (ss_hot) and the thd bench (tt) each ran once through `make plots-transistors` without mismatch samples. The trim, function and other benches were not rerun. The records of all three benches, and the script on bad records, are also covered by tests on the RLC stand-in and on made-up files.
 
 For the narrow sweeps and the THD settling, the trim bench ran at tt and ss_hot without mismatch samples, before each change and after it, several times each (table above). The thd bench ran at tt twice with 40 cycles and twice with 20, and the function, noise and model benches ran once each at tt after the changes: function gain_f0_db −0.3414 dB, noise vn_uvrms 72.76 µV, model f0_err_pct −0.0976% at code 7. The model bench also ran once at tt before the changes (f0_err_pct −0.0977% at code 7). The other corners, the mismatch samples, the faults and a whole `signoff run` were not run.
+
+For the writes in both directions and the power-down mode, the function bench ran once at each of the five corners on the extracted arrays and slices, and the power-down bench (in the form above) at tt, ss_cold and ff_hot; the earlier forms of the power-down bench ran as the failures above say. The faults, the mismatch samples and the other benches ran only in the CI run that the README names.
