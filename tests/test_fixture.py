@@ -12,15 +12,20 @@ TCODE = 20e-6
 PINS = [f"coarse{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(3)]
 
 
-def dut_pins(text):
-    """The nodes on the fixture's xdut line, with its continuation lines joined."""
+def joined(text):
+    """The lines of a netlist with their continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    duts = [line.split() for line in lines if line.split() and line.split()[0].lower() == "xdut"]
+    return lines
+
+
+def dut_pins(text):
+    """The nodes on the fixture's xdut line."""
+    duts = [line.split() for line in joined(text) if line.split() and line.split()[0].lower() == "xdut"]
     assert len(duts) == 1, "the fixture needs exactly one xdut line"
     words = [word.lower() for word in duts[0]]
     assert "wesbiq" in words, "the xdut line does not instantiate wesbiq"
@@ -89,14 +94,8 @@ def test_stand_in_follows_a_pin_added_to_the_fixture(tmp_path):
 
 
 def subckt_pins(text, name="wesbiq"):
-    """The ports of a .subckt line, with its continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = [line.split() for line in lines if line.split()[:2] == [".subckt", name]]
+    """The ports of a .subckt line."""
+    found = [line.split() for line in joined(text) if line.split()[:2] == [".subckt", name]]
     assert len(found) == 1, f"no single .subckt {name} line"
     return [word.lower() for word in found[0][2:]]
 

@@ -206,37 +206,32 @@ class Session:
             self.command(f"alterparam {name}={value:g}" if isinstance(value, (int, float)) else f"alterparam {name}={value}")
         self.command("reset")
 
-    def table(self, vector, least=2):
-        """The scale and the values of one vector of the current plot, as columns."""
-        self.files += 1
-        path = self.folder / f"vector{self.files}.txt"
-        self.command(f"wrdata {path.name} {vector}")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise measure.MeasurementError(f"{vector}: {error}") from None
-        finally:
-            path.unlink(missing_ok=True)
-        if data.shape[0] < least:
-            raise measure.MeasurementError(f"{vector} has fewer than {least} points")
-        return data
-
-    def tables(self, vectors, least=2):
-        """Like table, for several vectors of one plot in one file, as a
-        dictionary of scale and value columns."""
+    def written(self, vectors, least):
+        """The columns that wrdata writes for vectors of the current plot."""
         self.files += 1
         path = self.folder / f"vector{self.files}.txt"
         self.command(f"wrdata {path.name} {' '.join(vectors)}")
+        name = vectors[0] if len(vectors) == 1 else f"{vectors[0]} and the rest"
         try:
             data = np.loadtxt(path, ndmin=2)
         except (OSError, ValueError) as error:
-            raise measure.MeasurementError(f"{vectors[0]} and the rest: {error}") from None
+            raise measure.MeasurementError(f"{name}: {error}") from None
         finally:
             path.unlink(missing_ok=True)
+        if data.shape[0] < least:
+            raise measure.MeasurementError(f"{name}: fewer than {least} points")
+        return data
+
+    def table(self, vector, least=2):
+        """The scale and the values of one vector of the current plot, as columns."""
+        return self.written([vector], least)
+
+    def tables(self, vectors, least=2):
+        """Several real vectors of one plot in one file, as a dictionary of
+        scale and value columns."""
+        data = self.written(vectors, least)
         if data.shape[1] != 2 * len(vectors):
             raise measure.MeasurementError(f"{data.shape[1]} columns for {len(vectors)} vectors")
-        if data.shape[0] < least:
-            raise measure.MeasurementError(f"{vectors[0]} and the rest have fewer than {least} points")
         return {vector: data[:, 2 * index:2 * index + 2] for index, vector in enumerate(vectors)}
 
     def noise(self, analysis):
