@@ -52,6 +52,18 @@ proc track_end {y direction} {
     return [expr {$row * $pitch + $mim - 1.0}]
 }
 
+# nwell of a PMOS whose diffusion tops out at top, with its n-tap below on
+# a Metal2 pad at x
+proc well_tap {x top} {
+    global b_bottom
+    rect nwell [expr {$x - 0.9}] [expr {$b_bottom + 0.55}] [expr {$x + 0.715}] [expr {$top + 0.31}]
+    rect nsubdiff [expr {$x - 0.4}] [expr {$b_bottom + 0.9}] [expr {$x + 0.4}] [expr {$b_bottom + 1.4}]
+    square nsc $x [expr {$b_bottom + 1.15}] 0.08
+    rect metal1 [expr {$x - 0.25}] [expr {$b_bottom + 0.95}] [expr {$x + 0.25}] [expr {$b_bottom + 1.6}]
+    square via1 $x [expr {$b_bottom + 1.45}] 0.1
+    rect metal2 [expr {$x - 0.6}] [expr {$b_bottom + 1.30}] [expr {$x + 0.6}] [expr {$b_bottom + 1.60}]
+}
+
 proc owner {row column} {
     global owner
     return [lindex $owner $row $column]
@@ -215,12 +227,7 @@ foreach entry $switches {
     set lift_x [expr {$active_left - 1.72}]
     set lift_top [expr {$b_bottom + 3.0}]
     place $lift $lift_x [expr {$lift_top - 0.405}]
-    rect nwell [expr {$lift_x - 0.9}] [expr {$b_bottom + 0.55}] [expr {$lift_x + 0.715}] [expr {$lift_top + 0.31}]
-    rect nsubdiff [expr {$lift_x - 0.4}] [expr {$b_bottom + 0.9}] [expr {$lift_x + 0.4}] [expr {$b_bottom + 1.4}]
-    square nsc $lift_x [expr {$b_bottom + 1.15}] 0.08
-    rect metal1 [expr {$lift_x - 0.25}] [expr {$b_bottom + 0.95}] [expr {$lift_x + 0.25}] [expr {$b_bottom + 1.6}]
-    square via1 $lift_x [expr {$b_bottom + 1.45}] 0.1
-    rect metal2 [expr {$lift_x - 0.6}] [expr {$b_bottom + 1.30}] [expr {$lift_x + 0.6}] [expr {$b_bottom + 1.60}]
+    well_tap $lift_x $lift_top
     rect metal2 [expr {$lift_x - 0.355}] [expr {$b_bottom + 1.30}] [expr {$lift_x - 0.155}] [expr {$lift_top - 0.97}]
     square via2 [expr {$lift_x - 0.35}] [expr {$b_bottom + 1.45}] 0.1
     rect metal2 [expr {$lift_x + 0.155}] [expr {$lift_top - 0.03}] [expr {$lift_x + 0.355}] [expr {$b_top + 0.70}]
@@ -287,12 +294,7 @@ proc driver_pmos {cell x width} {
     global b_bottom n_top
     set top [expr {$b_bottom + 2.0 + $width}]
     place $cell $x [expr {$top - $width / 2.0 + 0.095}]
-    rect nwell [expr {$x - 0.9}] [expr {$b_bottom + 0.55}] [expr {$x + 0.715}] [expr {$top + 0.31}]
-    rect nsubdiff [expr {$x - 0.4}] [expr {$b_bottom + 0.9}] [expr {$x + 0.4}] [expr {$b_bottom + 1.4}]
-    square nsc $x [expr {$b_bottom + 1.15}] 0.08
-    rect metal1 [expr {$x - 0.25}] [expr {$b_bottom + 0.95}] [expr {$x + 0.25}] [expr {$b_bottom + 1.6}]
-    square via1 $x [expr {$b_bottom + 1.45}] 0.1
-    rect metal2 [expr {$x - 0.6}] [expr {$b_bottom + 1.30}] [expr {$x + 0.6}] [expr {$b_bottom + 1.60}]
+    well_tap $x $top
     rect metal2 [expr {$x - 0.355}] [expr {$b_bottom + 1.30}] [expr {$x - 0.155}] [expr {$top - $width + 0.1}]
     rect metal2 [expr {$x + 0.155}] [expr {$top - $width + 0.03}] [expr {$x + 0.355}] [expr {$n_top + 0.70}]
     return $top
