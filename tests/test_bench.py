@@ -173,6 +173,11 @@ TONE = 300e3
 STEP_DB = -3.0
 
 
+def state_f0(coarse):
+    """f0 of a coarse state of the recorder, 500 kHz over 1.13 a state."""
+    return 500e3 / 1.13 ** coarse
+
+
 class Recorder:
     """A macro whose transients record their arguments and return vout at
     STEP_DB until settle after the event, then at 0 dB, with every other node
@@ -184,7 +189,7 @@ class Recorder:
         self.calls = []
 
     def response(self, coarse, fine, band=None):
-        return Response(TONE / 3, 4.0, 0.0)
+        return Response(state_f0(coarse), 4.0, 0.0)
 
     def records(self, frequency, stop, event, nodes, currents=(), power_down=None):
         time = np.linspace(0, stop, int(stop * frequency * 64) + 1)
@@ -254,10 +259,10 @@ def test_function_bench_writes_both_directions_from_precharged_state_0(capsys):
     assert times == sorted(times) and times[0] > 0
     assert second["precharge_until"] == pytest.approx(times[0] + 20e-6, rel=1e-9)
     assert list(second["again"]) == times[1:]
-    assert second["frequency"] == pytest.approx(TONE / 3)
+    assert second["frequency"] == pytest.approx(state_f0(5 + bench.UP_STATES))
     figures = printed(capsys)
     assert figures["coarse_up"] == 5 + bench.UP_STATES
-    assert figures["settle_up_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, TONE / 3), abs=0.05)
+    assert figures["settle_up_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, state_f0(14)), abs=0.05)
     # vout swings 50 mV peak about vref and the lowpass node 5 mV, on a 1.2 V supply
     assert figures["node_low_v"] == pytest.approx(0.55, abs=1e-3)
     assert figures["node_over_vdd_v"] == pytest.approx(0.65 - 1.2, abs=1e-3)
@@ -266,10 +271,12 @@ def test_function_bench_writes_both_directions_from_precharged_state_0(capsys):
 
 def test_powerdown_bench_enters_from_operation_and_exits_with_precharge(capsys):
     recorder = Recorder(SETTLE_AFTER_WRITE, idd=73e-9)
-    bench.run_powerdown(recorder, TrimmedAt())
+    bench.run_powerdown(recorder)
     (kind, run), (_, held) = recorder.calls
     assert kind == "sequence" and run["writes"] == [] and held["writes"] == []
-    assert run["start"] == held["start"] == (5, 3)
+    # 500 kHz over 1.13^4 is 307 kHz, the state nearest 300 kHz
+    assert run["start"] == held["start"] == (4, bench.PD_FINE)
+    assert run["frequency"] == pytest.approx(state_f0(4))
     start, end = run["power_down"]
     assert 0 < run["precharge_until"] < start < end
     assert list(run["again"]) == [end] and run["tone_at"] == end
@@ -279,11 +286,26 @@ def test_powerdown_bench_enters_from_operation_and_exits_with_precharge(capsys):
     assert all(window[1] <= bench.PD_HOLD for window in bench.IDD_WINDOWS.values())
     figures = printed(capsys)
     assert figures["idd_na"] == pytest.approx(73.0, rel=1e-3)
-    assert figures["settle_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, TONE), abs=0.05)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, state_f0(4)), abs=0.05)
     assert figures["node_low_v"] == pytest.approx(0.55, abs=1e-3)
 
 
 @pytest.mark.parametrize("idd", [20e-9, 900e-9])
 def test_powerdown_current_follows_the_macro(capsys, idd):
-    bench.run_powerdown(Recorder(SETTLE_AFTER_WRITE, idd=idd), TrimmedAt())
+    bench.run_powerdown(Recorder(SETTLE_AFTER_WRITE, idd=idd))
     assert printed(capsys)["idd_na"] == pytest.approx(idd * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, state", [(300e3, 4), (500e3 / 1.13 ** 12.4, 12), (600e3, 0), (10e3, STATES - 1)])
+def test_state_near_a_frequency_by_the_nominal_step(frequency, state):
+    chosen, response = bench.state_near(Recorder(0), frequency, 4)
+    assert chosen == state and response.f0 == pytest.approx(state_f0(state))
+
+
+def test_powerdown_bench_on_the_stand_in(capsys, stand_in):
+    bench.run_powerdown(stand_in)
+    figures = printed(capsys)
+    # the RLC stand-in draws nothing from vdd, ignores pd and sinks iref into
+    # 10 kOhm, with the reference's 20 MOhm to the supply beside the 5 uA
+    assert abs(figures["idd_na"]) < 5 and figures["settle_us"] < 100
+    assert figures["iref_v"] == pytest.approx((5e-6 + 1.2 / 20e6) / (1 / 10e3 + 1 / 20e6), rel=1e-3)

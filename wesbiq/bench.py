@@ -6,6 +6,7 @@ project root is the working folder. Figures are printed as 'name = value'."""
 
 import argparse
 import csv
+import math
 import os
 import re
 import sys
@@ -15,7 +16,7 @@ import numpy as np
 
 from . import measure
 from .session import PRECHARGE_HOLD, Macro, Session, SimulationError, deck_text
-from .trim import CODES, STATES, Search
+from .trim import CODES, NOMINAL_STEP, STATES, Search
 
 TARGETS = {"100k": 100e3, "300k": 300e3}
 
@@ -39,17 +40,21 @@ SETTLE_TOLERANCE_DB = 0.2
 FINAL_CYCLES = 10
 
 # Writes in both directions, in one run from state 0 with its plates
-# precharged: to state 19, back to 0 once the slow loop of state 19 has
-# mostly recovered, then up into the state nine above the 300 kHz trim,
-# which lies near 100 kHz (1.13^9 = 3.0)
+# precharged: to state 19, back to 0 once the slow loop of state 19 (2Q/w0
+# about 40 us) has mostly recovered, then up into the state nine above the
+# 300 kHz trim, which lies near 100 kHz (1.13^9 = 3.0). The run ends a few
+# cycles past the settling budget, which is all that settle_up needs.
 WRITE_DOWN_AT = 2e-6
-WRITE_BACK_AT = 80e-6
-WRITE_UP_AT = 120e-6
+WRITE_BACK_AT = 50e-6
+WRITE_UP_AT = 80e-6
 UP_STATES = 9
+UP_CYCLES = 3
 
-# Power-down bench. The exit run enters power-down 2 us into normal
-# operation and leaves it 20 us later, when the nodes still sit where the
-# entry stepped them. The current run holds power-down for 2 ms with no tone
+# Power-down bench, at fine code 4 in the state whose f0 lies nearest 300
+# kHz by the nominal step from state 0, which takes two AC runs where a trim
+# takes ten. The exit run enters power-down 2 us into normal operation and
+# leaves it 20 us later, when the nodes still sit where the entry stepped
+# them, and ends a few cycles past the settling budget. The current run holds power-down for 2 ms with no tone
 # and steps of up to 1 us, because the nodes take about a millisecond to
 # drift to rest and lift the current until then (118 nA at 30 us against
 # 81 nA at 1 ms, tt). An operating point taken in power-down was no start:
@@ -59,6 +64,8 @@ PD_END = 22e-6
 PD_HOLD = 2e-3
 PD_STEP = 1e-6
 IDD_WINDOWS = {"idd_na": (1.8e-3, 2e-3), "idd_1ms_na": (0.8e-3, 1e-3)}
+PD_FINE = 4
+PD_CYCLES = 3
 
 # the filter nodes and the supply, whose extremes the write benches print
 NODES = ("vout", "xdut.lp")
@@ -239,27 +246,37 @@ def run_function(macro, search):
     figure("f0_up_khz", target.f0 / 1e3)
     writes = [(WRITE_DOWN_AT, STATES - 1, result.fine), (WRITE_BACK_AT, 0, result.fine),
               (WRITE_UP_AT, up, result.fine)]
-    stop = WRITE_UP_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / target.f0
+    stop = WRITE_UP_AT + SETTLE_BUDGET + UP_CYCLES / target.f0
     second = macro.sequence((0, result.fine), writes, DRIVE, target.f0, stop, WRITE_DOWN_AT + PRECHARGE_HOLD,
                             again=(WRITE_BACK_AT, WRITE_UP_AT), nodes=nodes)
     figure("settle_up_us", 1e6 * settling_after(second, target.f0, WRITE_UP_AT, target.gain_db))
     extremes_figures([first, second])
 
 
-def run_powerdown(macro, search):
-    """Power-down entered from normal operation at the 300 kHz trim and left
-    with the sequence of the datasheet: precharge high for 20 us from the
-    fall of pd, with the tone from then on. The supply current is the
-    macro's own, with every pin at its idle level, late in a long power-down."""
-    result = trim_figures(search, "300k", TARGETS["300k"])
-    frequency = result.response.f0
-    nodes = ("signal", *NODES, SUPPLY)
-    stop = PD_END + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
-    run = macro.sequence((result.coarse, result.fine), [], DRIVE, frequency, stop, PD_AT / 2, again=(PD_END,),
-                         power_down=(PD_AT, PD_END), tone_at=PD_END, nodes=nodes)
-    figure("settle_us", 1e6 * settling_after(run, frequency, PD_END, result.response.gain_db))
+def state_near(macro, frequency, fine):
+    """The coarse state whose f0 lies nearest frequency by the nominal step
+    from state 0, and its response."""
+    top = macro.response(0, fine)
+    state = int(np.clip(round(math.log(top.f0 / frequency) / NOMINAL_STEP), 0, STATES - 1))
+    return state, macro.response(state, fine)
 
-    held = macro.sequence((result.coarse, result.fine), [], 0.0, frequency, PD_HOLD, None,
+
+def run_powerdown(macro):
+    """Power-down entered from normal operation near 300 kHz and left with
+    the sequence of the datasheet: precharge high for 20 us from the fall of
+    pd, with the tone from then on. The supply current is the macro's own,
+    with every pin at its idle level, late in a long power-down."""
+    state, response = state_near(macro, TARGETS["300k"], PD_FINE)
+    figure("coarse", state)
+    figure("f0_khz", response.f0 / 1e3)
+    frequency = response.f0
+    nodes = ("signal", *NODES, SUPPLY)
+    stop = PD_END + SETTLE_BUDGET + PD_CYCLES / frequency
+    run = macro.sequence((state, PD_FINE), [], DRIVE, frequency, stop, PD_AT / 2, again=(PD_END,),
+                         power_down=(PD_AT, PD_END), tone_at=PD_END, nodes=nodes)
+    figure("settle_us", 1e6 * settling_after(run, frequency, PD_END, response.gain_db))
+
+    held = macro.sequence((state, PD_FINE), [], 0.0, frequency, PD_HOLD, None,
                           power_down=(PD_AT, 2 * PD_HOLD), nodes=(*nodes, "iref"), currents=("vmacro",),
                           max_step=PD_STEP)
     for name, window in IDD_WINDOWS.items():
@@ -305,7 +322,7 @@ def main(argv=None):
         elif arguments.bench == "function":
             run_function(macro, search)
         elif arguments.bench == "powerdown":
-            run_powerdown(macro, search)
+            run_powerdown(macro)
         else:
             {"noise": run_noise, "thd": run_thd}[arguments.bench](macro, search, folder)
         figure("ac_runs", macro.runs)
