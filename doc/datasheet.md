@@ -51,7 +51,7 @@ Every write moves charge between the plates and the filter nodes. A write that t
 
 Do the same for every later code write, in either direction. While `precharge` is high the filter is not in its normal state, and `precharge` must be low in operation. Changing only the fine code needs no precharge.
 
-The function bench checks both directions at every corner with the arrays and OTA slices extracted. Its first run starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. Its second run starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then the state nine above the 300 kHz trim (near 100 kHz), again with `precharge` for 20 µs. In the bench runs at the five corners (function bench, one corner at a time) they gave:
+The function bench checks both directions at every corner with the arrays and OTA slices extracted. Its first run starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. Its second run starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then, 30 µs later, the state nine above the 300 kHz trim (near 100 kHz), again with `precharge` for 20 µs. In the bench runs at the five corners (function bench, one corner at a time) they gave:
 
 | Figure | Result | Row |
 |---|---|---|
@@ -71,7 +71,7 @@ With `pd` high the decode turns every increment on and the test path off, and th
 2. Keep `precharge` high for 20 µs after the fall of `pd`, then take it low.
 3. The gain at f0 settles to within 0.2 dB of its final value within 100 µs of the fall of `pd`.
 
-The code pins may keep the trimmed code through power-down. The power-down bench enters power-down from normal operation at the 300 kHz trim, leaves it 20 µs later with the sequence above and prints the settling time (row settle_after_powerdown, 100 µs at most) and the lowest node value (row node_low_powerdown). A second run holds power-down for 2 ms with every pin at its idle level and prints the macro's own supply current over its last 200 µs (rows powerdown_current_typical, 100 nA at tt, and powerdown_current, 1000 nA at every corner). In the bench runs at tt, ss_cold and ff_hot (power-down bench, one corner at a time) they gave:
+The code pins may keep the trimmed code through power-down. The power-down bench enters power-down from normal operation in the state nearest 300 kHz at fine code 4, leaves it 20 µs later with the sequence above and prints the settling time (row settle_after_powerdown, 100 µs at most) and the lowest node value (row node_low_powerdown). A second run holds power-down for 2 ms with every pin at its idle level and prints the macro's own supply current over its last 200 µs (rows powerdown_current_typical, 100 nA at tt, and powerdown_current, 1000 nA at every corner). In the bench runs at tt, ss_cold and ff_hot (power-down bench, one corner at a time) they gave:
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|

@@ -18,11 +18,11 @@ The function bench trims to 300 kHz and then runs a first transient with a tone 
 
 ### Writes in both directions
 
-A second run of the function bench writes the other way. It starts in state 0 at its operating point with `precharge` held, where every off plate sits at the level that a long hold gives, the highest it can reach. At 2 µs it writes state 19, which drops every precharged plate to vss, at 80 µs it writes state 0 with `precharge` for 20 µs, which lifts every plate from 0 V, and at 120 µs it writes the state nine above the 300 kHz trim (1.13⁹ = 3.0, so near 100 kHz) with `precharge` for 20 µs. The 80 µs leave state 19's slow loop (2Q/ω0 of about 40 µs) to recover most of the way before the return write. The tone runs at the f0 of the last state, from an AC run at that code, which also gives the final gain for `settle_up_us`, counted from the last write. `node_low_v` and `node_over_vdd_v` are the lowest value of bp and lp and their highest value less vdd over both runs, and `plate_max_v` the highest voltage of any of the 38 plates. The fixture takes a start code and up to three writes, two more `precharge` pulses, a `pd` pulse and a delayed tone, all as parameters, and every run sets them all, so a run never inherits another's. A transient saves only the nodes that its bench reads.
+A second run of the function bench writes the other way. It starts in state 0 at its operating point with `precharge` held, where every off plate sits at the level that a long hold gives, the highest it can reach. At 2 µs it writes state 19, which drops every precharged plate to vss, at 50 µs it writes state 0 with `precharge` for 20 µs, which lifts every plate from 0 V, and at 80 µs it writes the state nine above the 300 kHz trim (1.13⁹ = 3.0, so near 100 kHz) with `precharge` for 20 µs. The 48 µs leave state 19's slow loop (2Q/ω0 of about 40 µs) to recover most of the way before the return write. The run ends three cycles after the settling budget, which is all that `settle_up_us` needs (in its first form, with writes at 80 and 120 µs and eleven cycles more, it made the function bench the longest of the sign-off run). The tone runs at the f0 of the last state, from an AC run at that code, which also gives the final gain for `settle_up_us`, counted from the last write. `node_low_v` and `node_over_vdd_v` are the lowest value of bp and lp and their highest value less vdd over both runs, and `plate_max_v` the highest voltage of any of the 38 plates. The fixture takes a start code and up to three writes, two more `precharge` pulses, a `pd` pulse and a delayed tone, all as parameters, and every run sets them all, so a run never inherits another's. A transient saves only the nodes that its bench reads.
 
 ## Power-down bench
 
-The power-down bench trims to 300 kHz and then makes two runs. The first starts at the trimmed code with `precharge` held, takes it low at 1 µs, raises `pd` at 2 µs and takes it low at 22 µs with `precharge` raised for 20 µs from then on, and the tone starts when `pd` falls. It prints `settle_us`, counted from the fall of `pd`. The second run starts at the trimmed code with `precharge` low, raises `pd` at 2 µs and holds it to the end at 2 ms with no tone and steps of up to 1 µs, and it prints the macro's own supply current (the fixture's `vmacro`, which leaves out the reference) over its last 200 µs as `idd_na`, and over 0.8 to 1 ms as `idd_1ms_na`, which shows how far the current still moves. `node_low_v` covers both runs, so the entry step counts. The fixture's reference sinks its 5 µA through a compliance that closes near the supply, so an open `iref` rises to the supply and no further.
+The power-down bench works at fine code 4 in the coarse state whose f0 lies nearest 300 kHz by the nominal 1.13 a state from state 0, which takes two AC runs where a trim takes about ten, and the settling is taken against the AC gain at f0 of that code. It makes two runs. The first starts at that code with `precharge` held, takes it low at 1 µs, raises `pd` at 2 µs and takes it low at 22 µs with `precharge` raised for 20 µs from then on, and the tone starts when `pd` falls. It ends three cycles after the settling budget and prints `settle_us`, counted from the fall of `pd`. The second run starts at the same code with `precharge` low, raises `pd` at 2 µs and holds it to the end at 2 ms with no tone and steps of up to 1 µs, and it prints the macro's own supply current (the fixture's `vmacro`, which leaves out the reference) over its last 200 µs as `idd_na`, and over 0.8 to 1 ms as `idd_1ms_na`, which shows how far the current still moves. `node_low_v` covers both runs, so the entry step counts. The fixture's reference sinks its 5 µA through a compliance that closes near the supply, so an open `iref` rises to the supply and no further.
 
 ## Sweeps and run time
 
