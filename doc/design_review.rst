@@ -372,12 +372,11 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        and lp at -0.011 V (ff_hot) or more, and the return write takes
        them to vdd - 0.026 V at most (function bench, five corners,
        extracted arrays and slices).
-     - Function bench at every corner: a second run from state 0 with its
-       plates precharged writes state 19, then state 0, then the state nine
-       above the 300 kHz trim, and prints ``settle_up_us`` (row
-       settle_up, 100 us at most; 48.8 to 79.0 us), ``node_low_v`` (row
-       node_low, -0.1 V at least) and ``node_over_vdd_v`` (row
-       node_over_vdd, 0.1 V at most) over both runs
+     - Writes bench at every corner: one run from state 0 with its plates
+       precharged writes state 19, then state 0, then the state nearest
+       100 kHz, and prints ``settle_up_us`` (row settle_up, 100 us at
+       most), ``node_low_v`` (row node_low, -0.1 V at least) and
+       ``node_over_vdd_v`` (row node_over_vdd, 0.1 V at most)
    * - 28
      - With precharge held through a write that turns increments on, the
        plates that stay off ride above vdd when the node recovers (plate
@@ -386,9 +385,9 @@ corner; the sign-off run's figures are in the datasheet's table of results.
      - The precharge level of case 27 bounds it. The highest plate voltage
        over the function bench's writes is 0.56 V (ss_cold) to 0.77 V
        (ff_hot), below the lowest supply, so no device of the array sees
-       more than the supply across its oxide.
-     - Function bench at every corner, ``plate_max_v`` (five corners,
-       extracted arrays and slices)
+       more than the supply across its oxide (function bench in its
+       two-run form, five corners, extracted arrays and slices).
+     - Writes bench at every corner, ``plate_max_v``
    * - 29
      - In the slice the inn trunk ran beside out for the slice's height
        (3.48 fF a slice), and integrator 1 is driven on inn while the ota
@@ -427,13 +426,13 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        after the write, and the cycle gains counted from t = 0.
      - serious
      - A stand-in macro records the arguments of every transient that the
-       function and power-down benches ask for and answers with a tone
+       function, writes and power-down benches ask for and answers with a tone
        whose gain steps to its final value at a known time after the
        write, and a test compares the fixture's xdut line with the
        ``.subckt wesbiq`` line of the macro, the model filter and the RLC
        stand-in.
      - test_function_bench_writes_from_state_19_at_rest_and_holds_precharge_after_the_write,
-       test_function_bench_writes_both_directions_from_precharged_state_0,
+       test_writes_bench_writes_both_directions_from_precharged_state_0,
        test_xdut_line_takes_the_macro_pins_in_order and
        test_a_swap_on_the_xdut_line_is_seen, each shown to fail on its
        mutation

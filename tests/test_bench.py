@@ -203,7 +203,8 @@ class Recorder:
             records[f"i({source})"] = (time, np.where(inside, self.idd, 30e-6))
         return records
 
-    def code_write(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, start, nodes=()):
+    def code_write(self, coarse, fine, amplitude, frequency, stop, code_at, precharge_until, start,
+                   nodes=("vout", "signal")):
         self.calls.append(("code_write", dict(coarse=coarse, fine=fine, code_at=code_at,
                                               precharge_until=precharge_until, start=start, frequency=frequency)))
         return self.records(frequency, stop, code_at, nodes)
@@ -248,21 +249,22 @@ def test_function_bench_writes_from_state_19_at_rest_and_holds_precharge_after_t
     assert figures["gain_f0_db"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_function_bench_writes_both_directions_from_precharged_state_0(capsys):
+def test_writes_bench_writes_both_directions_from_precharged_state_0(capsys):
     recorder = Recorder(SETTLE_AFTER_WRITE)
-    bench.run_function(recorder, TrimmedAt())
-    kind, second = recorder.calls[1]
+    bench.run_writes(recorder)
+    (kind, run), = recorder.calls
     assert kind == "sequence"
-    assert second["start"] == (0, 3)
-    assert [code for _, *code in second["writes"]] == [[STATES - 1, 3], [0, 3], [5 + bench.UP_STATES, 3]]
-    times = [time for time, *_ in second["writes"]]
+    assert run["start"] == (0, bench.WRITE_FINE)
+    # 500 kHz over 1.13^13 is 102 kHz, the state nearest 100 kHz
+    assert [code for _, *code in run["writes"]] == [[STATES - 1, 4], [0, 4], [13, 4]]
+    times = [time for time, *_ in run["writes"]]
     assert times == sorted(times) and times[0] > 0
-    assert second["precharge_until"] == pytest.approx(times[0] + 20e-6, rel=1e-9)
-    assert list(second["again"]) == times[1:]
-    assert second["frequency"] == pytest.approx(state_f0(5 + bench.UP_STATES))
+    assert run["precharge_until"] == pytest.approx(times[0] + 20e-6, rel=1e-9)
+    assert list(run["again"]) == times[1:]
+    assert run["frequency"] == pytest.approx(state_f0(13))
     figures = printed(capsys)
-    assert figures["coarse_up"] == 5 + bench.UP_STATES
-    assert figures["settle_up_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, state_f0(14)), abs=0.05)
+    assert figures["coarse_up"] == 13
+    assert figures["settle_up_us"] == pytest.approx(1e6 * cycles_after(SETTLE_AFTER_WRITE, state_f0(13)), abs=0.05)
     # vout swings 50 mV peak about vref and the lowpass node 5 mV, on a 1.2 V supply
     assert figures["node_low_v"] == pytest.approx(0.55, abs=1e-3)
     assert figures["node_over_vdd_v"] == pytest.approx(0.65 - 1.2, abs=1e-3)
@@ -309,3 +311,12 @@ def test_powerdown_bench_on_the_stand_in(capsys, stand_in):
     # 10 kOhm, with the reference's 20 MOhm to the supply beside the 5 uA
     assert abs(figures["idd_na"]) < 5 and figures["settle_us"] < 100
     assert figures["iref_v"] == pytest.approx((5e-6 + 1.2 / 20e6) / (1 / 10e3 + 1 / 20e6), rel=1e-3)
+
+
+def test_writes_bench_on_the_stand_in(capsys, stand_in):
+    bench.run_writes(stand_in)
+    figures = printed(capsys)
+    # the tank settles within a few cycles, and its plates sit at half the precharge pin
+    assert 0 < figures["settle_up_us"] < 100
+    assert figures["plate_max_v"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["node_over_vdd_v"] < 0 < figures["node_low_v"]

@@ -39,30 +39,31 @@ SETTLE_BUDGET = 100e-6
 SETTLE_TOLERANCE_DB = 0.2
 FINAL_CYCLES = 10
 
-# Writes in both directions, in one run from state 0 with its plates
-# precharged: to state 19, back to 0 once the slow loop of state 19 (2Q/w0
-# about 40 us) has mostly recovered, then up into the state nine above the
-# 300 kHz trim, which lies near 100 kHz (1.13^9 = 3.0). The run ends a few
-# cycles past the settling budget, which is all that settle_up needs.
+# Writes bench: in one run from state 0 with its plates precharged, to
+# state 19, back to 0 once the slow loop of state 19 (2Q/w0 about 40 us) has
+# mostly recovered, then up into the state nearest 100 kHz at fine code 4,
+# chosen by the nominal step from state 0 with two AC runs. The run ends a
+# few cycles past the settling budget, which is all that settle_up needs.
 WRITE_DOWN_AT = 2e-6
 WRITE_BACK_AT = 50e-6
 WRITE_UP_AT = 80e-6
-UP_STATES = 9
+WRITE_FINE = 4
 UP_CYCLES = 3
 
 # Power-down bench, at fine code 4 in the state whose f0 lies nearest 300
 # kHz by the nominal step from state 0, which takes two AC runs where a trim
 # takes ten. The exit run enters power-down 2 us into normal operation and
-# leaves it 20 us later, when the nodes still sit where the entry stepped
-# them, and ends a few cycles past the settling budget. The current run holds power-down for 2 ms with no tone
-# and steps of up to 1 us, because the nodes take about a millisecond to
-# drift to rest and lift the current until then (118 nA at 30 us against
-# 81 nA at 1 ms, tt). An operating point taken in power-down was no start:
-# at ss_cold its current fell from 2.1 to 1.2 uA over 8 us of transient.
+# leaves it 10 us later, when the nodes still sit where the entry stepped
+# them, and ends a few cycles past the settling budget. The current run
+# holds power-down for 2 ms with no tone and steps of up to 5 us, because
+# the nodes take about a millisecond to drift to rest and lift the current
+# until then (118 nA at 30 us against 81 nA at 1 ms, tt). An operating point
+# taken in power-down was no start: at ss_cold its current fell from 2.1 to
+# 1.2 uA over 8 us of transient.
 PD_AT = 2e-6
-PD_END = 22e-6
+PD_END = 12e-6
 PD_HOLD = 2e-3
-PD_STEP = 1e-6
+PD_STEP = 5e-6
 IDD_WINDOWS = {"idd_na": (1.8e-3, 2e-3), "idd_1ms_na": (0.8e-3, 1e-3)}
 PD_FINE = 4
 PD_CYCLES = 3
@@ -223,34 +224,34 @@ def run_function(macro, search):
     pins then write the code with precharge held high. The settling time
     counts from the code write to where the gain of every cycle stays near
     the AC gain at f0, and the gain is taken over the last cycles, which
-    start after the settling budget.
-
-    A second run writes both directions from precharged plates (state 0 to
-    19 and back, then up into a state near 100 kHz with a tone at its own
-    f0), and the extremes of bp and lp are taken over both runs."""
+    start after the settling budget."""
     result = trim_figures(search, "300k", TARGETS["300k"])
     frequency = result.response.f0
     stop = CODE_AT + SETTLE_BUDGET + (FINAL_CYCLES + 1) / frequency
-    nodes = ("signal", *NODES, SUPPLY, *PLATES)
-    first = macro.code_write(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
-                             CODE_AT + PRECHARGE_HOLD, (STATES - 1, 0), nodes=nodes)
+    records = macro.code_write(result.coarse, result.fine, DRIVE, frequency, stop, CODE_AT,
+                               CODE_AT + PRECHARGE_HOLD, (STATES - 1, 0))
     # the final gain is the AC run's at this code, whose operating point has every off plate at rest
-    figure("settle_us", 1e6 * settling_after(first, frequency, CODE_AT, result.response.gain_db))
-    time, output = first["vout"]
-    figure("gain_f0_db", measure.tone_gain_db(time, output, np.interp(time, *first["signal"]), frequency,
+    figure("settle_us", 1e6 * settling_after(records, frequency, CODE_AT, result.response.gain_db))
+    time, output = records["vout"]
+    figure("gain_f0_db", measure.tone_gain_db(time, output, np.interp(time, *records["signal"]), frequency,
                                               cycles=FINAL_CYCLES))
 
-    up = min(result.coarse + UP_STATES, STATES - 1)
-    target = macro.response(up, result.fine)
+
+def run_writes(macro):
+    """Writes in both directions from precharged plates, in one run from
+    state 0 at its operating point with precharge held: to state 19, back to
+    state 0, then up into the state nearest 100 kHz with a tone at its f0.
+    The settling time counts from the last write, and the extremes of bp,
+    lp and the plates are taken over the whole run."""
+    up, target = state_near(macro, TARGETS["100k"], WRITE_FINE)
     figure("coarse_up", up)
     figure("f0_up_khz", target.f0 / 1e3)
-    writes = [(WRITE_DOWN_AT, STATES - 1, result.fine), (WRITE_BACK_AT, 0, result.fine),
-              (WRITE_UP_AT, up, result.fine)]
+    writes = [(WRITE_DOWN_AT, STATES - 1, WRITE_FINE), (WRITE_BACK_AT, 0, WRITE_FINE), (WRITE_UP_AT, up, WRITE_FINE)]
     stop = WRITE_UP_AT + SETTLE_BUDGET + UP_CYCLES / target.f0
-    second = macro.sequence((0, result.fine), writes, DRIVE, target.f0, stop, WRITE_DOWN_AT + PRECHARGE_HOLD,
-                            again=(WRITE_BACK_AT, WRITE_UP_AT), nodes=nodes)
-    figure("settle_up_us", 1e6 * settling_after(second, target.f0, WRITE_UP_AT, target.gain_db))
-    extremes_figures([first, second])
+    run = macro.sequence((0, WRITE_FINE), writes, DRIVE, target.f0, stop, WRITE_DOWN_AT + PRECHARGE_HOLD,
+                         again=(WRITE_BACK_AT, WRITE_UP_AT), nodes=("signal", *NODES, SUPPLY, *PLATES))
+    figure("settle_up_us", 1e6 * settling_after(run, target.f0, WRITE_UP_AT, target.gain_db))
+    extremes_figures([run])
 
 
 def state_near(macro, frequency, fine):
@@ -287,7 +288,7 @@ def run_powerdown(macro):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wesbiq command benches")
-    parser.add_argument("bench", choices=["trim", "noise", "thd", "function", "powerdown", "responses"])
+    parser.add_argument("bench", choices=["trim", "noise", "thd", "function", "writes", "powerdown", "responses"])
     parser.add_argument("--targets", nargs="+", type=target, default=list(TARGETS.items()),
                         help="trim targets from 100k to 300k (trim bench only)")
     parser.add_argument("--sample-targets", nargs="+", type=target,
@@ -321,6 +322,8 @@ def main(argv=None):
             run_responses(macro, folder)
         elif arguments.bench == "function":
             run_function(macro, search)
+        elif arguments.bench == "writes":
+            run_writes(macro)
         elif arguments.bench == "powerdown":
             run_powerdown(macro)
         else:

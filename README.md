@@ -118,7 +118,7 @@ These are the schematic's figures from before the slice was drawn. On the extrac
 
 ### Code writes and power-down
 
-Every code write moves charge between the arrays' plates and the filter nodes: a write that turns increments on pulls their precharged plates to vss and steps bp and lp down, and one that turns increments off lets `precharge` lift their plates and steps the nodes up. The precharge driver in each array takes its high level from vref, so the plates sit about one threshold below 0.6 V and both steps stay within the rails. The OTA inputs carry p+ antenna diodes on an nwell at vdd, which ngspice simulates down to 0 V. The function bench writes the 300 kHz trim from state 19 at rest, and in a second run writes state 19, state 0 and a state near 100 kHz from precharged plates, and prints the settling times and the extremes of bp and lp. The `pd` pin turns every increment on, the test path off and the DAC off. The power-down bench enters power-down from normal operation near 300 kHz, leaves it with `precharge` high for 20 µs and prints the settling time, and reads the supply current late in a 2 ms power-down. The datasheet gives the pin sequences and the figures.
+Every code write moves charge between the arrays' plates and the filter nodes: a write that turns increments on pulls their precharged plates to vss and steps bp and lp down, and one that turns increments off lets `precharge` lift their plates and steps the nodes up. The precharge driver in each array takes its high level from vref, so the plates sit about one threshold below 0.6 V and both steps stay within the rails. The OTA inputs carry p+ antenna diodes on an nwell at vdd, which ngspice simulates down to 0 V. The function bench writes the 300 kHz trim from state 19 at rest, and the writes bench writes state 19, state 0 and the state near 100 kHz from precharged plates, and both print their settling times, the writes bench also the extremes of bp and lp. The `pd` pin turns every increment on, the test path off and the DAC off. The power-down bench enters power-down from normal operation near 300 kHz, leaves it with `precharge` high for 20 µs and prints the settling time, and reads the supply current late in a 2 ms power-down. The datasheet gives the pin sequences and the figures.
 
 ### Capacitor array
 

@@ -51,13 +51,13 @@ Every write moves charge between the plates and the filter nodes. A write that t
 
 Do the same for every later code write, in either direction. While `precharge` is high the filter is not in its normal state, and `precharge` must be low in operation. Changing only the fine code needs no precharge.
 
-The function bench checks both directions at every corner with the arrays and OTA slices extracted. Its first run starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. Its second run starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then, 30 µs later, the state nine above the 300 kHz trim (near 100 kHz), again with `precharge` for 20 µs. In the bench runs at the five corners (function bench, one corner at a time) they gave:
+Two benches check both directions at every corner with the arrays and OTA slices extracted. The function bench starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. The writes bench starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then, 30 µs later, the state nearest 100 kHz at fine code 4, again with `precharge` for 20 µs. WRITES_RUN they gave:
 
 | Figure | Result | Row |
 |---|---|---|
 | settling after the 300 kHz trim from state 19 at rest | 33.0 to 33.3 µs | settle_after_powerup, 100 µs at most |
 | settling after the write from precharged state 0 into the state near 100 kHz | 48.8 µs (ff_cold) to 79.0 µs (ff_hot) | settle_up, 100 µs at most |
-| lowest value of bp and lp over both runs | −0.011 V (ff_hot) to 0.037 V (ss_cold) | node_low, −0.1 V at least |
+| lowest value of bp and lp over the writes | −0.011 V (ff_hot) to 0.037 V (ss_cold) | node_low, −0.1 V at least |
 | highest value of bp and lp less vdd | −0.158 V (ss_cold) to −0.026 V (ff_hot) | node_over_vdd, 0.1 V at most |
 | highest plate voltage | 0.56 V (ss_cold) to 0.77 V (ff_hot) | none; below the lowest supply |
 

@@ -18,7 +18,7 @@ The function bench trims to 300 kHz and then runs a first transient with a tone 
 
 ### Writes in both directions
 
-A second run of the function bench writes the other way. It starts in state 0 at its operating point with `precharge` held, where every off plate sits at the level that a long hold gives, the highest it can reach. At 2 µs it writes state 19, which drops every precharged plate to vss, at 50 µs it writes state 0 with `precharge` for 20 µs, which lifts every plate from 0 V, and at 80 µs it writes the state nine above the 300 kHz trim (1.13⁹ = 3.0, so near 100 kHz) with `precharge` for 20 µs. The 48 µs leave state 19's slow loop (2Q/ω0 of about 40 µs) to recover most of the way before the return write. The run ends three cycles after the settling budget, which is all that `settle_up_us` needs (in its first form, with writes at 80 and 120 µs and eleven cycles more, it made the function bench the longest of the sign-off run). The tone runs at the f0 of the last state, from an AC run at that code, which also gives the final gain for `settle_up_us`, counted from the last write. `node_low_v` and `node_over_vdd_v` are the lowest value of bp and lp and their highest value less vdd over both runs, and `plate_max_v` the highest voltage of any of the 38 plates. The fixture takes a start code and up to three writes, two more `precharge` pulses, a `pd` pulse and a delayed tone, all as parameters, and every run sets them all, so a run never inherits another's. A transient saves only the nodes that its bench reads.
+The writes bench covers the other direction and the node excursions. It picks the coarse state whose f0 lies nearest 100 kHz at fine code 4 by the nominal 1.13 a state from state 0, which takes two AC runs, and makes one run. It starts in state 0 at its operating point with `precharge` held, where every off plate sits at the level that a long hold gives, the highest it can reach. At 2 µs it writes state 19, which drops every precharged plate to vss, at 50 µs it writes state 0 with `precharge` for 20 µs, which lifts every plate from 0 V, and at 80 µs it writes the state near 100 kHz with `precharge` for 20 µs. The 48 µs leave state 19's slow loop (2Q/ω0 of about 40 µs) to recover most of the way before the return write. The run ends three cycles after the settling budget, which is all that `settle_up_us` needs (its first form, a second run of the function bench with writes at 80 and 120 µs and eleven cycles more, made the function bench the longest of the sign-off run, and the two planted faults that rerun the function bench at tt took 507 s of a CI run of 29 min 40 s, so the run moved to a bench of its own without a trim). The tone runs at the f0 of the last state, from an AC run at that code, which also gives the final gain for `settle_up_us`, counted from the last write. `node_low_v` and `node_over_vdd_v` are the lowest value of bp and lp and their highest value less vdd over the run, and `plate_max_v` the highest voltage of any of the 38 plates. The fixture takes a start code and up to three writes, two more `precharge` pulses, a `pd` pulse and a delayed tone, all as parameters, and every run sets them all, so a run never inherits another's. A transient saves only the nodes that its bench reads.
 
 ## Power-down bench
 
@@ -189,4 +189,4 @@ For the records and the plots, the responses bench (tt), the noise bench (ss_hot
 
 For the narrow sweeps and the THD settling, the trim bench ran at tt and ss_hot without mismatch samples, before each change and after it, several times each (table above). The thd bench ran at tt twice with 40 cycles and twice with 20, and the function, noise and model benches ran once each at tt after the changes: function gain_f0_db −0.3414 dB, noise vn_uvrms 72.76 µV, model f0_err_pct −0.0976% at code 7. The model bench also ran once at tt before the changes (f0_err_pct −0.0977% at code 7). The other corners, the mismatch samples, the faults and a whole `signoff run` were not run.
 
-For the writes in both directions and the power-down mode, the function bench ran once at each of the five corners on the extracted arrays and slices, and the power-down bench (in the form above) at tt, ss_cold and ff_hot; the earlier forms of the power-down bench ran as the failures above say. The faults, the mismatch samples and the other benches ran only in the CI run that the README names.
+For the writes in both directions and the power-down mode, the function bench in its two-run form ran once at each of the five corners on the extracted arrays and slices, and the power-down bench (in the form above) at tt, ss_cold and ff_hot; the earlier forms of the power-down bench ran as the failures above say. The faults, the mismatch samples and the other benches ran only in the CI run that the README names.
