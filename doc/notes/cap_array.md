@@ -178,7 +178,7 @@ The conductance row is state 0 at ff_hot (and the other corners), every incremen
 
 The DC level lies well above what the pulse leaves, because nothing pulls a plate down but junction leakage, so with `pre` held high the precharge device keeps lifting it deep into subthreshold. The level climbs slowly. In a scratch transient of the extracted array at ff_hot with `pre` held for 2 ms, increment 1 read 0.475 V at 21 µs, 0.532 V at 100 µs, 0.613 V at 1 ms and 0.637 V at 2 ms, which is 60 to 70 mV for each tenfold longer pulse. The host should therefore drop `precharge` 20 µs after a write rather than leave it high, and a bench whose operating point is taken with `precharge` high starts its off plates at the DC level, not at the pulse level.
 
-The highest plate voltage in the bench is the DC level, 0.719 V at ff_hot. Every plate stays below the lowest supply (1.08 V), while the kit's thin gate oxide is rated for its 1.2 V logic supply and the macro already puts up to 1.32 V across the lift PMOS and every logic gate. In the macro a plate also moves with its node, so an excursion of bp or lp during a write adds to it. The array bench holds `top` at vref and does not show that case.
+The highest plate voltage in the bench is the DC level, 0.719 V at ff_hot. Every plate stays below the lowest supply (1.08 V), while the kit's thin gate oxide is rated for its 1.2 V logic supply and the macro already puts up to 1.32 V across the lift PMOS and every logic gate. In the macro a plate also moves with its node, so an excursion of bp or lp during a write adds to it. The array bench holds `top` at vref and does not show that case, but the writes bench does: its `plate_max_v`, the highest of the 38 plates over writes from precharged state 0 to state 19, back to state 0 and up into the state near 100 kHz, was 0.755 V at ff_hot (writes bench at ff_hot, extracted arrays and slices), still below the lowest supply.
 
 In a scratch transient of the macro at ff_hot with the earlier vdd-level precharge (schematic arrays, 300 kHz trim, precharge held for 18 µs after the code), the gain at f0 was within 0.1 dB of its final value 38 µs after the code was written. The function bench checks settling at every corner from the worst starting point, state 19 at its operating point, where every plate is held at 0 V while the nodes sit at vref (see `doc/notes/benches.md`). It has not been rerun with the vref-level precharge as part of this change.
 
