@@ -370,12 +370,12 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        ngspice runs down to 0 V, where the dantenna model stopped at about
        0.08 V. A write from precharged state 0 to state 19 now leaves bp
        and lp at -0.011 V (ff_hot) or more, and the return write takes
-       them to vdd - 0.026 V at most (function bench, five corners,
-       extracted arrays and slices).
+       them to vdd - 0.036 V at most (writes bench, five corners, sign-off
+       run in CI, extracted arrays and slices).
      - Writes bench at every corner: one run from state 0 with its plates
        precharged writes state 19, then state 0, then the state nearest
        100 kHz, and prints ``settle_up_us`` (row settle_up, 100 us at
-       most), ``node_low_v`` (row node_low, -0.1 V at least) and
+       most; 40.5 to 70.3 us), ``node_low_v`` (row node_low, -0.1 V at least) and
        ``node_over_vdd_v`` (row node_over_vdd, 0.1 V at most)
    * - 28
      - With precharge held through a write that turns increments on, the
@@ -383,10 +383,9 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        19 near 1.43 V after 0 to 18 at tt, by hand).
      - moderate
      - The precharge level of case 27 bounds it. The highest plate voltage
-       over the function bench's writes is 0.56 V (ss_cold) to 0.77 V
-       (ff_hot), below the lowest supply, so no device of the array sees
-       more than the supply across its oxide (function bench in its
-       two-run form, five corners, extracted arrays and slices).
+       over the writes is 0.56 V (ss_cold) to 0.76 V (ff_cold), below the
+       lowest supply, so no device of the array sees more than the supply
+       across its oxide (writes bench, five corners, sign-off run in CI).
      - Writes bench at every corner, ``plate_max_v``
    * - 29
      - In the slice the inn trunk ran beside out for the slice's height
@@ -442,8 +441,8 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        there (by hand).
      - moderate
      - No footer was needed. Late in a 2 ms power-down the macro draws
-       79 nA at tt, 7.1 nA at ss_cold and 635 nA at ff_hot (power-down
-       bench at those corners). Most of it is the array switches'
+       7.1 nA (ss_cold) to 79 nA at tt and 635 nA at ff_hot (power-down
+       bench, five corners, sign-off run in CI). Most of it is the array switches'
        gate current, the lift PMOS devices and the OTAs, whose outputs
        recover slowly after the entry step (DAC note). Early in power-down
        the current is higher (118 nA at 30 us at tt), so the bench reads

@@ -17,6 +17,8 @@ VIEWS = {
     "noise": MACRO,
     "thd": MACRO,
     "function": MACRO,
+    "writes": MACRO,
+    "powerdown": MACRO,
     "testbus": MACRO,
     "idle": MACRO,
     "stability": "follower schematic on the bias DAC, codes 0 and 7",

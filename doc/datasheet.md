@@ -51,17 +51,17 @@ Every write moves charge between the plates and the filter nodes. A write that t
 
 Do the same for every later code write, in either direction. While `precharge` is high the filter is not in its normal state, and `precharge` must be low in operation. Changing only the fine code needs no precharge.
 
-Two benches check both directions at every corner with the arrays and OTA slices extracted. The function bench starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. The writes bench starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then, 30 µs later, the state nearest 100 kHz at fine code 4, again with `precharge` for 20 µs. WRITES_RUN they gave:
+Two benches check both directions at every corner with the arrays and OTA slices extracted. The function bench starts from the state that power-up in state 19 settles to (both nodes at vref, every plate at 0 V) and writes the 300 kHz trim with `precharge` held for 20 µs, which turns increments off. The writes bench starts in state 0 at its operating point with `precharge` held, so the off plates sit at their highest level, and writes state 19, then state 0 again with `precharge` for 20 µs, then, 30 µs later, the state nearest 100 kHz at fine code 4, again with `precharge` for 20 µs. In the sign-off run below they gave:
 
 | Figure | Result | Row |
 |---|---|---|
 | settling after the 300 kHz trim from state 19 at rest | 33.0 to 33.3 µs | settle_after_powerup, 100 µs at most |
-| settling after the write from precharged state 0 into the state near 100 kHz | 48.8 µs (ff_cold) to 79.0 µs (ff_hot) | settle_up, 100 µs at most |
+| settling after the write from precharged state 0 into the state near 100 kHz | 40.5 µs (ss_hot) to 70.3 µs (tt) | settle_up, 100 µs at most |
 | lowest value of bp and lp over the writes | −0.011 V (ff_hot) to 0.037 V (ss_cold) | node_low, −0.1 V at least |
-| highest value of bp and lp less vdd | −0.158 V (ss_cold) to −0.026 V (ff_hot) | node_over_vdd, 0.1 V at most |
-| highest plate voltage | 0.56 V (ss_cold) to 0.77 V (ff_hot) | none; below the lowest supply |
+| highest value of bp and lp less vdd | −0.187 V (tt) to −0.036 V (ff_cold) | node_over_vdd, 0.1 V at most |
+| highest plate voltage | 0.56 V (ss_cold) to 0.76 V (ff_cold) | none; below the lowest supply |
 
-The lowest node value comes from the write from state 0 to state 19 with the plates at the level of a long hold, which is the worst write there is.
+The lowest node value comes from the write from state 0 to state 19 with the plates at the level of a long hold, which is the worst write there is (scratch runs at ff_hot, where it fell 2 µs after that write).
 
 ## Power-down
 
@@ -71,13 +71,13 @@ With `pd` high the decode turns every increment on and the test path off, and th
 2. Keep `precharge` high for 20 µs after the fall of `pd`, then take it low.
 3. The gain at f0 settles to within 0.2 dB of its final value within 100 µs of the fall of `pd`.
 
-The code pins may keep the trimmed code through power-down. The power-down bench enters power-down from normal operation in the state nearest 300 kHz at fine code 4, leaves it 20 µs later with the sequence above and prints the settling time (row settle_after_powerdown, 100 µs at most) and the lowest node value (row node_low_powerdown). A second run holds power-down for 2 ms with every pin at its idle level and prints the macro's own supply current over its last 200 µs (rows powerdown_current_typical, 100 nA at tt, and powerdown_current, 1000 nA at every corner). In the bench runs at tt, ss_cold and ff_hot (power-down bench, one corner at a time) they gave:
+The code pins may keep the trimmed code through power-down. The power-down bench enters power-down from normal operation in the state nearest 300 kHz at fine code 4, leaves it 20 µs later with the sequence above and prints the settling time (row settle_after_powerdown, 100 µs at most) and the lowest node value (row node_low_powerdown). A second run holds power-down for 2 ms with every pin at its idle level and prints the macro's own supply current over its last 200 µs (rows powerdown_current_typical, 100 nA at tt, and powerdown_current, 1000 nA at every corner). In the sign-off run below they gave:
 
-| Figure | tt | ss_cold | ff_hot | Row |
-|---|---|---|---|---|
-| supply current in power-down (nA) | 79.0 | 7.1 | 635 | 100 at tt, 1000 at every corner |
-| settling from the fall of `pd` (µs) | 26.4 | 19.8 | 33.3 | 100 |
-| lowest value of bp and lp (V) | 0.093 | 0.148 | 0.034 | −0.1 at least |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Row |
+|---|---|---|---|---|---|---|
+| supply current in power-down (nA) | 79.1 | 7.1 | 60.3 | 635 | 398 | 100 at tt, 1000 at every corner |
+| settling from the fall of `pd` (µs) | 26.9 | 9.9 | 23.3 | 31.8 | 27.9 | 100 |
+| lowest value of bp and lp (V) | 0.090 | 0.148 | 0.060 | 0.034 | 0.131 | −0.1 at least |
 
 Most of the current at ff_hot is the gate current of the array switches, the lift PMOS devices of the on increments and the OTAs, whose outputs drift back after the entry step (DAC note). Early in power-down it is higher: 118 nA at tt 30 µs after `pd` rose.
 
@@ -106,8 +106,8 @@ A trim takes about ten measurements. `wesbiq/trim.py` is the search as product c
 
 | Target | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 100 kHz: state, code | 13, 4 | 12, 4 | 11, 5 | 14, 7 | 14, 0 |
-| 300 kHz: state, code | 4, 4 | 3, 4 | 2, 4 | 4, 2 | 6, 6 |
+| 100 kHz: state, code | 13, 4 | 12, 4 | 10, 0 | 14, 7 | 14, 0 |
+| 300 kHz: state, code | 4, 5 | 3, 4 | 2, 4 | 4, 2 | 5, 1 |
 
 (trim bench, the sign-off run of the results below)
 
@@ -123,51 +123,58 @@ The trim map shows f0 of every state and fine code at each corner, taken from th
 
 Each row of the macro is held at all five corners, except the supply current and the typical function row, which the specification states at tt, the mismatch rows, which take 10 fixed-seed samples at tt, and the typical copies of the settling and model rows, which the planted faults are aimed at. The array's span row is held at its own configuration's corners (tt, ss_cold and ff_hot). "Macro in transistors, arrays and OTA slices extracted" means the whole macro on transistors, with the two capacitor arrays and the ten OTA slices as the netlists extracted from their drawn cells, and the bias DAC, the test switch, the follower and the decode as schematics (the decode as its synthesised netlist) with estimated wire loads. The sign-off calls those rows "met on the schematic", because some blocks are schematics. The slice's ratio row is held in its own configuration at tt with ten mismatch samples. The logic and flow rows run once, with no transistor corner (the table says tt), and the flow times the kit's own slow and fast Liberty corners.
 
-The same run planted the four faults of the macro's configuration in copies and each failed its row at tt: the damping OTA's inputs swapped gave −14.26 dB on the transient function row, the fine bits reversed in the top netlist gave a model error of +7.14%, the precharge line tied to vss gave a settling time of 134.7 µs, and an off-by-one thermometer decode gave 320 logic bench errors. The array's own configuration caught its layout fault (the lift PMOS gate cut from its switch line) by LVS, and the slice's configuration caught its own (one input finger's gate on the other input) by LVS too.
+The same run planted the four faults of the macro's configuration in copies and each failed its row at tt: the damping OTA's inputs swapped gave −14.55 dB on the transient function row, the fine bits reversed in the top netlist gave a model error of +7.15%, the precharge line tied to vss gave a settling time of 135.4 µs, and an off-by-one thermometer decode gave 320 logic bench errors. The array's own configuration caught its layout fault (the lift PMOS gate cut from its switch line) by LVS, and the slice's configuration caught its own (one input finger's gate on the other input) by LVS too.
 
 <!-- results: written by scripts/datasheet_results.py -->
 
-From `signoff run` of all three configurations in `.ci/run`, in a fresh clone of commit 34be8fd with an empty HOME, which ended SIGNOFF PASS for all three.
+From `signoff run` of all three configurations in `.ci/run`, in a fresh clone of commit 53eb5ae with an empty HOME, which ended SIGNOFF PASS for all three.
 
 | Row | Limit | Worst | At | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| f0 error after trim to 100 kHz | at least -2, at most 2 % | 0.77656 % | ss_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| f0 error after trim to 300 kHz | at least -2, at most 2 % | -0.97917 % | tt | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| f0 error after trim to 300 kHz, mismatch | at least -2, at most 2 % | -0.87224 % | tt sample 1 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| highest f0 of the trim range (state 0, fine 7) | at least 300 kHz | 411.16 kHz | ss_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| lowest f0 of the trim range (state 19, fine 0) | at most 100 kHz | 53.922 kHz | ff_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| fine range over one coarse step, at both trimmed states | at least 1 | 1.1564 | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| Q at the 100 kHz trim | at least 3.2, at most 4.8 | 3.8302 | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| Q at the 300 kHz trim | at least 3.2, at most 4.8 | 3.8395 | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| Q at the 300 kHz trim, mismatch | at least 3.2, at most 4.8 | 3.86 | tt sample 6 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| gain at f0, 100 kHz trim | at least -1, at most 1 dB | -0.42965 dB | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| gain at f0, 300 kHz trim | at least -1, at most 1 dB | -0.50684 dB | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| gain at f0, 300 kHz trim, mismatch | at least -1, at most 1 dB | -0.48201 dB | tt sample 3 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| output noise 10 kHz to 3 MHz, 300 kHz trim | at most 100 uV | 86.621 uV | ss_hot | noise | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| output noise 10 kHz to 3 MHz, 300 kHz trim (stretch) | at most 70 uV | 86.621 uV | ss_hot | noise | macro in transistors, arrays and OTA slices extracted | missed on the schematic (stretch) |
-| THD at 100 mVpp, 300 kHz trim | at most -40 dB | -53.993 dB | ss_cold | thd | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| THD at 100 mVpp, 300 kHz trim (stretch) | at most -46 dB | -53.993 dB | ss_cold | thd | macro in transistors, arrays and OTA slices extracted | met on the schematic (stretch) |
-| test-mode output loss at 300 kHz into 20 pF | at most 0.5 dB | 0.034306 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| isolation at 300 kHz, bus to filter, switches off | at least 40 dB | 69.974 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| isolation at 300 kHz, filter to bus, switches off | at least 40 dB | 88.225 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| test follower phase margin into 20 pF | at least 45 deg | 56.886 deg | ff_hot | stability | follower schematic on the bias DAC, codes 0 and 7 | met on the schematic |
-| supply current, normal mode, test path off | at most 100 uA | 51.803 uA | tt | idle | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| transient gain at f0 after trim, whole circuit, typical | at least -1, at most 1 dB | -0.32222 dB | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| transient gain at f0 after trim, whole circuit | at least -1, at most 1 dB | -0.5169 dB | ss_cold | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| model against transistors, f0 at the same code | at least -3, at most 3 % | -0.22109 % | ss_hot | model | Verilog-A model against the macro in transistors | met on the schematic |
+| f0 error after trim to 100 kHz | at least -2, at most 2 % | 0.65814 % | ss_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| f0 error after trim to 300 kHz | at least -2, at most 2 % | 0.96298 % | tt | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| f0 error after trim to 300 kHz, mismatch | at least -2, at most 2 % | 0.89567 % | tt sample 9 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| highest f0 of the trim range (state 0, fine 7) | at least 300 kHz | 410.85 kHz | ss_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| lowest f0 of the trim range (state 19, fine 0) | at most 100 kHz | 53.882 kHz | ff_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| fine range over one coarse step, at both trimmed states | at least 1 | 1.1577 | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| Q at the 100 kHz trim | at least 3.2, at most 4.8 | 3.8304 | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| Q at the 300 kHz trim | at least 3.2, at most 4.8 | 3.8384 | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| Q at the 300 kHz trim, mismatch | at least 3.2, at most 4.8 | 3.8442 | tt sample 7 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| gain at f0, 100 kHz trim | at least -1, at most 1 dB | -0.42912 dB | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| gain at f0, 300 kHz trim | at least -1, at most 1 dB | -0.50938 dB | ss_cold | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| gain at f0, 300 kHz trim, mismatch | at least -1, at most 1 dB | -0.43111 dB | tt sample 4 | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| output noise 10 kHz to 3 MHz, 300 kHz trim | at most 100 uV | 86.605 uV | ss_hot | noise | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| output noise 10 kHz to 3 MHz, 300 kHz trim (stretch) | at most 70 uV | 86.605 uV | ss_hot | noise | macro in transistors, arrays and OTA slices extracted | missed on the schematic (stretch) |
+| THD at 100 mVpp, 300 kHz trim | at most -40 dB | -54.353 dB | ss_cold | thd | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| THD at 100 mVpp, 300 kHz trim (stretch) | at most -46 dB | -54.353 dB | ss_cold | thd | macro in transistors, arrays and OTA slices extracted | met on the schematic (stretch) |
+| test-mode output loss at 300 kHz into 20 pF | at most 0.5 dB | 0.033942 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| isolation at 300 kHz, bus to filter, switches off | at least 40 dB | 69.96 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| isolation at 300 kHz, filter to bus, switches off | at least 40 dB | 88.226 dB | ff_hot | testbus | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| test follower phase margin into 20 pF | at least 45 deg | 56.852 deg | ff_hot | stability | follower schematic on the bias DAC, codes 0 and 7 | met on the schematic |
+| supply current, normal mode, test path off | at most 100 uA | 51.768 uA | tt | idle | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| transient gain at f0 after trim, whole circuit, typical | at least -1, at most 1 dB | -0.35886 dB | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| transient gain at f0 after trim, whole circuit | at least -1, at most 1 dB | -0.52126 dB | ss_cold | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| model against transistors, f0 at the same code | at least -3, at most 3 % | -0.22134 % | ss_hot | model | Verilog-A model against the macro in transistors | met on the schematic |
 | control logic bench errors | at most 0 | 0 | tt | logic | RTL and gate-level netlist in Icarus | met |
 | control logic outputs unknown after power-up | at most 0 | 0 | tt | logic | RTL and gate-level netlist in Icarus | met |
-| setup slack, slow Liberty, 5% derate | at least 0 ns | 12.637 ns | tt | flow | routed block in OpenROAD | met |
-| hold slack, slow Liberty, 5% derate | at least 0 ns | 0.7379 ns | tt | flow | routed block in OpenROAD | met |
-| setup slack, fast Liberty, 5% derate | at least 0 ns | 13.403 ns | tt | flow | routed block in OpenROAD | met |
-| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.4264 ns | tt | flow | routed block in OpenROAD | met |
+| setup slack, slow Liberty, 5% derate | at least 0 ns | 12.473 ns | tt | flow | routed block in OpenROAD | met |
+| hold slack, slow Liberty, 5% derate | at least 0 ns | 0.8466 ns | tt | flow | routed block in OpenROAD | met |
+| setup slack, fast Liberty, 5% derate | at least 0 ns | 13.342 ns | tt | flow | routed block in OpenROAD | met |
+| hold slack, fast Liberty, 5% derate | at least 0 ns | 0.4723 ns | tt | flow | routed block in OpenROAD | met |
 | routing violations of the control logic | at most 0 | 0 | tt | flow | routed block in OpenROAD | met |
-| time from the code write until the gain at f0 stays within 0.2 dB, from power-up | at most 100 us | 37.029 us | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| f0 of state 0 over f0 of state 19, fine code 0 | at least 10 | 10.188 | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| time from the code write until the gain at f0 stays within 0.2 dB, from power-up, typical | at most 100 us | 37.029 us | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
-| model against transistors, f0 at the same code, typical | at least -3, at most 3 % | -0.07659 % | tt | model | Verilog-A model against the macro in transistors | met on the schematic |
+| time from the code write until the gain at f0 stays within 0.2 dB, from power-up | at most 100 us | 33.348 us | ff_hot | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| time from a write that turns increments on until the gain at f0 stays within 0.2 dB | at most 100 us | 70.341 us | tt | writes | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| lowest value of bp and lp over code writes in both directions | at least -0.1 V | -0.010537 V | ff_hot | writes | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| highest value of bp and lp less vdd over code writes in both directions | at most 0.1 V | -0.035763 V | ff_cold | writes | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| supply current in power-down, typical | at most 100 nA | 79.058 nA | tt | powerdown | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| supply current in power-down | at most 1000 nA | 634.98 nA | ff_hot | powerdown | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| time from the fall of pd until the gain at f0 stays within 0.2 dB | at most 100 us | 31.841 us | ff_hot | powerdown | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| lowest value of bp and lp through power-down entry and exit | at least -0.1 V | 0.033724 V | ff_hot | powerdown | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| f0 of state 0 over f0 of state 19, fine code 0 | at least 10 | 10.19 | ff_hot | trim | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| time from the code write until the gain at f0 stays within 0.2 dB, from power-up, typical | at most 100 us | 33.015 us | tt | function | macro in transistors, arrays and OTA slices extracted | met on the schematic |
+| model against transistors, f0 at the same code, typical | at least -3, at most 3 % | -0.078014 % | tt | model | Verilog-A model against the macro in transistors | met on the schematic |
 | capacitance of state 19 over state 0 at 300 kHz, extracted | at least 10 | 10.75 | ff_hot | array | drawn array, extracted | met |
-| integrator Gm over four times one slice's, extracted, mismatch | at least 0.8, at most 1.2 | 1.0187 | tt sample 1 | ratio | integrator of four drawn slices against one, extracted | met |
+| integrator Gm over four times one slice's, extracted, mismatch | at least 0.8, at most 1.2 | 1.0143 | tt sample 3 | ratio | integrator of four drawn slices against one, extracted | met |
 
 <!-- end of results -->
 
