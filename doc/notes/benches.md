@@ -181,6 +181,10 @@ Holding power-down for 1 ms in the same run as the exit, with the longest step r
 
 An exit run that started from the operating point in power-down, as the state that a long power-down settles to, read 1,477 nA at ss_cold, where a transient run had given about 10 nA. Its current fell from 2.1 to 1.2 µA over the first 8 µs of the transient, and the test bus lines and the follower's tail moved by 0.1 V, so the operating point was no rest state of the transient. In power-down bp, lp and most of the follower hang on leakage alone, which at 0 C is far below ngspice's current tolerance. Both runs now start from normal operation.
 
+### Fault patch at stale lines
+
+The first CI run of the power-down mode ended with the fault fine_bits_reversed unapplied, because the DAC's new pins had changed the `xdac` line that its patch rewrites, and signoff reports a patch that does not apply as an error, not a catch. Every patch under `tests/faults/` was made again against the present files and checked with `patch --dry-run`. The same run flagged `node_over_vdd_v`, which is negative whenever the nodes stay below vdd, as a figure that might meet its bound by its sign alone, so the writes bench names it in `as_printed`.
+
 ## What was run
 
 For the search, session and measurement changes, the trim bench and the thd bench each ran once at tt without mismatch samples. The noise and function benches, the other corners and the mismatch samples were not rerun on the macro. They ran on the RLC stand-in only.
