@@ -111,7 +111,7 @@ A trim takes about ten measurements. `wesbiq/trim.py` is the search as product c
 
 (trim bench, the sign-off run of the results below)
 
-The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 10.36 at tt, from 494.0 kHz to 47.7 kHz (responses bench, tt, transistors with the arrays and OTA slices extracted, `make plots-transistors`).
+The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 10.36 at tt, from 493.7 kHz to 47.7 kHz (responses bench, tt, transistors with the arrays and OTA slices extracted, `make plots-transistors`).
 
 ![Response over the coarse states at tt](img/response.png)
 

@@ -103,11 +103,11 @@ The responses bench runs no trim search. It sweeps states 0 to 19 at fine code 4
 
 The three transistor plots in `doc/img/` were made by `make plots-transistors`, which runs each bench with `--samples 0 -j 2` into `build/plots/`. Those runs gave:
 
-- responses bench, tt: f0 at fine code 4 from 494.0 kHz at state 0 to 47.7 kHz at state 19, a span of 10.36.
-- noise bench, ss_hot: state 2, code 4 at 300.73 kHz, 86.62 µVrms.
-- thd bench, tt: state 4, code 4 at 297.06 kHz, vin 99.97 mVpp, THD −55.30 dB (HD2 −55 dBc, HD3 −69 dBc, read off the plot).
+- responses bench, tt: f0 at fine code 4 from 493.7 kHz at state 0 to 47.7 kHz at state 19, a span of 10.36.
+- noise bench, ss_hot: state 2, code 4 at 300.44 kHz, 86.61 µVrms.
+- thd bench, tt: state 4, code 5 at 302.89 kHz, vin 99.97 mVpp, THD −55.32 dB.
 
-These are the runs on the arrays and OTA slices extracted, with C0 at 38 units, made after the CI run of the results table.
+These are the runs on the arrays and OTA slices extracted, with the precharge driver on vref, the redrawn slice and the power-down mode, made after the CI run of the results table.
 
 The model plots come from the records of `make model-records` (`doc/runs/model-records.md`), which ran before the unit counts were solved again (C0 from 40 to 38 units) and before the OTA slice was drawn, and were not rerun since. `make plots` makes both parts and stops with a message when `MODEL_RECORDS` is not set.
 
