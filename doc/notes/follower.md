@@ -4,7 +4,7 @@ The test follower buffers the bandpass node (`vout`, port `in`) onto the bus lin
 
 The first stage is an NMOS pair (MNIN on `in`, MNFB on `out`) in a current-mirror OTA. PMOS mirrors MPA/MPC and MPB/MPN1 fold both drain currents up, and the NMOS mirror MNC/MNN1 brings the output `n1` down to an NMOS gate voltage. That lets `n1` drive the NMOS second stage MN2 directly, against the PMOS source MP2. CC (cmim) with RZ (rppd) in series is the Miller compensation from `n1` to `int`. RZ puts a left-half-plane zero near 10 MHz, which offsets most of the output pole.
 
-The bias comes from `vbn` through MNBIAS_PASS onto the local gate line `nb`. Five copies of the DAC unit (2 µm / 2 µm) sit on `nb`. Three form the tail (5.25 µA at the DAC's code 4) and two feed the PMOS diode MPBIAS (3.5 µA), which MP2 copies 36 times (about 115 µA). When on, the follower loads `vbn` with five unit gates only.
+The bias comes from `vbn` through MNBIAS_PASS onto the local gate line `nb`. Five copies of the DAC unit (2 µm / 2 µm as two 1 µm fingers, the OTA tail sink as drawn) sit on `nb`. Three form the tail (5.25 µA at the DAC's code 4) and two feed the PMOS diode MPBIAS (3.5 µA), which MP2 copies 36 times (about 115 µA). When on, the follower loads `vbn` with five unit gates only.
 
 ## Off state
 
@@ -36,7 +36,7 @@ The input gate draws nothing from `in` when off. The tail floats up to about 0.6
 | MNIN, MNFB | 4 µm / 1 µm | input pair, weak inversion, gm 53 µS at 2.6 µA (tt) |
 | MPA, MPB, MPC, MPN1 | 2 µm / 1 µm | PMOS mirrors |
 | MNC, MNN1 | 1 µm / 0.5 µm | NMOS mirror |
-| MNTAIL1 to 3, MNBIAS1, 2 | 2 µm / 2 µm each | DAC unit copies |
+| MNTAIL1 to 3, MNBIAS1, 2 | 2 µm / 2 µm each, two 1 µm fingers | DAC unit copies |
 | MPBIAS | 0.5 µm / 0.5 µm | PMOS diode, 3.5 µA |
 | MP2 | 18 µm / 0.5 µm, ng = 6 | second stage source, 36 squares |
 | MN2 | 48 µm / 0.5 µm, ng = 4 | second stage, gm 1.6 mS (ss_hot) to 2.0 mS (tt) |
@@ -101,3 +101,5 @@ MNFB's gate is wired to `out` inside the cell, so the bench cannot open the loop
 **The off output switch leaked from the bus.** Before MNFOOT was added, a scratch off-state run at ff_hot (an earlier sizing, bus held at vref through 10 kΩ) showed 194 nA flowing from the bus into `out`. MN2, with its gate at vss, pulled `int` to about 40 mV, and MNSW then conducted at Vgs near 0. MNFOOT cuts MN2 off, `int` stays up, and the follower bench now gives 9.35 nA at ff_hot. MNFOOT cost about 1 degree of phase margin and a little UGB, which is why CC went from 22 µm to 21 µm.
 
 **Turn-on glitch.** When the follower turns on, `int` starts near vss and joins the bus through the switch. In a scratch transient with a 1 MΩ bus keeper, `out` dipped to 0.45 V at ff_hot and was back within 1 mV of its final value 0.5 µs after the enable edge.
+
+The unit went from one 2 µm finger to two 1 µm fingers when the OTA slice's tail sinks were drawn in A B B A, so that the DAC's `vbn` diode, the OTA tails and these copies stay one device. With the new unit the follower bench at tt gave 135.4 µA on, 8.67 MHz and 120 Ω (follower bench, tt); the other corners and the stability bench's tables above were not rerun for the follower alone, and the stability row's worst phase margin in the CI run of the results table was 56.85 degrees at ff_hot.
