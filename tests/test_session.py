@@ -248,3 +248,10 @@ def test_sequence_holds_pd_from_the_operating_point(stand_in):
     time, pd = records["pd"]
     assert pd[0] == pytest.approx(1.2, abs=1e-3)
     assert np.interp([6e-6, 11.9e-6, 12.1e-6], time, pd) == pytest.approx([1.2, 1.2, 0], abs=1e-3)
+
+
+def test_sequence_without_precharge_keeps_it_low(stand_in):
+    f0 = values(6, 3)[0]
+    records = stand_in.sequence((6, 3), [], 0.0, f0, 30e-6, None, power_down=(2e-6, 60e-6), nodes=("precharge", "pd"))
+    assert np.max(np.abs(records["precharge"][1])) < 1e-3
+    assert np.interp(20e-6, *records["pd"]) == pytest.approx(1.2, abs=1e-3)

@@ -209,9 +209,7 @@ def settling_after(records, frequency, write_at, final_db):
 def extremes_figures(runs, plates=True):
     """node_low_v and node_over_vdd_v over every run, and the highest plate
     voltage where the runs carry the plates."""
-    nodes = [run[node] for run in runs for node in NODES]
-    supply = [run[SUPPLY] for run in runs for _ in NODES]
-    lows, highs = zip(*(measure.node_extremes([node], level) for node, level in zip(nodes, supply)))
+    lows, highs = zip(*(measure.node_extremes([run[node] for node in NODES], run[SUPPLY]) for run in runs))
     figure("node_low_v", min(lows))
     figure("node_over_vdd_v", max(highs))
     if plates:

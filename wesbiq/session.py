@@ -331,18 +331,21 @@ class Macro:
     def sequence(self, start, writes, amplitude, frequency, stop, precharge_until, again=(), power_down=None,
                  tone_at=0.0, nodes=("vout", "signal"), currents=(), max_step=None):
         """Time and value columns of each node, from the operating point at
-        the start code with precharge high, through up to three code writes
-        given as (time, coarse, fine). Precharge falls at precharge_until (or
-        is low from the start where that is None) and
-        is raised again for PRECHARGE_HOLD at each time of again (two at
-        most). power_down, as (from, until), holds pd high in between, from
-        the operating point on where from is 0 and to the end where until
-        lies beyond it, and the tone starts at tone_at. The current of each voltage source named
-        in currents comes as i(name). max_step replaces the longest step of
-        a hundredth of the tone's period, for a run with no tone to measure."""
+        the start code through up to three code writes given as (time,
+        coarse, fine). Precharge is high from the start until
+        precharge_until, or low from the start where that is None, and is
+        raised again for PRECHARGE_HOLD at each time of again (two at most).
+        power_down, as (from, until), holds pd high in between, from the
+        operating point on where from is 0 and to the end where until lies
+        beyond it, and the tone starts at tone_at. The current of each
+        voltage source named in currents comes as i(name). max_step replaces
+        the longest step of a hundredth of the tone's period, for a run with
+        no tone to measure."""
         if len(writes) > 3 or len(again) > 2:
             raise ValueError("the fixture takes three writes and two more precharge pulses at most")
-        times = [time for time, _, _ in writes] + list(again) + [precharge_until or stop / 2]
+        times = [time for time, _, _ in writes] + list(again)
+        if precharge_until is not None:
+            times.append(precharge_until)
         if power_down is not None:
             if not 0 <= power_down[0] < power_down[1]:
                 raise ValueError("power-down must end after it starts")
@@ -357,7 +360,8 @@ class Macro:
                          coarse_start=codes[0][0], fine_start=codes[0][1], coarse=codes[1][0], fine=codes[1][1],
                          coarse_next=codes[2][0], fine_next=codes[2][1], coarse_last=codes[3][0], fine_last=codes[3][1],
                          tcode=slots[0], tnext=slots[1], tlast=slots[2],
-                         precharge=int(precharge_until is not None), tprecharge=precharge_until or stop / 2,
+                         precharge=int(precharge_until is not None),
+                         tprecharge=1e-6 if precharge_until is None else precharge_until,
                          again=int(bool(again)), tagain=pulses[0],
                          tthird=pulses[1], thold=PRECHARGE_HOLD,
                          pd=int(power_down is not None),
