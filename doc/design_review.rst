@@ -466,3 +466,9 @@ corner; the sign-off run's figures are in the datasheet's table of results.
        so the plan's lowest figure does not occur, and fine_over_coarse is
        at least 1.156 at the corners (CI run) and 1.080 at the crossings.
      - Row fine_over_coarse at every corner
+   * - 36
+     - The datasheet and README implied that one trim holds f0 within 2%
+       over 0 to 85 C; nothing tracks temperature.
+     - moderate
+     - Both say the 2% holds at the trim's temperature and supply.
+     - No run holds a code over temperature.

@@ -1,6 +1,6 @@
 # Wesbiq
 
-Wesbiq is a trimmable gm-C bandpass biquad, a hard macro for the receive channel of a wearable bio-impedance chip on IHP SG13G2 with the 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and 0 to 85 C. The tester trims its centre frequency f0 to 100 kHz or 300 kHz within 2% with a log-spaced capacitor array (coarse, 20 states at 1.13 per state) and a bias DAC (fine, 3 bits). Q = 4 and 0 dB gain at f0 are set by ratios and never trimmed.
+Wesbiq is a trimmable gm-C bandpass biquad, a hard macro for the receive channel of a wearable bio-impedance chip on IHP SG13G2 with the 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and 0 to 85 C. The tester trims its centre frequency f0 to 100 kHz or 300 kHz within 2% at the temperature and supply of the trim, with a log-spaced capacitor array (coarse, 20 states at 1.13 per state) and a bias DAC (fine, 3 bits). Q = 4 and 0 dB gain at f0 are set by ratios and never trimmed.
 
 Every block is transistors, the control logic is synthesised to the kit's cells and simulated at transistor level in every macro run, and the capacitor array and the OTA slice are drawn in Magic, extracted and simulated as extracted in every bench of the macro. The other blocks are schematics with estimated wire loads.
 

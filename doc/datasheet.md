@@ -1,6 +1,6 @@
 # Wesbiq datasheet
 
-Wesbiq is a trimmable gm-C bandpass biquad for the receive channel of a wearable bio-impedance chip. It is a hard macro on IHP SG13G2 that uses only the 1.2 V sg13_lv devices. After trim its centre frequency f0 lies within 2% of 100 kHz or 300 kHz, with a Q of 4 and 0 dB gain at f0 that are set by ratios and never trimmed.
+Wesbiq is a trimmable gm-C bandpass biquad for the receive channel of a wearable bio-impedance chip. It is a hard macro on IHP SG13G2 that uses only the 1.2 V sg13_lv devices. After trim at the temperature and supply of use, its centre frequency f0 lies within 2% of 100 kHz or 300 kHz, with a Q of 4 and 0 dB gain at f0 that are set by ratios and never trimmed.
 
 The filter is a two-integrator loop of four single-ended OTAs around two matched capacitor arrays, all referred to `vref`. The two integrator OTAs (70 µS at tt) set f0 = Gm/(2πC). An input OTA and a damping OTA, each a quarter of the integrator, set the gain at f0 (Gin/Gq = 1) and Q (G/Gq = 4). The coarse trim switches capacitance in both arrays at once, 20 states at 1.13 a state, so f0 moves while Q and the gain stay put. The fine trim scales the current of every OTA through a 3-bit bias DAC, about 2% to 3% a step. A test mode puts the filter's input and output on an analog test bus.
 
@@ -97,7 +97,7 @@ The macro is simulated at five corners, and each figure below names the corners 
 
 ## Trimming
 
-The tester trims each part once, with the filter in its normal mode. Each code that the search writes is written as in the previous section, with `precharge` high for 20 µs, before its response is measured. A measurement is an AC sweep (or a tone sweep) from vin to vout, and f0 is the peak of |H|. The search has two passes.
+The tester trims each part with the filter in its normal mode. The 2% holds at the temperature and supply of the trim. Nothing in the macro tracks temperature, and a code trimmed at one temperature and held over 0 to 85 C does not keep f0 within 2%, so a part that must hold 2% over temperature is trimmed again at the temperature of use. Each code that the search writes is written as in the previous section, with `precharge` high for 20 µs, before its response is measured. A measurement is an AC sweep (or a tone sweep) from vin to vout, and f0 is the peak of |H|. The search has two passes.
 
 1. Coarse: hold fine code 0 and bisect the state for the M with f0(M, 0) ≤ target < f0(M − 1, 0). f0 falls as the state rises, so five measurements find it.
 2. Fine: measure the codes that could still be closest, in state M and its neighbours, and keep the closest code of all. A fine bit never lowers f0, and f0 never rises with the state, so most codes are ruled out without a measurement. The fine range of a state is wider than one coarse step at every corner, so the target always lies inside some state's range.
@@ -110,6 +110,8 @@ A trim takes about ten measurements. `wesbiq/trim.py` is the search as product c
 | 300 kHz: state, code | 4, 5 | 3, 4 | 2, 4 | 4, 2 | 5, 1 |
 
 (trim bench, the sign-off run of the results below)
+
+Each corner is trimmed at its own temperature and supply, and no code in the table is held from one corner to another.
 
 The response over every coarse state at fine code 4 shows the log spacing. The states sit 1.13 apart, and the span from state 0 to state 19 is 10.36 at tt, from 493.7 kHz to 47.7 kHz (responses bench, tt, transistors with the arrays and OTA slices extracted, `make plots-transistors`).
 
