@@ -27,7 +27,7 @@ With G1 = G2 = G, C1 = C2 = C and Gin = Gq = G/4, the loop gives f0 = G/(2πC), 
 
 ## Results
 
-The results table of the sign-off run is in the datasheet, each row with its worst corner, its bench and whether it judges the macro in transistors with the arrays extracted, the model, the logic or the routed block. `make results` writes that table from the tables that `signoff run` leaves in `build/signoff/*/spec/`. The run there is `.ci/run` in a fresh clone of commit 53eb5ae with an empty HOME. It took 22 min 52 s on 8 cores and ended SIGNOFF PASS for all three configurations, with every row of the macro met on the extracted arrays and OTA slices except the stretch noise row, which gates nothing, the project's rows of the writes in both directions and of the power-down mode met at every corner, its four planted faults caught, and the array's and the slice's layout faults caught by LVS. An earlier `.ci/run` of this work, with the writes as a second run of the function bench and a trim in the power-down bench, took 29 min 40 s and failed (a fault patch at stale lines, and a node_over_vdd figure that signoff would take as printed only when told so), which is why both benches now pick their states from two AC runs. The same `.ci/run` on commit e5d4d61, whose changes after 53eb5ae touch only the docs, the plots and the results script, took 24 min 50 s, ended SIGNOFF PASS for all three and wrote the same three results tables, so CI now runs close to its 25 minutes on 8 cores. A last `.ci/run` on commit 5e9d7ff, after a clean-up of the transient helper and the node extremes that leaves every figure as it was, took 24 min 46 s, ended SIGNOFF PASS for all three and wrote the same results tables again. A `.ci/run` on commit 58ec82b, whose change after 5e9d7ff touches only the README, the datasheet and the design review, took 24 min 54 s in a fresh clone with an empty HOME, ended SIGNOFF PASS for all three and wrote the same results rows. The area, with the MIM area that the host chip must accept, is there too.
+The results table of the sign-off run is in the datasheet, each row with its worst corner, its bench and whether it judges the macro in transistors with the arrays extracted, the model, the logic or the routed block. `make results` writes that table from the tables that `signoff run` leaves in `build/signoff/*/spec/`. The run there is `.ci/run` in a fresh clone of commit 53eb5ae with an empty HOME. It took 22 min 52 s on 8 cores and ended SIGNOFF PASS for all three configurations, with every row of the macro met on the extracted arrays and OTA slices except the stretch noise row, which gates nothing, the project's rows of the writes in both directions and of the power-down mode met at every corner, its four planted faults caught, and the array's and the slice's layout faults caught by LVS. An earlier `.ci/run` of this work, with the writes as a second run of the function bench and a trim in the power-down bench, took 29 min 40 s and failed (a fault patch at stale lines, and a node_over_vdd figure that signoff would take as printed only when told so), which is why both benches now pick their states from two AC runs. The same `.ci/run` on commit e5d4d61, whose changes after 53eb5ae touch only the docs, the plots and the results script, took 24 min 50 s, ended SIGNOFF PASS for all three and wrote the same three results tables, so CI now runs close to its 25 minutes on 8 cores. A last `.ci/run` on commit 5e9d7ff, after a clean-up of the transient helper and the node extremes that leaves every figure as it was, took 24 min 46 s, ended SIGNOFF PASS for all three and wrote the same results tables again. A `.ci/run` on commit 58ec82b, whose change after 5e9d7ff touches only the README, the datasheet and the design review, took 24 min 54 s in a fresh clone with an empty HOME, ended SIGNOFF PASS for all three and wrote the same results rows. The same `.ci/run` on commit 9f3c1d9, which only adds that sentence, in a fresh clone with the shared lock beside it and an empty HOME, took 26 min 40 s and ended SIGNOFF PASS for all three with the same results rows, so CI now runs over its 25 minutes on 8 cores; nothing has yet been done to shorten it. The area, with the MIM area that the host chip must accept, is there too.
 
 ## Sign-off
 
